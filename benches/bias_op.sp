@@ -1,0 +1,174 @@
+SAPTX bias operating point
+
+* Supplies, ramped so that the run also proves start-up
+.param envalue={vdd}
+Vvcc vcc 0 pwl(0 0 50n {vcc})
+Vvdd vdd 0 pwl(0 0 50n {vdd})
+Vvccload vccload 0 pwl(0 0 50n {vcc})
+Ven enpin 0 pulse(0 {envalue} 200n 133p 133p 1 2)
+Ren enpin en 100
+
+Xdut en bias vcas vcc vdd 0 enh c2cvcas bias
+
+* Lane tails on the bias line
+* 556 units with their drains at 0.5 V stand for every tail except the FFE's 16 mA and
+* the cmos2cml tails, which sit under their cascodes below.
+Vtail tailnode 0 dc 0.5
+Xtails tailnode bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=556 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* cmos2cml cascodes, sixteen at 0.15 mA
+XQc2c vccload c2cvcas c2cemit 0 npn13G2 Nx=1 m=16
+Xc2ctail c2cemit bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=24 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Output cascode under 50 ohm terminations
+XRtp vccload padp 0 rppd w=20u l=3.5u b=0
+XRtn vccload padn 0 rppd w=20u l=3.5u b=0
+XQcp padp vcas emp 0 npn13G2 Nx=8
+XQcn padn vcas emn 0 npn13G2 Nx=8
+Xffep emp bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=80 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xffen emn bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=80 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Unit sink probe at a 0.5 V tail
+Vprobe probe 0 dc 0.5
+Xunit probe bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Extra vcas load, stepped for the droop check
+Iextra vcas 0 pulse(0 0.3m 3u 10n 10n 1 2)
+
+.control
+* power up and enable
+tran 1n 4u uic
+
+* read the enabled state
+let unit_ua = -i(vprobe)*1e6
+let vcas_rel = v(vcas) - v(vcc)
+let vcc_ma = -i(vvcc)*1e3
+let vdd_ma = -i(vvdd)*1e3
+let load_ma = -i(vvccload)*1e3
+meas tran unit_current_ua_avg avg unit_ua from=2.8u to=2.9u
+meas tran vcas_minus_vcc_v_avg avg vcas_rel from=2.8u to=2.9u
+meas tran bias_vcc_current_ma_avg avg vcc_ma from=2.8u to=2.9u
+meas tran bias_vdd_current_ma_avg avg vdd_ma from=2.8u to=2.9u
+meas tran bias_v avg v(bias) from=2.8u to=2.9u
+let c2c_rel = v(c2cvcas) - v(vcc)
+meas tran cmos2cml_vcas_minus_vcc_v_avg avg c2c_rel from=2.8u to=2.9u
+meas tran cascode_ma avg load_ma from=2.8u to=2.9u
+meas tran vcas_loaded avg v(vcas) from=3.8u to=3.9u
+meas tran vcas_unloaded avg v(vcas) from=2.8u to=2.9u
+let vcas_droop_mv = (vcas_unloaded - vcas_loaded)*1e3
+
+* time for bias to come within 1% after en rises
+let settle_error = abs(v(bias) - bias_v)/bias_v - 0.01
+meas tran tsettle when settle_error=0 cross=last
+let bias_settle_ns = (tsettle - 200n)*1e9
+
+* check every terminal pair of every lv device
+let lv_stress = 0
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(en))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.enb))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.kick))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.na))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.nb))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.ntail))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.ota1))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(en) - v(xdut.enb))))
+let lv_stress = max(lv_stress, vecmax(abs(v(en) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(en) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.enb) - v(xdut.kick))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.enb) - v(xdut.ntail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.enb) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.kick) - v(xdut.na))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.kick) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.kick) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.na) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.na) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.na) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(xdut.ota1))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nd) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nd) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ntail) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ntail) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ntail) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ota1) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ota1) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ota1) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.pg) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.pg) - v(vdd))))
+let lv_stress_v = lv_stress
+
+echo "unit_current_ua = $&unit_current_ua_avg"
+echo "vcas_minus_vcc_v = $&vcas_minus_vcc_v_avg"
+echo "vcas_droop_mv = $&vcas_droop_mv"
+echo "cmos2cml_vcas_minus_vcc_v = $&cmos2cml_vcas_minus_vcc_v_avg"
+echo "bias_settle_ns = $&bias_settle_ns"
+echo "bias_vcc_current_ma = $&bias_vcc_current_ma_avg"
+echo "bias_vdd_current_ma = $&bias_vdd_current_ma_avg"
+echo "lv_stress_v = $&lv_stress_v"
+echo "bias line $&bias_v V, cascode branch $&cascode_ma mA"
+
+* hold en low with vcc at its highest
+alterparam envalue = 0
+alterparam vcc = 2.625
+reset
+tran 1n 2u uic
+let unit_ua = -i(vprobe)*1e6
+let vcas_rel = v(vcas) - v(vcc)
+let vcc_ma = -i(vvcc)*1e3
+meas tran unit_current_off_ua_avg avg unit_ua from=1.8u to=1.9u
+meas tran bias_off_v_avg avg v(bias) from=1.8u to=1.9u
+meas tran cmos2cml_vcas_off_v_avg avg v(c2cvcas) from=1.8u to=1.9u
+meas tran vcas_off_minus_vcc_v_avg avg vcas_rel from=1.8u to=1.9u
+meas tran bias_vcc_current_off_ma_avg avg vcc_ma from=1.8u to=1.9u
+let lv_stress = 0
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(en))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.enb))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.kick))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.na))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.nb))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.ntail))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.ota1))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(0 - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(en) - v(xdut.enb))))
+let lv_stress = max(lv_stress, vecmax(abs(v(en) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(en) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.enb) - v(xdut.kick))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.enb) - v(xdut.ntail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.enb) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.kick) - v(xdut.na))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.kick) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.kick) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.na) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.na) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.na) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(xdut.ota1))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nb) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nd) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.nd) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ntail) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ntail) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ntail) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ota1) - v(xdut.pg))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ota1) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.ota1) - v(vdd))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.pg) - v(xdut.tail))))
+let lv_stress = max(lv_stress, vecmax(abs(v(xdut.pg) - v(vdd))))
+let lv_stress_off_v = lv_stress
+echo "unit_current_off_ua = $&unit_current_off_ua_avg"
+echo "lv_stress_off_v = $&lv_stress_off_v"
+echo "bias_off_v = $&bias_off_v_avg"
+echo "cmos2cml_vcas_off_v = $&cmos2cml_vcas_off_v_avg"
+echo "vcas_off_minus_vcc_v = $&vcas_off_minus_vcc_v_avg"
+echo "bias_vcc_current_off_ma = $&bias_vcc_current_off_ma_avg"
+echo "simulated span: transients of 4 us and 2 us"
+.endc
+.end

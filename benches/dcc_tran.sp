@@ -1,0 +1,113 @@
+SAPTX duty-cycle corrector transient
+
+* Supplies
+Vvcc vcc 0 dc {vcc}
+Vvdd vdd 0 dc {vdd}
+Vvccload vccload 0 dc {vcc}
+Vvccdcc vccdcc 0 dc {vcc}
+Ven en 0 dc {vdd}
+
+Xbias en bias vcas vcc vdd 0 enh c2cvcas bias
+
+* 5 GHz clock at CML data levels through 50 ohm, 25 ps 20-80% edges
+.param dutyin=0.5
+.param period=200p
+.param edge={25p/0.6}
+Vckp ckp 0 pulse({vcc-0.25} {vcc} 0 {edge} {edge} {dutyin*period-edge} {period})
+Vckn ckn 0 pulse({vcc} {vcc-0.25} 0 {edge} {edge} {dutyin*period-edge} {period})
+Rckp ckp inp 50
+Rckn ckn inn 50
+
+* Code at vdd levels
+.param bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+Vc5 c5 0 dc {bit5*vdd}
+Vc4 c4 0 dc {bit4*vdd}
+Vc3 c3 0 dc {bit3*vdd}
+Vc2 c2 0 dc {bit2*vdd}
+Vc1 c1 0 dc {bit1*vdd}
+Vc0 c0 0 dc {bit0*vdd}
+
+Xdut inp inn dccp dccn c5 c4 c3 c2 c1 c0 bias vccdcc vdd 0 dcc
+
+* Next stage, the 5 GHz clock buffer
+* wire load estimate of 50 um each on the corrector outputs, 300 um on the clock trunk
+Cwp dccp 0 8f
+Cwn dccn 0 8f
+Xbuf dccp dccn clkp clkn bias vccload 0 clk_buffer size=5
+Cwclkp clkp 0 45f
+Cwclkn clkn 0 45f
+
+.control
+set codes = ( -32 -16 0 15 31 )
+set duties = ( 0.45 0.5 0.55 )
+
+* results live in shell variables, because every reset opens a new plot
+set vbcmax = -1
+set monotonic = 1
+foreach din $duties
+  set first = 1
+  foreach code $codes
+
+    * split the code into two's-complement bits
+    let word = $code
+    if word < 0
+      let word = word + 64
+    end
+    let k = 0
+    while k < 6
+      let bitval = floor(word/2^k) - 2*floor(word/2^(k+1))
+      set bitvalue = "$&bitval"
+      set bitindex = "$&k"
+      alterparam bit$bitindex = $bitvalue
+      let k = k + 1
+    end
+    alterparam dutyin = $din
+    reset
+    tran 0.25p 1.6n
+
+    * average two periods after 600 ps of settling
+    let vd = v(dccp) - v(dccn)
+    meas tran trise1 when vd=0 rise=4
+    meas tran tfall1 when vd=0 fall=4
+    meas tran trise4 when vd=0 rise=7
+    meas tran tfall4 when vd=0 fall=7
+    meas tran swing pp vd from=1n to=1.6n
+    meas tran dccsupply avg i(vvccdcc) from=1n to=1.6n
+    let cycle = (trise4 - trise1)/3
+    let duty = 100*((tfall1 - trise1) + (tfall4 - trise4))/(2*cycle)
+    let vclk = v(clkp) - v(clkn)
+    meas tran crise1 when vclk=0 rise=4
+    meas tran cfall1 when vclk=0 fall=4
+    meas tran crise4 when vclk=0 rise=7
+    let clkduty = 100*(cfall1 - crise1)/((crise4 - crise1)/3)
+    let vbc = max(vecmax(v(xdut.basep) - v(dccn)), vecmax(v(xdut.basen) - v(dccp)))
+    echo "duty_in $din code $code: dcc_duty_pct $&duty clk_buffer_duty_pct $&clkduty swing $&swing vbc $&vbc"
+
+    * track the worst Vbc, the steps between listed codes and the end points
+    let vbcworst = max($vbcmax, vbc)
+    set vbcmax = "$&vbcworst"
+    if $first = 1
+      set dutylow = "$&duty"
+      set codelow = $code
+      set first = 0
+    else
+      if duty <= $dutyprevious
+        set monotonic = 0
+      end
+    end
+    set dutyprevious = "$&duty"
+    if $code = 0
+      set dutyzero = "$&duty"
+    end
+  end
+  let lsb = ($dutyprevious - $dutylow)/($code - $codelow)
+  echo "dcc_lsb_pct = $&lsb"
+  echo "dcc_duty_code0_pct = $dutyzero"
+end
+let dcc_vcc_current_ma = -1e3*dccsupply
+echo "dcc_vcc_current_ma = $&dcc_vcc_current_ma"
+echo "dcc_monotonic = $monotonic"
+echo "dcc_vbc_max_v = $vbcmax"
+echo "simulated span: 15 transient runs of 1.6 ns"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""SAPTX transmitter lane: spiral, channel, measurement and lane-bench code."""

@@ -1,0 +1,207 @@
+"""Channel model tests"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from saptx import channel as ch
+
+ROOT = Path(__file__).resolve().parent.parent
+EDGE = 25e-12 / 0.6
+NGSPICE_TIMEOUT = 60
+
+
+def run_ngspice(folder, deck, output):
+    """Run one deck in batch mode on one thread and return the path of its wrdata file."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
+                            timeout=NGSPICE_TIMEOUT)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise RuntimeError(f"ngspice failed ({result.returncode}):\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    path = folder / output
+    if not path.is_file():
+        raise FileNotFoundError(f"ngspice wrote no {output}:\n{result.stdout[-2000:]}")
+    return path
+
+
+def read_columns(path, count):
+    """Rows of exactly `count` numbers from a wrdata file."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != count:
+            raise ValueError(f"{path}:{number}: expected {count} columns, got {line!r}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    return np.array(rows)
+
+
+def bench(name, stimulus, analysis):
+    """A 50 ohm source and load on each side, with 200 fF at both ends as in the lane."""
+    return "\n".join([
+        f"* channel_{name} between 50 ohm per side with 200 fF at each end",
+        f".include {ROOT / 'lane' / f'channel_{name}.sp'}",
+        *stimulus,
+        "Rsp sp inp 50", "Rsn sn inn 50",
+        "Cnear_p inp 0 200f", "Cnear_n inn 0 200f",
+        f"Xchannel inp inn outp outn channel_{name}",
+        "Cfar_p outp 0 200f", "Cfar_n outn 0 200f",
+        "Rload_p outp 0 50", "Rload_n outn 0 50",
+        ".control", "set num_threads=1", *analysis, ".endc", ".end", ""])
+
+
+def ngspice_ac(name, folder):
+    """Differential far-end voltage over the 1 V differential source, 50 MHz to 10 GHz."""
+    deck = bench(name, ["Vp sp 0 DC 0 AC 0.5", "Vn sn 0 DC 0 AC 0.5 180"],
+                 ["ac lin 200 50meg 10g", "let vd = v(outp) - v(outn)", "wrdata ac.txt vd"])
+    data = read_columns(run_ngspice(folder, deck, "ac.txt"), 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def ngspice_pulse(name, folder, stop):
+    """Far-end differential voltage for one 100 ps bit of 1 V differential open-circuit."""
+    width = ch.UI - EDGE
+    deck = bench(name, [f"Vp sp 0 PULSE(0 0.5 0 {EDGE:.6e} {EDGE:.6e} {width:.6e} 1)",
+                        f"Vn sn 0 PULSE(0 -0.5 0 {EDGE:.6e} {EDGE:.6e} {width:.6e} 1)"],
+                 [f"tran 0.5p {stop:.6e} 0 1p", "let vd = v(outp) - v(outn)", "wrdata tran.txt vd"])
+    data = read_columns(run_ngspice(folder, deck, "tran.txt"), 2)
+    return data[:, 0], data[:, 1]
+
+
+def test_machinery_known_answers():
+    # a series 50 ohm and an ideal line: S21 = 2 * 50 / 150 with the line's phase
+    delay = 1e-9
+    series = ch.Section(r_dc=50.0, r_skin=0.0, l_skin=0.0, l=0.0, c=0.0, g=0.0, r_dielectric=0.0, c_dielectric=0.0)
+    model = ch.Channel("known", 0.1, 1.0, 0.0, (series,), delay)
+    frequency = np.array([0.0, 1e9, 2.3e9])
+    response = ch.s21(model, frequency)
+    print("series 50 ohm:", np.abs(response))
+    assert np.allclose(np.abs(response), 2 / 3, rtol=1e-9)
+    assert np.allclose(np.angle(response[1:] * np.exp(2j * np.pi * frequency[1:] * delay)), 0, atol=1e-9)
+
+    # one 200 fF shunt at one end: 2 / (2 + j w C Z0)
+    through = ch.Channel("known", 0.1, 1.0, 0.0, (), delay)
+    response = ch.s21(through, [5e9], far_pad=200e-15)
+    assert abs(abs(response[0]) - abs(2 / (2 + 1j * 2 * math.pi * 5e9 * 200e-15 * 50))) < 1e-9
+    assert abs(ch.s21(through, [5e9], near_pad=200e-15)[0] - response[0]) < 1e-9
+
+    # a matched ideal line halves the bit and delays it
+    time, voltage = ch.pulse_response(through, edge=EDGE)
+    peak = np.argmax(voltage)
+    print(f"ideal line pulse: {voltage[peak]:.4f} V at {time[peak] * 1e12:.1f} ps")
+    assert voltage[peak] == pytest.approx(0.5, rel=0.01)
+    assert delay + EDGE < time[peak] < delay + ch.UI
+    assert np.sum(voltage) * (time[1] - time[0]) == pytest.approx(0.5 * ch.UI, rel=1e-3)
+
+
+def test_skin_branch_and_dielectric_branch():
+    # R || L and R + C limits at low and high frequency
+    section = ch.Section(r_dc=1.0, r_skin=10.0, l_skin=1e-9, l=0.0, c=0.0, g=0.0,
+                         r_dielectric=100.0, c_dielectric=1e-12)
+    low, high = 2 * math.pi * 1e6, 2 * math.pi * 1e12
+    assert section.series(low).real == pytest.approx(1.0, rel=1e-3)
+    assert section.series(high).real == pytest.approx(11.0, rel=1e-3)
+    assert section.shunt(low).real == pytest.approx(0.0, abs=1e-8)
+    assert section.shunt(high).real == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_model_meets_its_target(name):
+    model = ch.channel(name)
+    loss = float(ch.channel_loss_db(model, ch.TARGET_FREQUENCY))
+    error = ch.fit_error_db(model)
+    print(f"{name}: {len(model.sections)} sections, {loss:.3f} dB at 5 GHz, fit within {error:.3f} dB")
+    assert loss == pytest.approx(ch.CHANNELS[name][1], abs=0.05)
+    assert error <= ch.FIT_TOLERANCE_DB
+    assert 0 < model.line_delay < model.delay
+    assert model.delay == pytest.approx((model.length + model.connector_length) * 2 / ch.LIGHT_SPEED, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_netlist_is_current(name):
+    path = ROOT / "lane" / f"channel_{name}.sp"
+    text = path.read_text()
+    assert text.splitlines()[0].startswith("* Generated by `python3 -m saptx.channel lane/`")
+    assert text == ch.netlist(ch.channel(name), "python3 -m saptx.channel lane/")
+    assert f".subckt channel_{name} inp inn outp outn" in text
+    assert "rel=10" in text and "Z0=50" in text
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_ngspice_ac_loss_and_python_s21(name, tmp_path):
+    frequency, response = ngspice_ac(name, tmp_path)
+    at_target = np.flatnonzero(np.isclose(frequency, ch.TARGET_FREQUENCY, rtol=1e-6))
+    assert len(at_target) == 1, "the sweep misses 5 GHz"
+    spice_s21 = 2 * response
+    loss = -20 * math.log10(abs(spice_s21[at_target[0]]))
+    print(f"{name}: ngspice AC loss {loss:.3f} dB at 5 GHz, target {ch.CHANNELS[name][1]} dB")
+    assert abs(loss - ch.CHANNELS[name][1]) <= 0.5
+
+    python_s21 = ch.s21(ch.channel(name), frequency, ch.PAD_CAPACITANCE, ch.PAD_CAPACITANCE)
+    difference = np.abs(spice_s21 - python_s21) / np.abs(python_s21)
+    print(f"{name}: largest relative difference of S21, Python against ngspice, {difference.max():.2e}")
+    assert difference.max() < 1e-3
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_ngspice_pulse_matches_fft(name, tmp_path):
+    model = ch.channel(name)
+    fft_time, fft_voltage = ch.pulse_response(model, edge=EDGE, near_pad=ch.PAD_CAPACITANCE,
+                                              far_pad=ch.PAD_CAPACITANCE)
+    stop = model.delay + 1.5e-9
+    spice_time, spice_voltage = ngspice_pulse(name, tmp_path, stop)
+    assert spice_time[-1] == pytest.approx(stop, rel=1e-3)
+
+    fft_peak, spice_peak = np.argmax(fft_voltage), np.argmax(spice_voltage)
+    print(f"{name}: FFT peak {fft_voltage[fft_peak] * 1e3:.2f} mV at {fft_time[fft_peak] * 1e12:.1f} ps, "
+          f"ngspice {spice_voltage[spice_peak] * 1e3:.2f} mV at {spice_time[spice_peak] * 1e12:.1f} ps")
+    assert spice_voltage[spice_peak] == pytest.approx(fft_voltage[fft_peak], rel=0.05)
+    assert abs(spice_time[spice_peak] - fft_time[fft_peak]) <= 10e-12
+
+    # whole waveform on the ngspice time points
+    window = spice_time <= stop
+    resampled = np.interp(spice_time[window], fft_time, fft_voltage)
+    worst = np.max(np.abs(resampled - spice_voltage[window])) / fft_voltage[fft_peak]
+    print(f"{name}: largest pulse difference {worst * 100:.2f}% of the peak")
+    assert worst < 0.05
+
+
+@pytest.mark.parametrize("length, loss", [
+    (-0.25, 14.0), (0.0, 14.0), (2.0, 14.0), (float("nan"), 14.0), ("25cm", 14.0),
+    (0.25, 0.0), (0.25, -14.0), (0.25, float("inf")),
+    (0.25, 3.0), (0.25, 40.0)])
+def test_bad_channel_raises(length, loss):
+    with pytest.raises(ValueError):
+        ch.design("bad", length, loss)
+
+
+@pytest.mark.parametrize("request_", [{"ui": 0.0}, {"edge": 0.0}, {"edge": 200e-12}, {"span": 1e-9},
+                                      {"step": 20e-12}])
+def test_bad_pulse_request_raises(request_):
+    with pytest.raises(ValueError):
+        ch.pulse_response(ch.channel("short"), **request_)
+
+
+def test_unknown_channel_raises():
+    with pytest.raises(ValueError):
+        ch.channel("medium")
+
+
+def test_garbled_ngspice_output_raises(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1.0e9 0.5 0.1\n 2.0e9 0.4\n")
+    with pytest.raises(ValueError):
+        read_columns(path, 3)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        read_columns(path, 3)
+    with pytest.raises(RuntimeError):
+        run_ngspice(tmp_path, "* broken deck\nXmissing a b nosuchcell\n.end\n", "ac.txt")
