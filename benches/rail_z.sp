@@ -8,10 +8,10 @@ Vboard board 0 dc {vdd}
 * Merge the four 1 nH pins into one, because a loop of inductors has no DC solution.
 Lpins board rail 0.25n
 
-Xdecap0 rail 0 decap units=4
-Xdecap1 rail 0 decap units=4
-Xdecap2 rail 0 decap units=4
-Xdecap3 rail 0 decap units=4
+Xdecap0 rail 0 decap units=8
+Xdecap1 rail 0 decap units=8
+Xdecap2 rail 0 decap units=8
+Xdecap3 rail 0 decap units=8
 
 * Lane device capacitance on vdd, estimate of 50 pF a lane
 * (sel4 flops and selectors, phase buffers, comparators, cmos2cml inputs, kit flip-flops

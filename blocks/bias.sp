@@ -89,12 +89,11 @@ XCvcas vcas vcc cap_cmim w=60u l=60u
 XMoffx nx enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMoffv vcas enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* cmos2cml cascode line, same replica and follower with a 9 kohm drop
-* When disabled it is pulled to gnd rather than vcc, because a cascode base at vcc would
-* let the cmos2cml emitters rise past 1.32 V on its thin-oxide input pair. The follower
-* and its replica keep their wells on vcc, so that the drain junction of the follower
-* cannot forward-bias into the grounded line.
-XRrep2 vcc nr2 gnd rppd w=1u l=34.6u b=0
+* cmos2cml cascode line, same replica and follower with a 7.3 kohm drop
+* The line sits 0.67 to 0.73 V below vcc. Lower, the off-side cascode, which carries
+* only its emitter bleed, saw more than 1.6 V of Vce at the cold corners.
+* The follower and its replica keep their wells on vcc.
+XRrep2 vcc nr2 gnd rppd w=1u l=28u b=0
 XMr2 vin2 vin2 nr2 vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
 XMrs2 vin2 bias gnd gnd sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMg1 nx2 vin2 cmos2cml_vcas vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
@@ -103,5 +102,11 @@ XMg2 cmos2cml_vcas nx2 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=4.25p ad=4.25p 
 XCvcas2 cmos2cml_vcas vcc cap_cmim w=40u l=40u
 XMoffx2 nx2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMoffi2 vin2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMoffv2 cmos2cml_vcas enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Disabled level of the cmos2cml line
+* A 200 kohm divider holds the line at 0.72 vcc when the follower is off. Pulled to gnd,
+* the line left the cmos2cml cascodes with the whole of vcc across them in standby, and
+* near vcc it would lift their emitters past 1.32 V on the thin-oxide input pair.
+XRdiv1 vcc cmos2cml_vcas gnd rppd w=0.5u l=108u b=0
+XRdiv2 cmos2cml_vcas gnd gnd rppd w=0.5u l=277u b=0
 .ends bias

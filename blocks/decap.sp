@@ -1,15 +1,15 @@
 * Rail decoupling
 
-* One unit is 100 pF. The 1.2 V rail takes units=4 and the 2.5 V rail units=1.
+* One unit is 100 pF. The 1.2 V rail takes units=8 and the 2.5 V rail units=1.
 .subckt decap rail gnd units=1
 
-* Direct part for the fast edges, 10 pF a unit
-XCdirect rail gnd cap_cmim w=81.65u l=81.65u m={units}
+* Direct part for the fastest edges, 20 pF a unit
+XCdirect rail gnd cap_cmim w=81.65u l=81.65u m={2*units}
 
-* Damped part, 90 pF a unit
-* The series rppd (7 ohm a unit, 1.74 ohm at units=4) damps the resonance with the
-* package pins to a Q of 0.8 to 1.3 over the corners. Less resistance raises the Q, and
-* more pushes the peak up toward 312.5 MHz.
-XCdamp mid gnd cap_cmim w=81.65u l=81.65u m={9*units}
-XRdamp rail mid gnd rppd w=40u l=0.8u b=0 m={units}
+* Damped part, 80 pF a unit
+* The series rppd (14 ohm a unit, 1.8 ohm at units=8) damps the resonance of the
+* shared rail with the package pins to a Q near 1, at 225 to 240 MHz. A lower
+* resistance raises the Q; a higher one moves the peak up toward 312.5 MHz.
+XCdamp mid gnd cap_cmim w=81.65u l=81.65u m={8*units}
+XRdamp rail mid gnd rppd w=40u l=1.9u b=0 m={units}
 .ends decap

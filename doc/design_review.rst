@@ -137,3 +137,78 @@ Cases from the second review
      - Strobe one code further out on each side (final - 1 and final + 2, within
        0 to 15) and set the range error only when both decisions agree.
      - Not built yet (zcal and the logic); listed in ``signoff/pending``.
+
+Review of the changed plan
+--------------------------
+
+The changes of the first transistor lane (``doc/plan_changes.rst``) were read
+against the specification and the architecture alone, with hand analysis and
+no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Every sink follows 1/rppd but the pad's load does not. Where the unit
+       carries 116 uA the FFE carries 18.6 mA, the low pad sits 0.70 to 0.74 V
+       below vcc, and the output cascode's base-collector bias reaches 0.33 to
+       0.37 V with vcas at vcc - 0.37 V.
+     - high
+     - Open. The FFE's current must come from a reference that does not
+       follow rppd (the bandgap voltage over the external reference, or a
+       replica trimmed with the termination code), and vcas from a replica of
+       the pad's low level.
+     - Not covered yet: the lane prints Vce, not Vbc. Listed in
+       ``signoff/pending``.
+   * - C2
+     - At slow_cold the FFE tail keeps 0.34 V, each segment gives 0.93 mA and
+       the unit spread takes the bank to 13.1 to 14.9 mA, 0.65 to 0.74 Vppd.
+     - medium
+     - Open, with C1: a sink that stays saturated at 0.30 V and a fixed
+       reference.
+     - The lane's eye height at slow_cold; listed in ``signoff/pending``.
+   * - C3
+     - The off-side cmos2cml cascode carries only its 10 uA bleed, so its Vbe
+       at -40 C is about 0.84 V and its Vce reaches 1.58 to 1.67 V.
+     - medium
+     - Hold ``cmos2cml_vcas`` near vcc - 0.70 V at every corner.
+     - The lane's ``hbt_vce_max_v`` at the cold corners.
+   * - C4
+     - With en low, ``cmos2cml_vcas`` goes to gnd and the cascode collectors
+       to vcc, so the cascodes see 2.4 to 2.6 V of Vce with their bases held
+       low.
+     - low
+     - Open. Keep the line at its enabled level from a passive divider while
+       disabled, without lifting the sg13_lv drains over 1.32 V.
+     - The standby bench (``standby.hbt_vce_max_v`` with en low).
+   * - C5
+     - Four lanes' logic charge (42.7 pC) lands on one ph0 edge. With 20% of
+       the decoupling direct, the droop is 51 to 69 mV for pulses of 400 to
+       100 ps, and with rppd 14% high the peak moves to 289 MHz.
+     - high
+     - Checked on transistors in the lane (``vdd_bounce_mv`` at every corner,
+       with the logic's charge as a 0.5 ns triangle). If it misses, more of
+       each unit goes direct (30 pF direct, 70 pF behind 14 to 16 ohm).
+     - The lane's ``rail_bounce`` row; ``benches/rail_z.sp``.
+   * - C6
+     - At slow_hot the 100 ohm code is 2. A one-step error ends the search at
+       code 0 with four equal decisions, the range check loads mid-scale, and
+       Zout becomes 115 to 122 ohm although code 0 would have passed.
+     - medium
+     - Not built yet. The calibration must tell an open or shorted reference
+       from a plausible end code with a coarse comparison of its own, and keep
+       the end code when the reference is plausible.
+     - Not built yet (zcal and the logic); listed in ``signoff/pending``.
+   * - C7
+     - With input followers the dcc's tail at slow_cold is 0.495 V when ck5g's
+       high level is at vcc, and negative if the clock came at vcc - 0.85 V.
+     - low
+     - The bench drives ck5g at CML data levels (high level at vcc), which
+       ``doc/interfaces.rst`` fixes.
+     - ``benches/dcc_tran.sp`` at slow_cold; the lane at the cold corners.

@@ -9,7 +9,7 @@
 
 * bias and decoupling
 Xbias en bias vcas vcc vdd gnd enh c2c_vcas bias
-Xdecap_vdd vdd gnd decap units=4
+Xdecap_vdd vdd gnd decap units=8
 Xdecap_vcc vcc gnd decap units=1
 
 * clocks

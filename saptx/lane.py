@@ -35,32 +35,37 @@ class Profile:
 class LaneSetup:
     channel: str
     profile: Profile
-    trim_code: int
     dcc_code: int
+    trim_code: int = 8
     seed: int = 0x7F
     neighbour_seeds: tuple = (0x35, 0x5A, 0x1C)
     words: int = 0
     logic_power_w: float = 4e-3
     stop: float = 0.0
-    step: float = 2e-12
+    step: float = 4e-12
     notes: list = field(default_factory=list)
 
 
 # fixed codes until the logic trains them
 SETUPS = {
     "long": LaneSetup(
-        channel="channel_long", profile=Profile(pre=0, post=5), trim_code=8, dcc_code=0,
+        channel="channel_long", profile=Profile(pre=0, post=5), dcc_code=0,
         notes=["profile pre 0, post 5: the largest peak-distortion opening of the long channel's "
                "pulse with ideal taps in steps of 1/16 (python3 -m saptx.model)",
-               "trim code 8 is mid-scale, the typical corner's 100 ohm code",
+               "trim code: the code nearest 100 ohm at this corner (benches/output_op.sp), "
+               "which the calibration is to find",
                "dcc code 0 because the bench clock has 50% duty"]),
     "short": LaneSetup(
-        channel="channel_short", profile=Profile(pre=0, post=2), trim_code=8, dcc_code=0,
+        channel="channel_short", profile=Profile(pre=0, post=2), dcc_code=0,
         notes=["profile pre 0, post 2: the largest peak-distortion opening of the short channel's "
                "pulse with ideal taps in steps of 1/16 (python3 -m saptx.model)",
-               "trim code 8 is mid-scale, the typical corner's 100 ohm code",
+               "trim code: the code nearest 100 ohm at this corner (benches/output_op.sp), "
+               "which the calibration is to find",
                "dcc code 0 because the bench clock has 50% duty"]),
 }
+
+# trim code nearest 100 ohm differential at each corner, from benches/output_op.sp
+TRIM_CODES = {"typ": 8, "slow_hot": 2, "slow_cold": 5, "fast_cold": 12}
 
 
 def pulse(name, plus, minus, low, high, delay, edge_2080, period, duty=0.5):
@@ -168,7 +173,7 @@ def neighbour_load(index, seed, stop, setup, vdd_dc=5e-3, vcc_dc=74e-3, phase_ch
     return "\n".join([
         f"Inbr{index}_vdd vdd_chip 0 PWL({' '.join(points)})",
         f"Inbr{index}_vcc vcc_chip 0 {vcc_dc}",
-        f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=4",
+        f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=8",
         f"Xnbr{index}_decap_vcc vcc_chip 0 decap units=1",
     ])
 
@@ -187,7 +192,7 @@ def profile_enables(profile):
     return enables
 
 
-def top_instance(setup):
+def top_instance(setup, enable="vdd_lane"):
     """The lane under test, with its codes tied to the logic levels that the bench holds."""
     ports = [f"d{index}" for index in range(32)]
     ports += ["ph0", "ph90", "ph180", "ph270", "ck5gp", "ck5gn", "ck2g5p", "ck2g5n", "ck1g25p", "ck1g25n"]
@@ -197,11 +202,11 @@ def top_instance(setup):
     for bank, size in (("pre", 3), ("post", 6), ("main", 16)):
         ports += ["vdd_lane" if enables[f"{bank}_en{segment}"] else "0" for segment in range(size - 1, -1, -1)]
     ports += ["vdd_lane" if setup.trim_code >> bit & 1 else "0" for bit in range(3, -1, -1)]
-    ports += ["vdd_lane", "txp", "txn", "vcc_lane", "vdd_lane", "0"]
+    ports += [enable, "txp", "txn", "vcc_lane", "vdd_lane", "0"]
     return f"Xlane {' '.join(ports)} saptx_lane"
 
 
-def deck(setup, header, netlist, saved):
+def deck(setup, header, netlist, saved, nodesets=()):
     """The whole lane deck for one corner."""
     from saptx import prbs
 
@@ -218,7 +223,7 @@ def deck(setup, header, netlist, saved):
     parts += [word_sources(bits, setup.words), flops(), logic_load(stop, setup.logic_power_w), "",
               top_instance(setup), f"Xchannel txp txn rxp rxn {setup.channel}", far_end(), ""]
     parts += [neighbour_load(index, seed, stop, setup) for index, seed in enumerate(setup.neighbour_seeds)]
-    parts += ["", ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+    parts += ["", *nodesets, ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
               f".save {' '.join(saved)}",
               f".tran {setup.step:.3e} {stop:.6e}",
               ".control", "set filetype=binary", "run", "linearize", "write lane.raw", ".endc", ".end"]
@@ -243,6 +248,48 @@ def stress_devices(header, netlist, folder):
     return flat.flatten(str(top), title=True)
 
 
+def bias_nodesets(folder, header, netlist):
+    """Nodesets for the bias block, from a ramped start-up of the block alone.
+
+    The bandgap core has a second, zero-current state, and the lane's own
+    operating point failed on it at three corners. A short power-up transient of
+    the block with the lane's tail load finds the working state, which then
+    guides the lane's operating point.
+    """
+    from saptx import raw
+
+    text = "\n".join([
+        "* bias start-up for the lane's operating point",
+        f".include {header}", f".include {netlist}",
+        "Vvcc vcc 0 pwl(0 0 50n {vcc})", "Vvdd vdd 0 pwl(0 0 50n {vdd})",
+        "Xb vdd bias vcas vcc vdd 0 enh c2c_vcas bias",
+        "Vtail tailnode 0 0.5",
+        "Xtails tailnode bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=740",
+        "Rvcas vcas 0 100k",
+        ".save all",
+        ".control", "set filetype=binary", "tran 2n 2u uic", "write bias_point.raw", ".endc", ".end", ""])
+    (folder / "bias_point.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "bias_point.sp", "-o", "bias_point.log"], cwd=folder, stdout=subprocess.DEVNULL)
+    if result.returncode != 0 or not (folder / "bias_point.raw").is_file():
+        raise RuntimeError(f"ngspice failed on the bias start-up; see {folder / 'bias_point.log'}")
+    plot = raw.read_raw(folder / "bias_point.raw")
+    lines = []
+    for name in plot.vectors:
+        if not name.startswith("v(") and not name.startswith("xb."):
+            continue
+        net = name[2:-1] if name.startswith("v(") else name
+        if net.startswith("xb."):
+            target = "xlane.xbias." + net[3:]
+        elif net in ("bias", "vcas", "c2c_vcas", "enh"):
+            target = "xlane." + net
+        else:
+            continue
+        lines.append(f".nodeset v({target})={float(plot[name][-1]):.5g}")
+    if not any("xlane.bias)" in line for line in lines):
+        raise RuntimeError("the bias start-up gave no bias line voltage")
+    return lines
+
+
 def simulate(setup, folder, header, netlist):
     """Write and run the lane deck; return the transient plot and the devices."""
     from saptx import netlist as flat
@@ -252,13 +299,13 @@ def simulate(setup, folder, header, netlist):
     saved = sorted(set(flat.saved_vectors(devices)) | {
         "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(vdd_lane)", "v(vcc_lane)",
         "v(vdd_board)", "v(vcc_board)", "i(vmeter_vcc)", "i(vmeter_vdd)"})
-    text = deck(setup, header, netlist, saved)
+    text = deck(setup, header, netlist, saved, bias_nodesets(folder, header, netlist))
     (folder / "lane.sp").write_text(text)
     print(f"lane: {len(devices)} stressed devices, {len(saved)} saved vectors, "
           f"{setup.words} words, stop {setup.stop * 1e9:.1f} ns", flush=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
         kit_spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=folder)
+    result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=folder, stdout=subprocess.DEVNULL)
     log = (folder / "lane.log").read_text(errors="replace")
     if result.returncode != 0 or "rror" in log and "simulation(s) aborted" in log:
         raise RuntimeError(f"ngspice failed on the lane deck (exit {result.returncode}); see {folder / 'lane.log'}")
@@ -308,7 +355,7 @@ def figures(setup, plot, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the SAPTX lane over one channel at one corner.")
     parser.add_argument("channel", choices=sorted(SETUPS))
-    parser.add_argument("--words", type=int, default=9)
+    parser.add_argument("--words", type=int, default=7)
     args = parser.parse_args(argv)
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -317,7 +364,12 @@ def main(argv=None):
     if not header or not netlist:
         sys.exit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
 
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in TRIM_CODES:
+        sys.exit(f"lane: no trim code is known for corner {corner!r}")
     setup = SETUPS[args.channel]
+    setup.trim_code = TRIM_CODES[corner]
+    setup.notes = setup.notes + [f"corner {corner}: trim code {setup.trim_code}"]
     setup.words = args.words
     setup.stop = T0 + args.words * WORD_PERIOD
     plot, devices = simulate(setup, folder, header, netlist)
