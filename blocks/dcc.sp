@@ -23,18 +23,9 @@ XRn vcc outn gnd rppd w=3u l=2.27u b=0
 XCp outp gnd cap_cmim w={cload} l={cload}
 XCn outn gnd cap_cmim w={cload} l={cload}
 
-* Input pair under cascodes
-* The followers put the pair's emitters two Vbe below vcc, which left 1.70 V across a
-* bare pair at typ. The cascodes hold the pair's collectors near vcc - 1.0 V.
-XQ1 cascn basep tail gnd npn13G2 Nx=2
-XQ2 cascp basen tail gnd npn13G2 Nx=2
-XQc1 outn cbase cascn gnd npn13G2 Nx=2
-XQc2 outp cbase cascp gnd npn13G2 Nx=2
-
-* Cascode base, one bias unit through 1.2 kohm, so vcc - 0.12 V
-XRcb vcc cbase gnd rppd w=1u l=4.4u b=0
-XMcb cbase bias gnd gnd sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XCcb cbase vcc cap_cmim w=20u l=20u
+* Input pair
+XQ1 outn basep tail gnd npn13G2 Nx=2
+XQ2 outp basen tail gnd npn13G2 Nx=2
 XMt tail bias gnd gnd sg13_hv_nmos w=16u l=1u ng=1 m=15 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * Code buffers

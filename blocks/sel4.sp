@@ -22,8 +22,8 @@ XMslave0_invp slave0_n slave0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p 
 XMslave0_invn slave0_n slave0 gnd gnd sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ keeper and buffer only
 XMslave0_bufp slave0_b slave0_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice its driver, small Miller kick
 XMslave0_bufn slave0_b slave0_n gnd gnd sg13_lv_nmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u $ twice its driver, small Miller kick
-XMslave0_outp slave0_nb slave0_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ three times its driver, small Miller kick
-XMslave0_outn slave0_nb slave0_b gnd gnd sg13_lv_nmos w=3.6u l=0.13u as=1.08p ad=1.08p ps=7.8u pd=7.8u $ three times its driver, small Miller kick
+XMslave0_outp slave0_nb slave0_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ twice its driver, small Miller kick
+XMslave0_outn slave0_nb slave0_b gnd gnd sg13_lv_nmos w=2.4u l=0.13u as=0.72p ad=0.72p ps=5.4u pd=5.4u $ twice its driver, small Miller kick
 
 XMmaster1_inn d1 ph90 master1 gnd sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ smallest, least charge injection
 XMmaster1_inp d1 ph270 master1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ smallest, least charge injection
@@ -39,8 +39,8 @@ XMslave1_invp slave1_n slave1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p 
 XMslave1_invn slave1_n slave1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ keeper and buffer only
 XMslave1_bufp slave1_b slave1_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice its driver, small Miller kick
 XMslave1_bufn slave1_b slave1_n gnd gnd sg13_lv_nmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u $ twice its driver, small Miller kick
-XMslave1_outp slave1_nb slave1_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ three times its driver, small Miller kick
-XMslave1_outn slave1_nb slave1_b gnd gnd sg13_lv_nmos w=3.6u l=0.13u as=1.08p ad=1.08p ps=7.8u pd=7.8u $ three times its driver, small Miller kick
+XMslave1_outp slave1_nb slave1_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ twice its driver, small Miller kick
+XMslave1_outn slave1_nb slave1_b gnd gnd sg13_lv_nmos w=2.4u l=0.13u as=0.72p ad=0.72p ps=5.4u pd=5.4u $ twice its driver, small Miller kick
 
 XMmaster2_inn d2 ph90 master2 gnd sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ smallest, least charge injection
 XMmaster2_inp d2 ph270 master2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ smallest, least charge injection
@@ -78,8 +78,8 @@ XMretime2_invp retime2_n retime2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 XMretime2_invn retime2_n retime2 gnd gnd sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ keeper and buffer only
 XMretime2_bufp retime2_b retime2_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice its driver, small Miller kick
 XMretime2_bufn retime2_b retime2_n gnd gnd sg13_lv_nmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u $ twice its driver, small Miller kick
-XMretime2_outp retime2_nb retime2_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ three times its driver, small Miller kick
-XMretime2_outn retime2_nb retime2_b gnd gnd sg13_lv_nmos w=3.6u l=0.13u as=1.08p ad=1.08p ps=7.8u pd=7.8u $ three times its driver, small Miller kick
+XMretime2_outp retime2_nb retime2_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ twice its driver, small Miller kick
+XMretime2_outn retime2_nb retime2_b gnd gnd sg13_lv_nmos w=2.4u l=0.13u as=0.72p ad=0.72p ps=5.4u pd=5.4u $ twice its driver, small Miller kick
 
 XMretime3_inn slave3_n ph90 retime3 gnd sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ smallest, least charge injection
 XMretime3_inp slave3_n ph270 retime3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ smallest, least charge injection
@@ -89,8 +89,8 @@ XMretime3_invp retime3_n retime3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 XMretime3_invn retime3_n retime3 gnd gnd sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ keeper and buffer only
 XMretime3_bufp retime3_b retime3_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice its driver, small Miller kick
 XMretime3_bufn retime3_b retime3_n gnd gnd sg13_lv_nmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u $ twice its driver, small Miller kick
-XMretime3_outp retime3_nb retime3_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ three times its driver, small Miller kick
-XMretime3_outn retime3_nb retime3_b gnd gnd sg13_lv_nmos w=3.6u l=0.13u as=1.08p ad=1.08p ps=7.8u pd=7.8u $ three times its driver, small Miller kick
+XMretime3_outp retime3_nb retime3_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ twice its driver, small Miller kick
+XMretime3_outn retime3_nb retime3_b gnd gnd sg13_lv_nmos w=2.4u l=0.13u as=0.72p ad=0.72p ps=5.4u pd=5.4u $ twice its driver, small Miller kick
 
 * select by phase
 * ph0 and ph180 choose between windows 0 and 3 and between 1 and 2, then ph90

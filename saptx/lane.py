@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 100e-12
 WORD_PERIOD = 3.2e-9
 T0 = 1.0e-9
+POWER_UP = 1.0e-6
+RAMP = 100e-9
 PRBS7_PERIOD = 127
 
 PARENTS = ["lane/ser32to8.sp", "lane/ser8to4.sp", "lane/ser4to2.sp", "lane/final_stage.sp",
@@ -76,13 +78,16 @@ def pulse(name, plus, minus, low, high, delay, edge_2080, period, duty=0.5):
     return f"{name} {plus} {minus} PULSE({low} {high} {start:.6e} {full:.6e} {full:.6e} {width:.6e} {period:.6e})"
 
 
+def supply_ramp(value):
+    """A level that rises with the supplies over the power-up ramp."""
+    return f"PWL(0 0 {RAMP:.3e} {{{value}}})"
+
+
 def cml_clock(name, period, edge_2080):
     """A differential CML clock from the bench, 50 ohm per side, rising at T0."""
-    low = "{vcc-0.25}"
-    high = "{vcc}"
     return "\n".join([
-        pulse(f"V{name}p", f"{name}_srcp", "0", low, high, T0, edge_2080, period),
-        pulse(f"V{name}n", f"{name}_srcn", "0", high, low, T0, edge_2080, period),
+        pulse(f"V{name}p", f"{name}_srcp", "0", "{vcc-0.25}", "{vcc}", T0, edge_2080, period),
+        pulse(f"V{name}n", f"{name}_srcn", "0", "{vcc}", "{vcc-0.25}", T0, edge_2080, period),
         f"R{name}p {name}_srcp {name}p 50",
         f"R{name}n {name}_srcn {name}n 50",
     ])
@@ -248,45 +253,58 @@ def stress_devices(header, netlist, folder):
     return flat.flatten(str(top), title=True)
 
 
-def bias_nodesets(folder, header, netlist):
-    """Nodesets for the bias block, from a ramped start-up of the block alone.
+def powerup_deck(setup, header, netlist):
+    """The lane powering up with every clock and input parked, run until its bias has settled."""
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    parts = [f"* SAPTX lane power-up over {setup.channel}",
+             f".include {header}", f".include {netlist}", f".include {kit_cells}"]
+    parts += [f".include {ROOT / path}" for path in PARENTS + [f"lane/{setup.channel}.sp"]]
+    parts += [rails().replace("0 {vcc}", f"0 {supply_ramp('vcc')}").replace("0 {vdd}", f"0 {supply_ramp('vdd')}")]
+    for name in ("ck5g", "ck2g5", "ck1g25"):
+        parts += [f"V{name}p {name}_srcp 0 {supply_ramp('vcc-0.25')}", f"V{name}n {name}_srcn 0 {supply_ramp('vcc')}",
+                  f"R{name}p {name}_srcp {name}p 50", f"R{name}n {name}_srcn {name}n 50"]
+    parts += [f"R{name} {name} 0 100" for name in ("ph0", "ph90", "ph180", "ph270")]
+    parts += [f"Rd{index} dflop{index} 0 100" for index in range(32)]
+    parts += [flops(), top_instance(setup), f"Xchannel txp txn rxp rxn {setup.channel}", far_end()]
+    for index in range(len(setup.neighbour_seeds)):
+        parts += [f"Inbr{index}_vdd vdd_chip 0 PWL(0 0 {RAMP:.3e} 5e-3)",
+                  f"Inbr{index}_vcc vcc_chip 0 PWL(0 0 {RAMP:.3e} 74e-3)",
+                  f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=8",
+                  f"Xnbr{index}_decap_vcc vcc_chip 0 decap units=1"]
 
-    The bandgap core has a second, zero-current state, and the lane's own
-    operating point failed on it at three corners. A short power-up transient of
-    the block with the lane's tail load finds the working state, which then
-    guides the lane's operating point.
+    # give nodes that float during the ramp a leakage path; without it the HBT
+    # self-heating model met NaN during the ramp
+    parts += [".options method=gear reltol=1e-3 rshunt=1e12", ".save all", f".tran 1n {POWER_UP:.3e}",
+              ".control", "set filetype=binary", "run", "write powerup.raw", ".endc", ".end"]
+    return "\n".join(parts) + "\n"
+
+
+def powerup_nodesets(setup, folder, header, netlist):
+    """Nodesets for every circuit node from the settled end of the power-up.
+
+    Started from nothing, the lane's operating point failed at some corners:
+    the bandgap core has a second, zero-current state, and the HBT self-heating
+    model met NaN on its first guess. The power-up run with parked clocks finds
+    the working state, which then starts the lane's own operating point.
     """
     from saptx import raw
 
-    text = "\n".join([
-        "* bias start-up for the lane's operating point",
-        f".include {header}", f".include {netlist}",
-        "Vvcc vcc 0 pwl(0 0 50n {vcc})", "Vvdd vdd 0 pwl(0 0 50n {vdd})",
-        "Xb vdd bias vcas vcc vdd 0 enh c2c_vcas bias",
-        "Vtail tailnode 0 0.5",
-        "Xtails tailnode bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=740",
-        "Rvcas vcas 0 100k",
-        ".save all",
-        ".control", "set filetype=binary", "tran 2n 2u uic", "write bias_point.raw", ".endc", ".end", ""])
-    (folder / "bias_point.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "bias_point.sp", "-o", "bias_point.log"], cwd=folder, stdout=subprocess.DEVNULL)
-    if result.returncode != 0 or not (folder / "bias_point.raw").is_file():
-        raise RuntimeError(f"ngspice failed on the bias start-up; see {folder / 'bias_point.log'}")
-    plot = raw.read_raw(folder / "bias_point.raw")
+    (folder / "powerup.sp").write_text(powerup_deck(setup, header, netlist))
+    result = subprocess.run(["ngspice", "-b", "powerup.sp", "-o", "powerup.log"], cwd=folder,
+                            stdout=subprocess.DEVNULL)
+    if result.returncode != 0 or not (folder / "powerup.raw").is_file():
+        raise RuntimeError(f"ngspice failed on the lane's power-up; see {folder / 'powerup.log'}")
+    plot = raw.read_raw(folder / "powerup.raw")
+    if plot.time[-1] < 0.99 * POWER_UP:
+        raise RuntimeError(f"the power-up stopped at {plot.time[-1] * 1e9:.1f} ns")
     lines = []
-    for name in plot.vectors:
-        if not name.startswith("v(") and not name.startswith("xb."):
-            continue
+    for name, values in plot.vectors.items():
         net = name[2:-1] if name.startswith("v(") else name
-        if net.startswith("xb."):
-            target = "xlane.xbias." + net[3:]
-        elif net in ("bias", "vcas", "c2c_vcas", "enh"):
-            target = "xlane." + net
-        else:
+        if name == "time" or "#" in net or net.startswith("i(") or "_src" in net or "board" in net:
             continue
-        lines.append(f".nodeset v({target})={float(plot[name][-1]):.5g}")
-    if not any("xlane.bias)" in line for line in lines):
-        raise RuntimeError("the bias start-up gave no bias line voltage")
+        lines.append(f".nodeset v({net})={float(values[-1]):.6g}")
+    if not any(line.startswith(".nodeset v(xlane.bias)") for line in lines):
+        raise RuntimeError("the power-up saved no bias line voltage")
     return lines
 
 
@@ -299,7 +317,8 @@ def simulate(setup, folder, header, netlist):
     saved = sorted(set(flat.saved_vectors(devices)) | {
         "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(vdd_lane)", "v(vcc_lane)",
         "v(vdd_board)", "v(vcc_board)", "i(vmeter_vcc)", "i(vmeter_vdd)"})
-    text = deck(setup, header, netlist, saved, bias_nodesets(folder, header, netlist))
+    print("lane: powering up with the clocks parked", flush=True)
+    text = deck(setup, header, netlist, saved, powerup_nodesets(setup, folder, header, netlist))
     (folder / "lane.sp").write_text(text)
     print(f"lane: {len(devices)} stressed devices, {len(saved)} saved vectors, "
           f"{setup.words} words, stop {setup.stop * 1e9:.1f} ns", flush=True)

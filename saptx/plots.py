@@ -1,0 +1,65 @@
+"""Eye plot of a lane run"""
+
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+from saptx import lane, measure, prbs, raw
+
+LANE_RAW = Path("build/signoff/saptx.sim.lane/spec/lane/typ/lane.raw")
+
+
+def fold(time, volts, latency, first, count, unit_interval, points=64):
+    """Traces of two UIs each, centred on the sampling instant of every compared bit."""
+    offsets = np.linspace(-unit_interval, unit_interval, 2 * points + 1)
+    traces = []
+    for bit in range(first, first + count):
+        instant = latency + bit * unit_interval
+        traces.append(np.interp(instant + offsets, time, volts))
+    return offsets, np.array(traces)
+
+
+def eye_plot(raw_path, png_path, words=7):
+    """Write the far-end eye of the typical long-channel lane run as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    plot = raw.read_raw(raw_path, plot="Transient Analysis (linearized)")
+    stop = lane.T0 + words * lane.WORD_PERIOD
+    if plot.time[-1] < stop * 0.999:
+        raise ValueError(f"{raw_path} ends at {plot.time[-1] * 1e9:.2f} ns, before the {words}-word run's end")
+    sent = prbs.prbs7(lane.SETUPS["long"].seed, 32 * words)
+    far = plot["v(rxp)"] - plot["v(rxn)"]
+    settle = stop - (lane.PRBS7_PERIOD + 4) * lane.UI
+    check = measure.compare_bits(plot.time, far, lane.UI, sent, settle=settle, count=lane.PRBS7_PERIOD,
+                                 **lane.latency_search(settle, len(sent)))
+    height = measure.eye_height_mv(plot.time, far, lane.UI, sent, check)
+    width = measure.eye_width_ui(plot.time, far, lane.UI, sent, check)
+    offsets, traces = fold(plot.time, far, check.latency, check.first, check.bits_compared, lane.UI)
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(offsets / lane.UI, traces.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+    axes.set_xlabel("time from sampling instant (UI)")
+    axes.set_ylabel("far-end differential (mV)")
+    axes.set_title(f"Long channel, typ, schematic: {check.bits_compared} bits, "
+                   f"{check.bit_errors} errors\neye {height:.0f} mV, {width:.2f} UI", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    print(f"wrote {png_path}: eye {height:.1f} mV, {width:.3f} UI over {check.bits_compared} bits")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the typical long-channel eye of the last lane run.")
+    parser.add_argument("folder", type=Path, help="where the PNG goes")
+    parser.add_argument("--raw", type=Path, default=LANE_RAW)
+    args = parser.parse_args(argv)
+    if not args.raw.is_file():
+        raise SystemExit(f"{args.raw} is missing: run `make lane` first")
+    eye_plot(args.raw, args.folder / "eye_long_typ.png")
+
+
+if __name__ == "__main__":
+    main()
