@@ -175,35 +175,9 @@ Xload7 s7p s7n ckp ckn lq7p lq7n bias vccl 0 cml_latch
 .meas tran vlv_c1n_ds MAX par('v(xfront.xc2c1.einb)-v(xfront.xc2c1.src)') FROM=3.2n TO=19.6n
 .meas tran vlv_c1n_gs MAX par('v(xfront.yb1)-v(xfront.xc2c1.src)') FROM=3.2n TO=19.6n
 .meas tran vlv_c1n_gb MAX v(xfront.yb1) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_ma0 MAX v(xfront.xsel0.ma0) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_ma0_low MAX par('{vdd}-v(xfront.xsel0.ma0)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_mba0 MAX v(xfront.xsel0.mba0) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_mba0_low MAX par('{vdd}-v(xfront.xsel0.mba0)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_sa0 MAX v(xfront.xsel0.sa0) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_sa0_low MAX par('{vdd}-v(xfront.xsel0.sa0)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_qa0 MAX v(xfront.xsel0.qa0) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_qa0_low MAX par('{vdd}-v(xfront.xsel0.qa0)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_qna0 MAX v(xfront.xsel0.qna0) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_qna0_low MAX par('{vdd}-v(xfront.xsel0.qna0)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0a MAX v(xfront.xsel0.fa0a) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0a_low MAX par('{vdd}-v(xfront.xsel0.fa0a)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0b MAX v(xfront.xsel0.fa0b) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0b_low MAX par('{vdd}-v(xfront.xsel0.fa0b)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0c MAX v(xfront.xsel0.fa0c) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0c_low MAX par('{vdd}-v(xfront.xsel0.fa0c)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0d MAX v(xfront.xsel0.fa0d) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_fa0d_low MAX par('{vdd}-v(xfront.xsel0.fa0d)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_wt0 MAX v(xfront.xsel0.wt0) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_wt0_low MAX par('{vdd}-v(xfront.xsel0.wt0)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_wt0a MAX v(xfront.xsel0.wt0a) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_wt0a_low MAX par('{vdd}-v(xfront.xsel0.wt0a)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_wt0b MAX v(xfront.xsel0.wt0b) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_wt0b_low MAX par('{vdd}-v(xfront.xsel0.wt0b)') FROM=3.2n TO=19.6n
-.meas tran vlv_s0_nph270 MAX v(xfront.xsel0.nph270) FROM=3.2n TO=19.6n
-.meas tran vlv_s0_nph270_low MAX par('{vdd}-v(xfront.xsel0.nph270)') FROM=3.2n TO=19.6n
+* sel4's own stress is taken over every device from a saved run with saptx.measure,
+* because its inner nodes are not ports
 .meas tran lv_cmos2cml_vmax_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(vlv_c0p_db,vlv_c0p_dg),vlv_c0p_gd),vlv_c0p_ds),vlv_c0p_gs),vlv_c0p_gb),vlv_c0n_db),vlv_c0n_dg),vlv_c0n_gd),vlv_c0n_ds),vlv_c0n_gs),vlv_c0n_gb),vlv_c1p_db),vlv_c1p_dg),vlv_c1p_gd),vlv_c1p_ds),vlv_c1p_gs),vlv_c1p_gb),vlv_c1n_db),vlv_c1n_dg),vlv_c1n_gd),vlv_c1n_ds),vlv_c1n_gs),vlv_c1n_gb)'
-.meas tran lv_sel4_vmax_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(vlv_s0_ma0,vlv_s0_ma0_low),vlv_s0_mba0),vlv_s0_mba0_low),vlv_s0_sa0),vlv_s0_sa0_low),vlv_s0_qa0),vlv_s0_qa0_low),vlv_s0_qna0),vlv_s0_qna0_low),vlv_s0_fa0a),vlv_s0_fa0a_low),vlv_s0_fa0b),vlv_s0_fa0b_low),vlv_s0_fa0c),vlv_s0_fa0c_low),vlv_s0_fa0d),vlv_s0_fa0d_low),vlv_s0_wt0),vlv_s0_wt0_low),vlv_s0_wt0a),vlv_s0_wt0a_low),vlv_s0_wt0b),vlv_s0_wt0b_low),vlv_s0_nph270),vlv_s0_nph270_low)'
-.meas tran lv_mos_vmax_v param='max(lv_cmos2cml_vmax_v,lv_sel4_vmax_v)'
 
 * supply currents over four whole cycles
 .meas tran ivdd_avg AVG i(Vvdd) FROM=6.4n TO=19.2n

@@ -28,6 +28,42 @@ Lane deck meters read the wrong sign
    wants a supply's own current, which ngspice reports negative, so the lane
    bench negates its meters' readings.
 
+Lane operating point failed at three corners
+   After the dcc and bias changes the lane's operating point failed at typ,
+   slow_cold and fast_cold, with every gmin and source stepping method and
+   with nodesets on the bias block alone. The bandgap core has a second,
+   zero-current state, and the HBT self-heating model met NaN on the first
+   guess. The lane bench now powers the lane up for 1 us with every clock
+   parked (supplies ramped over 100 ns, a 1e12 ohm shunt on every node so
+   that floating nodes keep a leakage path) and gives the end state of that
+   run as nodesets to the lane's own operating point, which then converges by
+   gmin stepping.
+
+Rail bounced by 100 mV with 400 pF of decoupling
+   The first typical lane run showed the on-chip 1.2 V rail moving between
+   1.12 and 1.22 V, with a dip of about 80 mV at every ph0 edge. The logic's
+   edge charge of four lanes (about 43 pC in 0.5 ns) passed through the
+   damping resistor, because only 10% of the decoupling sat directly on the
+   rail. The decoupling is now 800 pF per lane with 20% direct and the rest
+   behind 1.8 ohm, a Q of 0.91 to 1.01 at 227 to 252 MHz (benches/rail_z.sp).
+
+dcc pair at 1.70 V of Vce
+   The dcc's input followers put its pair's emitters two Vbe below vcc, and
+   the first typical lane run found 1.70 V across the pair. Cascodes with
+   their base at vcc - 0.12 V brought every dcc HBT under 1.0 V in a block
+   bench, but with them the lane's operating point never converged, with any
+   stepping method, nodesets, a bleed on the cascode emitters or the cascode
+   bases on vcc. The dcc was returned to its version without cascodes, so the
+   lane runs, and the 1.70 V stays open in ``signoff/pending``.
+
+cmos2cml cascodes with the whole of vcc in standby
+   With the bias disabled, the cmos2cml cascode line went to gnd and the
+   cascodes saw 2.625 V of Vce at fast_cold (standby bench). The line is now
+   held at 0.72 vcc by a 200 kohm divider while disabled (1.51 V of Vce), and
+   its enabled level moved from vcc - 0.80 V to vcc - 0.70 V so that the
+   off-side cascode, which carries only its emitter bleed, stays under 1.6 V
+   at the cold corners.
+
 Serialiser
 ----------
 
@@ -84,6 +120,99 @@ Self-heating shows as group delay at 100 MHz
 
 Output stage
 ------------
+
+Tail sink at 0.22 V
+   The ten-unit sink gives 0.80 to 0.87 mA with its drain at 0.22 V, because
+   the unit's overdrive is about 0.3 V. The same W/L at l=2u held 0.98 to
+   1.01 mA from 0.34 V, but its drain capacitance recharged through the pair
+   after every edge, with 12% overshoot and 0.326 V of transient Vbc at typ,
+   so the unit's own size was kept.
+
+Output cascode at Nx=8
+   At 16 mA the cascode went into high injection and the vcas window at
+   108 ohm closed to one point at slow_hot (Vbc 0.303 V). Nx=16 widened the
+   window by about 48 mV, at the cost of 33 to 52 fF of collector capacitance.
+
+Termination capacitance rose with the code
+   An off leg hangs its switch's drain on the pad through the leg resistor.
+   With 160 um switches this reached 73 fF at the slow_cold 108 ohm code;
+   switches at 0.6 times that width give 51 fF.
+
+Trim range
+   A 2.5% step could not reach 46 ohm per side at slow_hot, because the
+   switches' on-resistance rises 1.5 times there. The step is about 3% now.
+
+level_up too slow
+   With 0.5u/2u pMOS the output had not fallen 2.8 ns after the input at
+   slow_hot. At 1u/1u it switches in 0.5 to 1.5 ns.
+
+DR6 bench figures split
+   Solver notes on stderr split the figure lines, so the bench prints every
+   figure after its last analysis.
+
+Front end
+---------
+
+cmos2cml tail starved at slow_cold
+   With an 8 um input pair the sources sat at 0.31 V at vdd 1.08 V, because
+   ss cold needs about 0.7 V of Vgs at 300 uA. A 32 um pair gives 0.41 V.
+
+cmos2cml off-side emitter floated up
+   The off-side cascode emitter floated to the cascode base less a leakage
+   Vbe, 1.39 V at 125 C and 2.625 V with the bias disabled. A vdd-gated
+   sg13_hv bleed on each emitter and a lower cascode base fixed it.
+
+Gate coupling lifted the cmos2cml drains
+   A rising input gate starts below threshold, because the sources sit about
+   0.6 V up, so its Cgd lifted the drain while the cascode could not pull it
+   down: 1.52 to 1.59 V at typ. 10 fF neutralising cap_cmim from each drain to
+   the opposite gate and a bleed of about 10 uA bring the drain to 1.00 to
+   1.20 V.
+
+TSPC flip-flops bootstrapped
+   The first sel4 used TSPC flip-flops, which bootstrapped their floating
+   third-stage nodes to 1.35 V at typ. Static master-slave flip-flops replaced
+   them.
+
+sel4 too slow
+   The first sel4 gave 0.48 to 0.60 ns from window edge to CML output at typ,
+   with a four-high NAND4 pull-down and ph270 carrying twice the load of the
+   other phases. A larger phase buffer, a wider NAND4 and local clock
+   inverters gave 0.30 to 0.54 ns at every corner.
+
+Front-end bench started with no window open
+   With every phase low at t = 0 no window was open, both cmos2cml inputs
+   started low and the tails were off. ph180 and ph270 now start high, as in
+   steady state.
+
+sel4 at 1.45 V in the lane
+   In the first typical lane run 223 of 1586 sg13_lv devices, all in sel4,
+   exceeded 1.32 V (worst 1.452 V): floating mid-stack nodes in the
+   clocked-inverter feedback and the NAND stacks were kicked past the rails by
+   gate edges. sel4 was redesigned with 108 devices instead of 188:
+   transmission-gate latches with a weak keeper on the storage node, two
+   buffer inverters between each keeper loop and the mux, and a
+   transmission-gate window tree driven by the phases. Its block bench gives
+   1.26 V at typ and 1.31 V at fast_cold on a clean rail.
+
+sel4 feedback inverter and storage node kicks
+   A separate feedback inverter behind a feedback gate reached 99 mV past
+   the rails at typ, and keeper latches with 0.3 um gates reached 107 mV
+   below ground at fast_cold from the closing gate's channel charge. A keeper
+   driving the storage node directly, 0.15 um gates and a 2.0/1.2 um storage
+   inverter fixed both. A keeper of l 0.3 um then held the latches at
+   fast_cold against a weakly passed high level, so the keeper is l 0.6 um.
+
+sel4 mux charge and output load
+   With the leaf taken from the storage inverter, the ph90 switch dumped mux
+   charge into the storage node, 60 to 70 mV past the rail, and a single 9 um
+   output inverter on the mux node made that charge large. Two buffer
+   inverters before each leaf and a two-stage output buffer fixed it.
+
+sel4 operating point at slow_cold
+   With 6.0/3.6 um leaf inverters the slow_cold operating point of the front
+   end failed, naming an HBT in cmos2cml. The present sizes converge, but
+   only through gmin stepping.
 
 Bias, duty-cycle corrector and decoupling
 -----------------------------------------
@@ -156,6 +285,10 @@ Fit stopped at its iteration limit
 
 Measurements
 ------------
+
+Measures skipped with a raw file in batch mode
+   ``ngspice -b -r`` skips every ``.meas`` in batch mode with a raw file
+   named. The benches use a ``.control`` section with ``run`` and ``write``.
 
 Inverted polarity gave fewer errors than expected
    A PRBS7 read inverted was expected to give about 63 errors, but a kit run

@@ -124,5 +124,7 @@ bias                  ports ``enh``, ``cmos2cml_vcas``            vcc-level enab
 cmos2cml              port ``vcas``                               cascode base from ``cmos2cml_vcas``
 cml_latch, cml_mux    parameters ``tail`` (units), ``load`` (l)   one cell serves 0.4, 0.8 and 1.5 mA
 clk_buffer            parameter ``size``                          5 mA for 5 GHz, 2 mA for the others
-decap                 parameter ``units`` (100 pF each)           4 on vdd, 1 on vcc
+decap                 parameter ``units`` (100 pF each)           8 on vdd, 1 on vcc
+tx_output (parent)    ``en_main0..15``, ``en_post0..5``,          one enable per segment; a termination
+                      ``en_pre0..2``, ``code3..code0``            code bit high turns its leg off
 ====================  ==========================================  ============================================

@@ -272,9 +272,7 @@ def powerup_deck(setup, header, netlist):
                   f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=8",
                   f"Xnbr{index}_decap_vcc vcc_chip 0 decap units=1"]
 
-    # give nodes that float during the ramp a leakage path; without it the HBT
-    # self-heating model met NaN during the ramp
-    parts += [".options method=gear reltol=1e-3 rshunt=1e12", ".save all", f".tran 1n {POWER_UP:.3e}",
+    parts += [".options method=gear reltol=1e-3", ".save all", f".tran 1n {POWER_UP:.3e}",
               ".control", "set filetype=binary", "run", "write powerup.raw", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
