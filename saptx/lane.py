@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -78,9 +79,13 @@ def pulse(name, plus, minus, low, high, delay, edge_2080, period, duty=0.5):
     return f"{name} {plus} {minus} PULSE({low} {high} {start:.6e} {full:.6e} {full:.6e} {width:.6e} {period:.6e})"
 
 
-def supply_ramp(value):
+# power-up attempts, tried in this order: supply ramp time and shunt to gnd on every node
+POWER_UP_TRIES = [(100e-9, None), (100e-9, 1e12), (300e-9, None), (300e-9, 1e12), (1e-6, None), (1e-6, 1e12)]
+
+
+def supply_ramp(value, ramp=RAMP):
     """A level that rises with the supplies over the power-up ramp."""
-    return f"PWL(0 0 {RAMP:.3e} {{{value}}})"
+    return f"PWL(0 0 {ramp:.3e} {{{value}}})"
 
 
 def cml_clock(name, period, edge_2080):
@@ -253,26 +258,44 @@ def stress_devices(header, netlist, folder):
     return flat.flatten(str(top), title=True)
 
 
-def powerup_deck(setup, header, netlist):
+def without_self_heating(netlist, folder):
+    """A copy of the cells with every npn13G2 instance's self-heating turned off.
+
+    Only the power-up and standby ramps use it. On a ramp the kit's HBT
+    self-heating model met NaN at every corner, while the lane's own run keeps
+    the full model.
+    """
+    text = Path(netlist).read_text()
+    lines = [line + " selft=0" if re.match(r"(?i)^x\S*\s.*\bnpn13g2\b", line) else line
+             for line in text.split("\n")]
+    if not any(line.endswith(" selft=0") for line in lines):
+        raise RuntimeError(f"{netlist} has no npn13G2 instance to change")
+    path = folder / "cells_ramp.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def powerup_deck(setup, header, netlist, ramp=RAMP, shunt=None):
     """The lane powering up with every clock and input parked, run until its bias has settled."""
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     parts = [f"* SAPTX lane power-up over {setup.channel}",
              f".include {header}", f".include {netlist}", f".include {kit_cells}"]
     parts += [f".include {ROOT / path}" for path in PARENTS + [f"lane/{setup.channel}.sp"]]
-    parts += [rails().replace("0 {vcc}", f"0 {supply_ramp('vcc')}").replace("0 {vdd}", f"0 {supply_ramp('vdd')}")]
+    parts += [rails().replace("0 {vcc}", f"0 {supply_ramp('vcc', ramp)}").replace("0 {vdd}", f"0 {supply_ramp('vdd', ramp)}")]
     for name in ("ck5g", "ck2g5", "ck1g25"):
-        parts += [f"V{name}p {name}_srcp 0 {supply_ramp('vcc-0.25')}", f"V{name}n {name}_srcn 0 {supply_ramp('vcc')}",
+        parts += [f"V{name}p {name}_srcp 0 {supply_ramp('vcc-0.25', ramp)}", f"V{name}n {name}_srcn 0 {supply_ramp('vcc', ramp)}",
                   f"R{name}p {name}_srcp {name}p 50", f"R{name}n {name}_srcn {name}n 50"]
     parts += [f"R{name} {name} 0 100" for name in ("ph0", "ph90", "ph180", "ph270")]
     parts += [f"Rd{index} dflop{index} 0 100" for index in range(32)]
     parts += [flops(), top_instance(setup), f"Xchannel txp txn rxp rxn {setup.channel}", far_end()]
     for index in range(len(setup.neighbour_seeds)):
-        parts += [f"Inbr{index}_vdd vdd_chip 0 PWL(0 0 {RAMP:.3e} 5e-3)",
-                  f"Inbr{index}_vcc vcc_chip 0 PWL(0 0 {RAMP:.3e} 74e-3)",
+        parts += [f"Inbr{index}_vdd vdd_chip 0 PWL(0 0 {ramp:.3e} 5e-3)",
+                  f"Inbr{index}_vcc vcc_chip 0 PWL(0 0 {ramp:.3e} 74e-3)",
                   f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=8",
                   f"Xnbr{index}_decap_vcc vcc_chip 0 decap units=1"]
 
-    parts += [".options method=gear reltol=1e-3", ".save all", f".tran 1n {POWER_UP:.3e}",
+    options = ".options method=gear reltol=1e-3" + (f" rshunt={shunt:g}" if shunt else "")
+    parts += [options, ".save all", f".tran 1n {ramp + POWER_UP:.3e}",
               ".control", "set filetype=binary", "run", "write powerup.raw", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -287,14 +310,25 @@ def powerup_nodesets(setup, folder, header, netlist):
     """
     from saptx import raw
 
-    (folder / "powerup.sp").write_text(powerup_deck(setup, header, netlist))
-    result = subprocess.run(["ngspice", "-b", "powerup.sp", "-o", "powerup.log"], cwd=folder,
-                            stdout=subprocess.DEVNULL)
-    if result.returncode != 0 or not (folder / "powerup.raw").is_file():
-        raise RuntimeError(f"ngspice failed on the lane's power-up; see {folder / 'powerup.log'}")
-    plot = raw.read_raw(folder / "powerup.raw")
-    if plot.time[-1] < 0.99 * POWER_UP:
-        raise RuntimeError(f"the power-up stopped at {plot.time[-1] * 1e9:.1f} ns")
+    # try each ramp in turn; the kit's HBT self-heating model can meet NaN on a ramp
+    plot = None
+    for attempt, (ramp, shunt) in enumerate(POWER_UP_TRIES):
+        name = f"powerup{attempt}"
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+        cells = without_self_heating(netlist, folder)
+        (folder / f"{name}.sp").write_text(
+            powerup_deck(setup, header, cells, ramp, shunt).replace("write powerup.raw", f"write {name}.raw"))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                                stdout=subprocess.DEVNULL)
+        if result.returncode == 0 and (folder / f"{name}.raw").is_file():
+            candidate = raw.read_raw(folder / f"{name}.raw")
+            if candidate.time[-1] >= 0.99 * (ramp + POWER_UP):
+                plot = candidate
+                print(f"lane: power-up {attempt} settled (ramp {ramp * 1e9:.0f} ns, shunt {shunt})", flush=True)
+                break
+        print(f"lane: power-up {attempt} failed (ramp {ramp * 1e9:.0f} ns, shunt {shunt}); see {name}.log", flush=True)
+    if plot is None:
+        raise RuntimeError(f"every power-up attempt failed; see {folder}/powerup*.log")
     lines = []
     for name, values in plot.vectors.items():
         net = name[2:-1] if name.startswith("v(") else name
