@@ -33,11 +33,13 @@ Lane operating point failed at three corners
    slow_cold and fast_cold, with every gmin and source stepping method and
    with nodesets on the bias block alone. The bandgap core has a second,
    zero-current state, and the HBT self-heating model met NaN on the first
-   guess. The lane bench now powers the lane up for 1 us with every clock
-   parked (supplies ramped over 100 ns, a 1e12 ohm shunt on every node so
-   that floating nodes keep a leakage path) and gives the end state of that
-   run as nodesets to the lane's own operating point, which then converges by
-   gmin stepping.
+   guess. The lane bench now powers the lane up with every clock parked and
+   gives the end state of that run as nodesets to the lane's own operating
+   point. The ramps themselves met the same NaN (in the dcc input followers,
+   the clock buffers and the output cascode) at one corner or another, so the
+   power-up runs with the HBTs' self-heating off and tries a fixed list of
+   ramps in turn (100, 300 and 1000 ns, each without and with a 1e12 ohm
+   shunt on every node). The lane's own run keeps the full model.
 
 Rail bounced by 100 mV with 400 pF of decoupling
    The first typical lane run showed the on-chip 1.2 V rail moving between
@@ -58,7 +60,8 @@ dcc pair at 1.70 V of Vce
 
 cmos2cml cascodes with the whole of vcc in standby
    With the bias disabled, the cmos2cml cascode line went to gnd and the
-   cascodes saw 2.625 V of Vce at fast_cold (standby bench). The line is now
+   cascodes saw 2.625 V of Vce at fast_cold (standby bench, whose ramp also
+   runs the HBTs without self-heating, since they carry almost no current). The line is now
    held at 0.72 vcc by a 200 kohm divider while disabled (1.51 V of Vce), and
    its enabled level moved from vcc - 0.80 V to vcc - 0.70 V so that the
    off-side cascode, which carries only its emitter bleed, stays under 1.6 V

@@ -53,7 +53,8 @@ Findings of the architecture review
      - Kit flip-flops clocked by ph0 drive d[31:0] in the lane, a ph0-synchronous
        bench load stands for the rest of the logic (4 mW until the flow
        exists), the three neighbours carry the same, and ``decap`` puts
-       part of its cap_cmim behind a series rppd.
+       part of its cap_cmim behind a series rppd. After the first lane run
+       the decoupling grew to 800 pF per lane, 20% of it direct.
      - The lane bench (``vdd_bounce_mv`` at every corner, row ``rail_bounce``)
        and ``benches/rail_z.sp`` (the rail's impedance, its peak and Q).
    * - DR5

@@ -67,9 +67,11 @@ CML levels
 * The predriver swings 210 to 240 mV per side. 300 mV and a base-collector
   bias under 0.3 V cannot both hold with its input at vcc.
 * ``clk_buffer`` takes its input at CML data levels, so ``dcc`` drives it
-  straight from its collector loads. ``dcc`` has input emitter followers and
-  its pair sits under cascodes whose base is vcc - 0.12 V, which keeps its
-  HBTs under 1.0 V of Vce. Without the cascodes the pair saw 1.70 V at typ.
+  straight from its collector loads. ``dcc`` has input emitter followers,
+  which keep its pair's base-collector bias negative at every code but put the
+  pair's emitters two Vbe below vcc, so the pair sees up to 1.70 V of Vce at
+  typ. Cascodes fixed that in a block bench, but the lane's operating point
+  then failed, so the cascodes are out and the row stays open.
 
 Front end
 ---------
@@ -77,14 +79,19 @@ Front end
 * cmos2cml uses a 32 um sg13_lv nMOS pair, whose sources sit at 0.40 V at
   slow_cold with vdd 60 mV low (benches/cmos2cml_slow.sp), under npn13G2
   cascodes on ``cmos2cml_vcas``, with about 10 uA of bleed on each cascode
-  emitter so that the off side cannot float up.
-* sel4 is built of static flip-flops with local clock inverters, so every
-  phase sees the same load.
+  emitter so that the off side cannot float up. ``cmos2cml_vcas`` sits 0.67
+  to 0.73 V below vcc, and a 200 kohm divider holds it at 0.72 vcc when the
+  bias is disabled.
+* sel4 is built of transmission-gate latches with a weak keeper on each
+  storage node and a transmission-gate window tree, 108 devices, so no node
+  floats between two off devices.
 
 Lane bench
 ----------
 
-Four lanes share one on-chip rail of each supply, and each lane reaches the
+The lane first runs with every clock parked while its supplies ramp, and the
+end of that run starts its operating point, because the operating point alone
+failed at several corners. Four lanes share one on-chip rail of each supply, and each lane reaches the
 board through its own 1 nH pin. The three neighbours are current sources with
 the planned currents (74 mA on vcc, 5 mA on vdd), the logic's 4 mW as a
 ph0-synchronous charge, and each phase edge's selector charge scaled by the
