@@ -1,9 +1,10 @@
 Final mux AC, final latch source, one predriver load
-* cells: final_mux, spiral_fm (build/spice/spirals.sp), predriver, spiral_pd
+* cells: final_mux, spiral_fm (build/spice/spirals.sp), predriver, spiral_pd, ffe_segment, output_cascode
 * post: python3 -m saptx.ac $SIGNOFF_DIR/final_mux_ac.txt
 
 * supplies
 Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
 
 * bias line, one diode-connected unit
 * The 1 Mohm is the bench source's own output resistance. Without a DC path
@@ -36,10 +37,33 @@ Xdut ap an bp bn ckp ckn yp yn bias vcc 0 final_mux
 Cwp yp 0 8f
 Cwn yn 0 8f
 
-* load: one predriver with its output wiring
+* load: one predriver, which drives its FFE bank of 16 enabled segments
 Xpd yp yn pdp pdn bias vcc 0 predriver
 Cpdp pdp 0 20f
 Cpdn pdn 0 20f
+Xseg1 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg2 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg3 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg4 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg5 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg6 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg7 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg8 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg9 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg10 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg11 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg12 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg13 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg14 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg15 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+Xseg16 pdp pdn casp casn vdd bias vcc 0 ffe_segment
+
+* shared cascode into 50 ohm per side
+* vcas stands in for the replica's line near vcc - 0.37 V
+Xcas casp casn padp padn vcas vcc 0 output_cascode
+Vcas vcas 0 {vcc-0.37}
+XRtp vcc padp 0 rppd w=24u l=4.6u b=0
+XRtn vcc padn 0 rppd w=24u l=4.6u b=0
 
 .control
 ac dec 50 10meg 100g

@@ -39,7 +39,7 @@ def eye_plot(raw_path, png_path, words=7):
     width = measure.eye_width_ui(plot.time, far, lane.UI, sent, check)
     offsets, traces = fold(plot.time, far, check.latency, check.first, check.bits_compared, lane.UI)
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     axes.plot(offsets / lane.UI, traces.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
     axes.set_xlabel("time from sampling instant (UI)")
     axes.set_ylabel("far-end differential (mV)")
