@@ -120,8 +120,9 @@ Cases from the second review
      - Every tail sink under an HBT pair is an sg13_hv nMOS (unit
        ``sg13_hv_nmos w=16u l=1u``), so no thin-oxide device touches a node that
        follows vcc when the bias is off.
-     - ``benches/bias_op.sp`` with en low; the standby row of the project's own
-       configuration (see ``signoff/pending`` while it is open).
+     - The standby bench with en low at every corner, rows
+       ``standby_hbt_stress`` and ``standby_lv_mos_stress`` of the project's
+       own configuration (met: at most 1.51 V and 1.26 V).
    * - S2
      - No row holds the routed logic's d[31:0] to the 1.4 ns that sel4's capture
        needs, so a 2.5 ns path at slow passes every row.
@@ -178,24 +179,29 @@ no simulation.
      - The off-side cmos2cml cascode carries only its 10 uA bleed, so its Vbe
        at -40 C is about 0.84 V and its Vce reaches 1.58 to 1.67 V.
      - medium
-     - Hold ``cmos2cml_vcas`` near vcc - 0.70 V at every corner.
-     - The lane's ``hbt_vce_max_v`` at the cold corners.
+     - ``cmos2cml_vcas`` now sits 0.67 to 0.73 V below vcc (bias_op bench).
+       The hotter drain this gives the cmos2cml input pair reached 1.34 V
+       drain to bulk in the typical lane run, so the sg13_lv row is open.
+     - The lane's ``hbt_vce_max_v`` and ``lv_mos_vmax_v``; the cmos2cml
+       cascodes are no longer the largest Vce at any corner run.
    * - C4
      - With en low, ``cmos2cml_vcas`` goes to gnd and the cascode collectors
        to vcc, so the cascodes see 2.4 to 2.6 V of Vce with their bases held
        low.
      - low
-     - Open. Keep the line at its enabled level from a passive divider while
-       disabled, without lifting the sg13_lv drains over 1.32 V.
-     - The standby bench (``standby.hbt_vce_max_v`` with en low).
+     - Fixed. A 200 kohm divider holds the line at 0.72 vcc while disabled.
+     - The standby bench: 1.23 to 1.51 V of Vce and 1.14 to 1.26 V on
+       sg13_lv devices at the four corners (rows ``standby_hbt_stress`` and
+       ``standby_lv_mos_stress``).
    * - C5
      - Four lanes' logic charge (42.7 pC) lands on one ph0 edge. With 20% of
        the decoupling direct, the droop is 51 to 69 mV for pulses of 400 to
        100 ps, and with rppd 14% high the peak moves to 289 MHz.
      - high
-     - Checked on transistors in the lane (``vdd_bounce_mv`` at every corner,
-       with the logic's charge as a 0.5 ns triangle). If it misses, more of
-       each unit goes direct (30 pF direct, 70 pF behind 14 to 16 ohm).
+     - Open. The lane gives 60.0 mV at typ, 59.1 mV at slow_cold and
+       61.0 mV at fast_cold with the logic's charge as a 0.5 ns triangle. The
+       next step is more of each unit direct (30 pF direct, 70 pF behind 14
+       to 16 ohm), checked against the Q of 1.5.
      - The lane's ``rail_bounce`` row; ``benches/rail_z.sp``.
    * - C6
      - At slow_hot the 100 ohm code is 2. A one-step error ends the search at

@@ -37,7 +37,33 @@ No layout has been drawn, so nothing is extracted, and no model figure exists
 yet. Only `signoff`'s verdict SIGNOFF PASS is a sign-off; the rows not met are
 listed, with their best figures, in [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+Figures are from `signoff run signoff/saptx.toml` (benches `lane`, `standby`,
+`predriver_ac` and `final_mux_ac`, one run per corner), on schematics. A dash
+means not measured.
+
+| Row (specification) | Limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | lane does not start | 0 of 127 | 0 of 127 |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 180 mV | - | 155 mV | 221 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | - | 0.83 UI | 0.84 UI |
+| 1.2 V rail bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 60.0 mV (miss) | - | 59.1 mV | 61.0 mV (miss) |
+| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.68 V (miss) | - | 1.81 V (miss) | 1.79 V (miss) |
+| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.34 V (miss) | - | 1.26 V | 1.35 V (miss) |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.9 pJ/bit | - | 16.6 pJ/bit | 24.3 pJ/bit |
+| Predriver gain peaking (`predriver_ac.peaking_db`) | at most 0.5 dB | 0.036 dB | 0.021 dB | 0.037 dB | 0.056 dB |
+| Predriver group-delay rise (`predriver_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`) | at least 8 GHz | 7.9 GHz | 6.2 GHz | 7.2 GHz | 10.1 GHz |
+| Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.014 dB | - | - | 0.021 dB |
+| Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | - | - | 0 ps |
+| Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.40 V | 1.23 V | 1.39 V | 1.51 V |
+| Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.20 V | 1.14 V | 1.26 V |
+
+The final mux rows at slow_hot and slow_cold come from the CI log of the same
+run. The model, the short-channel lane, the termination and duty-cycle loops,
+the logic and its flow are not built yet, so their rows stand in
+`signoff/pending`. At slow_hot the lane does not start: every power-up ramp
+met NaN in the kit's HBT self-heating model and the operating point alone
+fails there.
 
 The PRBS rows compare exactly one PRBS7 period (127 bits) after the pipeline
 has filled. A run of 127 bits proves no low error rate, and ngspice's devices
@@ -85,12 +111,26 @@ which are committed and must not change).
 
 ## Benches and CPU time
 
-CPU_TABLE
+Wall time of each run in the `signoff run` above, eight cores shared by every
+bench. The lane and standby runs are single-threaded ngspice, so their wall
+time is close to their CPU time.
 
-The lane bench first runs the lane for 1 us with every clock parked while the
+| Bench | Runs | Time each | Simulated span |
+|---|---|---|---|
+| lane | 4 corners | 25 to 37 min (slow_hot fails after 7 min of power-up attempts) | 1.1 to 2 us of power-up, then 23.4 ns |
+| standby | 4 corners | 0.5 to 3 min | 0.3 to 1.2 us |
+| predriver_ac, final_mux_ac | 4 corners each | 1 to 2 s | AC, 10 MHz to 100 GHz |
+| fault `predriver_spiral_flat` | predriver_ac at 4 corners | 4 s in all | |
+
+The architecture's target for the lane is 400 CPU seconds a corner, so the
+lane runs about five times over it. The cost is the sg13_lv PSP devices:
+about 25 ms per Newton iteration for the whole lane.
+
+The lane bench first powers the lane up with every clock parked while the
 supplies ramp, because the operating point alone did not converge at every
-corner, and then starts its own operating point from that state. It then runs
-7 words (23.4 ns) of PRBS7 and measures the last 127 bits.
+corner, and starts its own operating point from the end of that run. It tries
+a fixed list of ramps in turn. It then runs 7 words (23.4 ns) of PRBS7 and
+measures the last 127 bits.
 
 ## Fixed codes
 
