@@ -182,8 +182,9 @@ no simulation.
      - ``cmos2cml_vcas`` now sits 0.67 to 0.73 V below vcc (bias_op bench).
        The hotter drain this gives the cmos2cml input pair reached 1.34 V
        drain to bulk in the typical lane run, so the sg13_lv row is open.
-     - The lane's ``hbt_vce_max_v`` and ``lv_mos_vmax_v``; the cmos2cml
-       cascodes are no longer the largest Vce at any corner run.
+     - The lane's ``hbt_vce_max_v`` and ``lv_mos_vmax_v``. The lane prints
+       only the worst device, which was the dcc's pair at every corner run,
+       so the cascodes' own Vce is not reported yet.
    * - C4
      - With en low, ``cmos2cml_vcas`` goes to gnd and the cascode collectors
        to vcc, so the cascodes see 2.4 to 2.6 V of Vce with their bases held
