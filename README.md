@@ -53,13 +53,13 @@ means not measured.
 | Predriver gain peaking (`predriver_ac.peaking_db`) | at most 0.5 dB | 0.036 dB | 0.021 dB | 0.037 dB | 0.056 dB |
 | Predriver group-delay rise (`predriver_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`) | at least 8 GHz | 7.9 GHz | 6.2 GHz | 7.2 GHz | 10.1 GHz |
-| Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.014 dB | - | - | 0.021 dB |
-| Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | - | - | 0 ps |
+| Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.014 dB | 0.009 dB | 0.014 dB | 0.021 dB |
+| Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.40 V | 1.23 V | 1.39 V | 1.51 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.20 V | 1.14 V | 1.26 V |
 
-The final mux rows at slow_hot and slow_cold come from the CI log of the same
-run. The model, the short-channel lane, the termination and duty-cycle loops,
+The final mux rows come from the clean-clone run of `.ci/run`, whose
+figures for every other row above were the same. The model, the short-channel lane, the termination and duty-cycle loops,
 the logic and its flow are not built yet, so their rows stand in
 `signoff/pending`. At slow_hot the lane does not start: every power-up ramp
 met NaN in the kit's HBT self-heating model and the operating point alone
@@ -122,8 +122,10 @@ time is close to their CPU time.
 | predriver_ac, final_mux_ac | 4 corners each | 1 to 2 s | AC, 10 MHz to 100 GHz |
 | fault `predriver_spiral_flat` | predriver_ac at 4 corners | 4 s in all | |
 
-The architecture's target for the lane is 400 CPU seconds a corner, so the
-lane runs about five times over it. The cost is the sg13_lv PSP devices:
+`.ci/run` on a clean clone took 34 minutes on eight cores, of which the
+specification check took 1968 s; its unit tests (127) took 12 s. The
+architecture's target for the lane is 400 CPU seconds a corner, so the lane
+runs about five times over it. The cost is the sg13_lv PSP devices:
 about 25 ms per Newton iteration for the whole lane.
 
 The lane bench first powers the lane up with every clock parked while the
