@@ -7,6 +7,12 @@ kept with its failing case, its severity, the fix, and the bench or test that
 covers it. A finding whose part is not built yet says so, and its part stands
 in ``signoff/pending``.
 
+The benches named here as ``benches/*.sp``, other than ``predriver_ac.sp`` and
+``final_mux_ac.sp``, are design benches. They were run during design, outside
+CI, at the corners that ``doc/design_notes.rst`` and the plan changes give
+(``cmos2cml_slow.sp`` at slow_cold only, as its finding asks). The lane,
+standby and AC benches run in CI through ``signoff``.
+
 Findings of the architecture review
 -----------------------------------
 
