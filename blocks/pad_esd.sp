@@ -1,13 +1,13 @@
 * Output pad and ESD
 
-.subckt pad_esd pad vcc gnd
+.subckt pad_esd pad vcc vss
 
 * ESD diodes to both rails, about 95 fF at the pad's bias
-XDup vcc pad gnd diodevdd_4kv
-XDdn vcc pad gnd diodevss_4kv
+XDup vcc pad vss diodevdd_4kv
+XDdn vcc pad vss diodevss_4kv
 
 * pad metal, wire load estimate: 60 um square TopMetal2 pad over substrate
 * The kit's bondpad model is empty. 105 fF brings the pad to 200 fF with the diodes.
-Cpad pad gnd 105f
+Cpad pad vss 105f
 
 .ends pad_esd

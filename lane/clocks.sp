@@ -1,30 +1,30 @@
 * Serialiser clock buffers
 
 .subckt clocks ck5gp ck5gn ck2g5p ck2g5n ck1g25p ck1g25n code5 code4 code3 code2 code1 code0
-+ clk5p clk5n clk2p clk2n clk1p clk1n bias vcc vdd gnd
++ clk5p clk5n clk2p clk2n clk1p clk1n bias vcc vdd vss
 
 * duty-cycle corrector ahead of the 5 GHz buffer
 * The 5 GHz buffer takes CML data levels (see clk_buffer), so the corrector
 * must drive it from its collector loads and not through followers.
-Xdcc ck5gp ck5gn dccp dccn code5 code4 code3 code2 code1 code0 bias vcc vdd gnd dcc
+Xdcc ck5gp ck5gn dccp dccn code5 code4 code3 code2 code1 code0 bias vcc vdd vss dcc
 
 * 5 GHz buffer, 5 mA for the final stage and the duty detector
-Xbuf5 dccp dccn clk5p clk5n bias vcc gnd clk_buffer size=5
+Xbuf5 dccp dccn clk5p clk5n bias vcc vss clk_buffer size=5
 
 * 2.5 and 1.25 GHz buffers, 2 mA each
-Xbuf2 ck2g5p ck2g5n clk2p clk2n bias vcc gnd clk_buffer size=2
-Xbuf1 ck1g25p ck1g25n clk1p clk1n bias vcc gnd clk_buffer size=2
+Xbuf2 ck2g5p ck2g5n clk2p clk2n bias vcc vss clk_buffer size=2
+Xbuf1 ck1g25p ck1g25n clk1p clk1n bias vcc vss clk_buffer size=2
 
 * corrector to buffer, wire load estimate of 50 um each
-Cw_dccp dccp gnd 8f
-Cw_dccn dccn gnd 8f
+Cw_dccp dccp vss 8f
+Cw_dccn dccn vss 8f
 
 * clock trunks to the stages, wire load estimate of 300 um each
-Cw_clk5p clk5p gnd 45f
-Cw_clk5n clk5n gnd 45f
-Cw_clk2p clk2p gnd 45f
-Cw_clk2n clk2n gnd 45f
-Cw_clk1p clk1p gnd 45f
-Cw_clk1n clk1n gnd 45f
+Cw_clk5p clk5p vss 45f
+Cw_clk5n clk5n vss 45f
+Cw_clk2p clk2p vss 45f
+Cw_clk2n clk2n vss 45f
+Cw_clk1p clk1p vss 45f
+Cw_clk1n clk1n vss 45f
 
 .ends clocks

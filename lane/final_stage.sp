@@ -1,54 +1,54 @@
 * Final stage, retiming latches and the three tap muxes
 
-.subckt final_stage evenp evenn oddp oddn ckp ckn prep pren mainp mainn postp postn bias vcc gnd
+.subckt final_stage evenp evenn oddp oddn ckp ckn prep pren mainp mainn postp postn bias vcc vss
 
 * even retiming chain
 * The first latch samples on the ck5g fall and each next one holds for
 * another half period, so every latch is one UI later than the one before.
-Xeven1 evenp evenn ckp ckn e1p e1n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xeven2 e1p e1n ckn ckp e2p e2n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xeven3 e2p e2n ckp ckn e3p e3n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven1 evenp evenn ckp ckn e1p e1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven2 e1p e1n ckn ckp e2p e2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
 
 * dummy, loads even3 as even3 loads even2
-Xeven4 e3p e3n ckn ckp e4p e4n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven4 e3p e3n ckn ckp e4p e4n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
 
 * odd retiming chain
-Xodd1 oddp oddn ckp ckn o1p o1n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xodd2 o1p o1n ckn ckp o2p o2n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xodd3 o2p o2n ckp ckn o3p o3n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xodd4 o3p o3n ckn ckp o4p o4n bias vcc gnd cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd1 oddp oddn ckp ckn o1p o1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd2 o1p o1n ckn ckp o2p o2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd3 o2p o2n ckp ckn o3p o3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd4 o3p o3n ckn ckp o4p o4n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
 
 * tap muxes, even bit first, each one UI after the one before
-Xmux_pre e1p e1n o2p o2n ckn ckp prep pren bias vcc gnd final_mux
-Xmux_main e2p e2n o3p o3n ckp ckn mainp mainn bias vcc gnd final_mux
-Xmux_post e3p e3n o4p o4n ckn ckp postp postn bias vcc gnd final_mux
+Xmux_pre e1p e1n o2p o2n ckn ckp prep pren bias vcc vss final_mux
+Xmux_main e2p e2n o3p o3n ckp ckn mainp mainn bias vcc vss final_mux
+Xmux_post e3p e3n o4p o4n ckn ckp postp postn bias vcc vss final_mux
 
 * local clock spread, wire load estimate of 300 um per side past 11 gates
-Cw_ckp ckp gnd 45f
-Cw_ckn ckn gnd 45f
+Cw_ckp ckp vss 45f
+Cw_ckn ckn vss 45f
 
 * latch to latch and latch to mux wires, wire load estimate of 30 um each
-Cw_o1p o1p gnd 5f
-Cw_o1n o1n gnd 5f
-Cw_e1p e1p gnd 5f
-Cw_e1n e1n gnd 5f
-Cw_e2p e2p gnd 5f
-Cw_e2n e2n gnd 5f
-Cw_e3p e3p gnd 5f
-Cw_e3n e3n gnd 5f
-Cw_o2p o2p gnd 5f
-Cw_o2n o2n gnd 5f
-Cw_o3p o3p gnd 5f
-Cw_o3n o3n gnd 5f
-Cw_o4p o4p gnd 5f
-Cw_o4n o4n gnd 5f
+Cw_o1p o1p vss 5f
+Cw_o1n o1n vss 5f
+Cw_e1p e1p vss 5f
+Cw_e1n e1n vss 5f
+Cw_e2p e2p vss 5f
+Cw_e2n e2n vss 5f
+Cw_e3p e3p vss 5f
+Cw_e3n e3n vss 5f
+Cw_o2p o2p vss 5f
+Cw_o2n o2n vss 5f
+Cw_o3p o3p vss 5f
+Cw_o3n o3n vss 5f
+Cw_o4p o4p vss 5f
+Cw_o4n o4n vss 5f
 
 * outputs to the predrivers, wire load estimate of 50 um each
-Cw_prep prep gnd 8f
-Cw_pren pren gnd 8f
-Cw_mainp mainp gnd 8f
-Cw_mainn mainn gnd 8f
-Cw_postp postp gnd 8f
-Cw_postn postn gnd 8f
+Cw_prep prep vss 8f
+Cw_pren pren vss 8f
+Cw_mainp mainp vss 8f
+Cw_mainn mainn vss 8f
+Cw_postp postp vss 8f
+Cw_postn postn vss 8f
 
 .ends final_stage

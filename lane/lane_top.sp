@@ -5,58 +5,58 @@
 + ck1g25p ck1g25n dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 pre_en2 pre_en1 pre_en0 post_en5 post_en4
 + post_en3 post_en2 post_en1 post_en0 main_en15 main_en14 main_en13 main_en12 main_en11
 + main_en10 main_en9 main_en8 main_en7 main_en6 main_en5 main_en4 main_en3 main_en2 main_en1
-+ main_en0 trim3 trim2 trim1 trim0 en txp txn vcc vdd gnd
++ main_en0 trim3 trim2 trim1 trim0 en txp txn vcc vdd vss
 
 * bias and decoupling
-Xbias en bias vcas vcc vdd gnd enh c2c_vcas bias
-Xdecap_vdd vdd gnd decap units=8
-Xdecap_vcc vcc gnd decap units=1
+Xbias en bias vcas vcc vdd vss enh c2c_vcas bias
+Xdecap_vdd vdd vss decap units=8
+Xdecap_vcc vcc vss decap units=1
 
 * clocks
 Xclocks ck5gp ck5gn ck2g5p ck2g5n ck1g25p ck1g25n dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 clk5p clk5n
-+ clk2p clk2n clk1p clk1n bias vcc vdd gnd clocks
++ clk2p clk2n clk1p clk1n bias vcc vdd vss clocks
 
 * 32:8 in CMOS, then CML 8:4, 4:2 and the final stage
 Xfront d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + d24 d25 d26 d27 d28 d29 d30 d31 ph0 ph90 ph180 ph270 s0p s0n s1p s1n s2p s2n s3p s3n s4p
-+ s4n s5p s5n s6p s6n s7p s7n bias c2c_vcas vcc vdd gnd ser32to8
++ s4n s5p s5n s6p s6n s7p s7n bias c2c_vcas vcc vdd vss ser32to8
 Xser84 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n clk1p clk1n f0p f0n
-+ f1p f1n f2p f2n f3p f3n bias vcc gnd ser8to4
-Xser42 f0p f0n f1p f1n f2p f2n f3p f3n clk2p clk2n evenp evenn oddp oddn bias vcc gnd
++ f1p f1n f2p f2n f3p f3n bias vcc vss ser8to4
+Xser42 f0p f0n f1p f1n f2p f2n f3p f3n clk2p clk2n evenp evenn oddp oddn bias vcc vss
 + ser4to2
-Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc gnd final_stage
+Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc vss final_stage
 
 * stream wiring between the stages, wire load estimates of 100 um each
-Cw_f0p f0p gnd 15f
-Cw_f0n f0n gnd 15f
-Cw_f1p f1p gnd 15f
-Cw_f1n f1n gnd 15f
-Cw_f2p f2p gnd 15f
-Cw_f2n f2n gnd 15f
-Cw_f3p f3p gnd 15f
-Cw_f3n f3n gnd 15f
-Cw_evenp evenp gnd 15f
-Cw_evenn evenn gnd 15f
-Cw_oddp oddp gnd 15f
-Cw_oddn oddn gnd 15f
+Cw_f0p f0p vss 15f
+Cw_f0n f0n vss 15f
+Cw_f1p f1p vss 15f
+Cw_f1n f1n vss 15f
+Cw_f2p f2p vss 15f
+Cw_f2n f2n vss 15f
+Cw_f3p f3p vss 15f
+Cw_f3n f3n vss 15f
+Cw_evenp evenp vss 15f
+Cw_evenn evenn vss 15f
+Cw_oddp oddp vss 15f
+Cw_oddn oddn vss 15f
 
 * predrivers, one for each tap
-Xpd_pre prep pren drv_prep drv_pren bias vcc gnd predriver
-Xpd_main mainp mainn drv_mainp drv_mainn bias vcc gnd predriver
-Xpd_post postp postn drv_postp drv_postn bias vcc gnd predriver
+Xpd_pre prep pren drv_prep drv_pren bias vcc vss predriver
+Xpd_main mainp mainn drv_mainp drv_mainn bias vcc vss predriver
+Xpd_post postp postn drv_postp drv_postn bias vcc vss predriver
 
 * final mux to predriver, wire load estimate of 60 um each
-Cw_prep prep gnd 10f
-Cw_pren pren gnd 10f
-Cw_mainp mainp gnd 10f
-Cw_mainn mainn gnd 10f
-Cw_postp postp gnd 10f
-Cw_postn postn gnd 10f
+Cw_prep prep vss 10f
+Cw_pren pren vss 10f
+Cw_mainp mainp vss 10f
+Cw_mainn mainn vss 10f
+Cw_postp postp vss 10f
+Cw_postn postn vss 10f
 
 * FFE banks, cascode, termination and pads
 Xout drv_mainp drv_mainn drv_postp drv_postn drv_prep drv_pren main_en0 main_en1 main_en2
 + main_en3 main_en4 main_en5 main_en6 main_en7 main_en8 main_en9 main_en10 main_en11
 + main_en12 main_en13 main_en14 main_en15 post_en0 post_en1 post_en2 post_en3 post_en4
-+ post_en5 pre_en0 pre_en1 pre_en2 trim3 trim2 trim1 trim0 vcas bias txp txn vcc vdd gnd
++ post_en5 pre_en0 pre_en1 pre_en2 trim3 trim2 trim1 trim0 vcas bias txp txn vcc vdd vss
 + tx_output
 .ends saptx_lane
