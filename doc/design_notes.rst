@@ -67,6 +67,16 @@ cmos2cml cascodes with the whole of vcc in standby
    off-side cascode, which carries only its emitter bleed, stays under 1.6 V
    at the cold corners.
 
+Channel netlist check failed on a fresh machine
+   On a new machine with newer numpy and scipy wheels, the regenerated short
+   channel differed from the committed netlist: its 0.5 mohm series resistors
+   moved by 30% and every other element by about 0.1%, while its loss moved
+   by less than 0.001 dB. The least-squares fit is not unique in those
+   elements. ``make channels`` and the unit test now compare the committed
+   netlist with a fresh fit by its nodes, its delay (within 0.1 ps) and its
+   insertion loss with pads up to 20 GHz (within 0.01 dB), and the netlists
+   were left as committed.
+
 Serialiser
 ----------
 

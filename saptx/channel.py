@@ -372,6 +372,82 @@ def write_netlists(folder):
         print(f"wrote {path}")
 
 
+def read_netlist(text, fitted):
+    """The channel that a written netlist describes, taken from its p-side ladder.
+
+    fitted gives the name, lengths and delay, which the netlist only restates.
+    """
+    values = {}
+    line_delay = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        if fields[0] == "T_p":
+            delays = [field for field in fields if field.upper().startswith("TD=")]
+            if len(delays) != 1:
+                raise ValueError(f"unparsed line: {line!r}")
+            line_delay = float(delays[0][3:])
+            continue
+        kind, _, stem = fields[0].partition("_")
+        if not stem.startswith("p"):
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"unparsed netlist line: {line!r}")
+        values.setdefault(int(stem[1:]), {})[kind] = float(fields[3])
+    if not values or line_delay is None:
+        raise ValueError("no p-side ladder or line in the netlist")
+    sections = []
+    for index in sorted(values):
+        element = values[index]
+        try:
+            sections.append(Section(
+                r_dc=element["Rdc"], r_skin=element.get("Rskin", 0.0), l_skin=element.get("Lskin", 0.0),
+                l=element["L"], c=element["C"], g=1 / element["Rg"] if "Rg" in element else 0.0,
+                r_dielectric=element.get("Rdiel", 0.0), c_dielectric=element.get("Cdiel", 0.0)))
+        except KeyError as missing:
+            raise ValueError(f"section {index} lacks {missing}") from None
+    ladder = sum(math.sqrt(section.l * section.c) for section in sections)
+    return Channel(fitted.name, fitted.length, fitted.loss_db, fitted.connector_length,
+                   tuple(sections), ladder + line_delay)
+
+
+def same_channel(text, fitted, tolerance_db=0.01):
+    """True where a written netlist has the fitted channel's nodes and, within tolerance_db, its loss.
+
+    The least-squares fit is not unique in every element: on another numpy or
+    LAPACK build the short channel's 0.5 mohm series resistors moved by 30%
+    while its loss moved by less than 0.001 dB. The netlist is therefore
+    compared by its structure, its delay and its insertion loss up to 20 GHz.
+    """
+    fresh = netlist(fitted, "python3 -m saptx.channel lane/")
+    structure = [line.split()[:3] for line in text.splitlines() if line and not line.startswith("*")]
+    if structure != [line.split()[:3] for line in fresh.splitlines() if line and not line.startswith("*")]:
+        return False
+    written = read_netlist(text, fitted)
+    if abs(written.delay - fitted.delay) > 0.1e-12:
+        return False
+    frequency = np.linspace(10e6, 20e9, 400)
+    difference = insertion_loss_db(written, frequency, PAD_CAPACITANCE, PAD_CAPACITANCE) - \
+        insertion_loss_db(fitted, frequency, PAD_CAPACITANCE, PAD_CAPACITANCE)
+    return bool(np.max(np.abs(difference)) <= tolerance_db)
+
+
+def check_netlists(folder):
+    """Compare the committed netlists in folder with the ones the fit gives now."""
+    folder = Path(folder)
+    stale = []
+    for name in CHANNELS:
+        path = folder / f"channel_{name}.sp"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        if same_channel(path.read_text(), channel(name)):
+            print(f"{path} is current")
+        else:
+            stale.append(str(path))
+    return stale
+
+
 def plot(path):
     import matplotlib
     matplotlib.use("Agg")
@@ -405,6 +481,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m saptx.channel", description="Write the channel models.")
     parser.add_argument("folder", nargs="?", help="folder for channel_long.sp and channel_short.sp")
     parser.add_argument("--plot", metavar="PNG", help="write the insertion-loss plot")
+    parser.add_argument("--check", action="store_true", help="compare the folder's netlists instead of writing them")
     args = parser.parse_args(argv)
     if not args.folder and not args.plot:
         parser.error("give a folder, --plot, or both")
@@ -416,10 +493,16 @@ def main(argv=None):
               f"at {TARGET_FREQUENCY / 1e9:g} GHz, fit within {fit_error_db(model):.2f} dB, "
               f"line delay {model.line_delay * 1e12:.1f} ps")
 
-    if args.folder:
+    if args.folder and args.check:
+        stale = check_netlists(args.folder)
+        if stale:
+            print(f"stale channel netlists: {', '.join(stale)}")
+            return 1
+    elif args.folder:
         write_netlists(args.folder)
     if args.plot:
         plot(args.plot)
+    return 0
 
 
 if __name__ == "__main__":
