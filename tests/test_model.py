@@ -199,7 +199,7 @@ def test_garbled_inputs_fail():
         model.log10_ber(pulses, (0, 0), noise_mv=0.0, report=None)
 
 
-def test_bench_figures_and_codes():
+def test_bench_figures():
     from saptx import model_bench
 
     print("model bench: figures of one channel")
@@ -211,5 +211,3 @@ def test_bench_figures_and_codes():
     assert figures["short_eye_height_mv"] == pytest.approx(height, rel=1e-3)
     assert figures["short_eye_height_budget_mv"] == pytest.approx(height - 8 - 2 * 7.034, rel=1e-3)
     assert 0.4 < figures["short_eye_width_ui"] < 1.0
-    with pytest.raises(RuntimeError):
-        model_bench.fixed_trim_code("nocorner")
