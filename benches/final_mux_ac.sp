@@ -13,6 +13,12 @@ Ibias vcc bias 100u
 Rbias vcc bias 1meg
 XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
 
+* starting levels for the operating point
+* At 125 C with vcc 2.625 V the HBT self-heating model meets NaN during gmin
+* stepping from zero and the operating point fails. The levels are those of the
+* typical corner.
+.nodeset v(bias)=1 v(yp)={vcc-0.12} v(yn)={vcc-0.12} v(pdp)={vcc-1.14} v(pdn)={vcc-1.14}
+
 * input a: final latch output, its 155 ohm rppd load per side at mid swing
 Vap srcap 0 dc {vcc-0.125} ac 0.5
 Van srcan 0 dc {vcc-0.125} ac 0.5 180

@@ -10,6 +10,12 @@ Vdd vdd 0 {vdd}
 Ibias vcc bias 100u
 XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 
+* starting levels for the operating point
+* At 125 C with vcc 2.625 V the HBT self-heating model meets NaN during gmin
+* stepping from zero and the operating point fails. The levels are those of the
+* typical corner.
+.nodeset v(bias)=1 v(outp)={vcc-1.14} v(outn)={vcc-1.14}
+
 * source: final_mux output, taken as its 160 ohm rppd load per side (an
 * equivalent source impedance) at the middle of the CML data levels
 Vsp srcp 0 dc {vcc-0.125} ac 0.5
