@@ -13,7 +13,7 @@ XQ1 ln ckp le vss npn13G2 Nx=1
 XQ2 lp ckn le vss npn13G2 Nx=1
 XRlp lt lp vss rppd w=2u l=4.55u b=0    ; 625 ohm, 250 mV swing
 XRln lt ln vss rppd w=2u l=4.55u b=0
-XRshift vcc lt vss rppd w=4u l=8.97u b=0    ; 600 ohm, keeps Vce under 1.45 V
+XRshift vcc lt vss rppd w=4u l=13.58u b=0    ; 900 ohm, keeps Vce under 1.5 V
 XMt le bias vss vss sg13_hv_nmos w=16u l=1u ng=2 m=4 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 
 * limiter to filter, wire load estimate of 30 um each
@@ -21,14 +21,14 @@ Cw_lp lp vss 5f
 Cw_ln ln vss 5f
 
 * Pre-filter and divider
-* Each limiter output is scaled by 0.45 and filtered ahead of the chopper, so the
+* Each limiter output is scaled by 0.477 and filtered ahead of the chopper, so the
 * switches pass a DC level and carry no DC current. The divider keeps the sg13_lv
-* comparator inputs near 0.96 V, and under 1.2 V when the bias is off and the
+* comparator inputs near 0.96 V, and under 1.26 V when the bias is off and the
 * limiter's collectors sit at vcc.
-XR1p lp ap vss rppd w=2u l=424u b=0    ; 55 kohm, wide for matching
-XR2p ap vss vss rppd w=2u l=346.9u b=0    ; 45 kohm
-XR1n ln an vss rppd w=2u l=424u b=0
-XR2n an vss vss rppd w=2u l=346.9u b=0
+XR1p lp ap vss rppd w=2u l=403.2u b=0    ; 52.3 kohm, wide for matching
+XR2p ap vss vss rppd w=2u l=367.7u b=0    ; 47.7 kohm
+XR1n ln an vss rppd w=2u l=403.2u b=0
+XR2n an vss vss rppd w=2u l=367.7u b=0
 XCap ap vss cap_cmim w=11.5u l=11.5u    ; 0.2 pF, tau 5 ns
 XCan an vss cap_cmim w=11.5u l=11.5u
 

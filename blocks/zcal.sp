@@ -50,7 +50,7 @@ XRs rep rref vss rppd w=1u l=21.4u b=0
 * Sum network
 * sense = (rep + rref) / 2.5 and ref = vcc / 2.5, so sense - ref has the sign of
 * the reference drop less the replica drop, whatever the series resistor and the
-* supply. The 100 kohm legs to vss keep both near 1 V for the sg13_lv preamp. Rc
+* supply. The 100 kohm legs to vss keep both near 1 V for the preamp. Rc
 * returns the current that the sense leg takes to vss, so the replica and the
 * reference carry the same current.
 XRa1 rep sense vss rppd w=2u l=385.5u b=0    ; 50 kohm, wide for matching
@@ -61,11 +61,14 @@ XRb2 ref vss vss rppd w=2u l=385.5u b=0
 XRbg ref vss vss rppd w=2u l=771u b=0
 XRc vcc rref vss rppd w=1u l=893.5u b=0      ; 231 kohm
 
-* Preamp, gain about 9
+* Preamp, gain about 4.5
 * Large input devices, because the kit gives npn13G2 a 10% area mismatch per
-* device, which would leave an HBT pair with several mV of offset.
-XMa pa sense ptail vss sg13_lv_nmos w=20u l=2u ng=2 as=1.7p ad=1.7p ps=22u pd=22u
-XMb pb ref ptail vss sg13_lv_nmos w=20u l=2u ng=2 as=1.7p ad=1.7p ps=22u pd=22u
+* device, which would leave an HBT pair with several mV of offset. The pair is
+* sg13_hv, because sense rises to about 2 vcc / 2.5 (2.1 V at fast_cold) when
+* rref is open. It is wide and short to keep at least the gain of the sg13_lv
+* pair it replaced, and its tail sits at 0.16 V at slow_cold.
+XMa pa sense ptail vss sg13_hv_nmos w=80u l=1u ng=8 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+XMb pb ref ptail vss sg13_hv_nmos w=80u l=1u ng=8 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 XMpt ptail bias vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; 50 uA
 XRpa vdd pa vss rppd w=1u l=46.2u b=0    ; 12 kohm
 XRpb vdd pb vss rppd w=1u l=46.2u b=0
