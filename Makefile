@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build spirals channels unit signoff test lane plots pending clean
+.PHONY: all deps build spirals channels unit signoff test lane model plots pending clean
 
 all: build
 
@@ -52,9 +52,16 @@ lane: build
 	  echo "lane: the run gave no figures; see build/lane-typ"; exit 1; fi; \
 	echo "== rows missed at typ"; grep "missed" build/lane-typ.log || echo "none"
 
+# typical model bench, both channels, for the bathtub plot
+model: build
+	@signoff sim signoff/saptx.toml model --corner typ --out build/model-typ > build/model-typ.log 2>&1; \
+	cat build/model-typ.log; \
+	if ! grep -q "^row " build/model-typ.log; then echo "model: the run gave no figures; see build/model-typ"; exit 1; fi
+
 plots: build
 	$(PYTHON) -m saptx.channel --plot doc/channel_loss.png
 	$(PYTHON) -m saptx.plots doc/
+	$(PYTHON) -m saptx.plots doc/ --bathtub
 
 clean:
 	rm -rf build spec

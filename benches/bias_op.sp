@@ -8,7 +8,14 @@ Vvccload vccload 0 pwl(0 0 50n {vcc})
 Ven enpin 0 pulse(0 {envalue} 200n 133p 133p 1 2)
 Ren enpin en 100
 
-Xdut en bias vcas vcc vdd 0 enh c2cvcas bias
+Xdut en rext bias vcas vcc vdd 0 enh c2cvcas c2cvclamp ffebias pred pred pred pred pred pred bias
+
+* external precision resistor of the absolute unit
+Rext rext 0 10k
+
+* FFE replica inputs on a divider of vcc near a predriver's high level
+XRpd1 vccload pred 0 rppd w=1u l=16u b=0
+XRpd2 pred 0 0 rppd w=1u l=24u b=0
 
 * Lane tails on the bias line
 * 556 units with their drains at 0.5 V stand for every tail except the FFE's 16 mA and
@@ -25,12 +32,14 @@ XRtp vccload padp 0 rppd w=20u l=3.5u b=0
 XRtn vccload padn 0 rppd w=20u l=3.5u b=0
 XQcp padp vcas emp 0 npn13G2 Nx=8
 XQcn padn vcas emn 0 npn13G2 Nx=8
-Xffep emp bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=80 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-Xffen emn bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=80 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xffep emp ffebias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=80 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xffen emn ffebias 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=80 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * Unit sink probe at a 0.5 V tail
 Vprobe probe 0 dc 0.5
 Xunit probe bias 0 0 sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Vffeprobe ffeprobe 0 dc 0.5
+Xffeunit ffeprobe ffebias 0 0 sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * Extra vcas load, stepped for the droop check
 Iextra vcas 0 pulse(0 0.3m 3u 10n 10n 1 2)
@@ -52,6 +61,11 @@ meas tran bias_vdd_current_ma_avg avg vdd_ma from=2.8u to=2.9u
 meas tran bias_v avg v(bias) from=2.8u to=2.9u
 let c2c_rel = v(c2cvcas) - v(vcc)
 meas tran cmos2cml_vcas_minus_vcc_v_avg avg c2c_rel from=2.8u to=2.9u
+meas tran cmos2cml_vclamp_v_avg avg v(c2cvclamp) from=2.8u to=2.9u
+meas tran rext_v_avg avg v(rext) from=2.8u to=2.9u
+meas tran ffe_bias_v_avg avg v(ffebias) from=2.8u to=2.9u
+let ffe_unit = -i(vffeprobe)*1e6
+meas tran ffe_unit_current_ua_avg avg ffe_unit from=2.8u to=2.9u
 meas tran cascode_ma avg load_ma from=2.8u to=2.9u
 meas tran vcas_loaded avg v(vcas) from=3.8u to=3.9u
 meas tran vcas_unloaded avg v(vcas) from=2.8u to=2.9u
@@ -106,6 +120,10 @@ echo "unit_current_ua = $&unit_current_ua_avg"
 echo "vcas_minus_vcc_v = $&vcas_minus_vcc_v_avg"
 echo "vcas_droop_mv = $&vcas_droop_mv"
 echo "cmos2cml_vcas_minus_vcc_v = $&cmos2cml_vcas_minus_vcc_v_avg"
+echo "cmos2cml_vclamp_v = $&cmos2cml_vclamp_v_avg"
+echo "rext_v = $&rext_v_avg"
+echo "ffe_bias_v = $&ffe_bias_v_avg"
+echo "ffe_unit_current_ua = $&ffe_unit_current_ua_avg"
 echo "bias_settle_ns = $&bias_settle_ns"
 echo "bias_vcc_current_ma = $&bias_vcc_current_ma_avg"
 echo "bias_vdd_current_ma = $&bias_vdd_current_ma_avg"

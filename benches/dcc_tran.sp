@@ -7,7 +7,14 @@ Vvccload vccload 0 dc {vcc}
 Vvccdcc vccdcc 0 dc {vcc}
 Ven en 0 dc {vdd}
 
-Xbias en bias vcas vcc vdd 0 enh c2cvcas bias
+Xbias en rext bias vcas vcc vdd 0 enh c2cvcas c2cvclamp ffebias pred pred pred pred pred pred bias
+
+* external precision resistor of the absolute unit
+Rext rext 0 10k
+
+* FFE replica inputs on a divider of vcc near a predriver's high level
+XRpd1 vcc pred 0 rppd w=1u l=16u b=0
+XRpd2 pred 0 0 rppd w=1u l=24u b=0
 
 * 5 GHz clock at CML data levels through 50 ohm, 25 ps 20-80% edges
 .param dutyin=0.5
@@ -43,6 +50,7 @@ set duties = ( 0.45 0.5 0.55 )
 
 * results live in shell variables, because every reset opens a new plot
 set vbcmax = -1
+set vcemax = 0
 set monotonic = 1
 foreach din $duties
   set first = 1
@@ -80,12 +88,34 @@ foreach din $duties
     meas tran cfall1 when vclk=0 fall=4
     meas tran crise4 when vclk=0 rise=7
     let clkduty = 100*(cfall1 - crise1)/((crise4 - crise1)/3)
-    let vbc = max(vecmax(v(xdut.basep) - v(dccn)), vecmax(v(xdut.basen) - v(dccp)))
-    echo "duty_in $din code $code: dcc_duty_pct $&duty clk_buffer_duty_pct $&clkduty swing $&swing vbc $&vbc"
 
-    * track the worst Vbc, the steps between listed codes and the end points
+    * every HBT of the corrector and the 5 GHz buffer
+    let vbc = vecmax(v(xdut.basep) - v(xdut.cascn))
+    let vbc = max(vbc, vecmax(v(xdut.basen) - v(xdut.cascp)))
+    let vbc = max(vbc, vecmax(v(xdut.cbase) - v(dccn)))
+    let vbc = max(vbc, vecmax(v(xdut.cbase) - v(dccp)))
+    let vbc = max(vbc, vecmax(v(inp) - v(vccdcc)))
+    let vbc = max(vbc, vecmax(v(inn) - v(vccdcc)))
+    let vbc = max(vbc, vecmax(v(dccp) - v(xbuf.loadn)))
+    let vbc = max(vbc, vecmax(v(dccn) - v(xbuf.loadp)))
+    let vbc = max(vbc, vecmax(v(xbuf.loadp) - v(vccload)))
+    let vce = vecmax(v(vccdcc) - v(xdut.basep))
+    let vce = max(vce, vecmax(v(vccdcc) - v(xdut.basen)))
+    let vce = max(vce, vecmax(v(xdut.cascn) - v(xdut.tail)))
+    let vce = max(vce, vecmax(v(xdut.cascp) - v(xdut.tail)))
+    let vce = max(vce, vecmax(v(dccn) - v(xdut.cascn)))
+    let vce = max(vce, vecmax(v(dccp) - v(xdut.cascp)))
+    let vce = max(vce, vecmax(v(xbuf.loadn) - v(xbuf.tail)))
+    let vce = max(vce, vecmax(v(xbuf.loadp) - v(xbuf.tail)))
+    let vce = max(vce, vecmax(v(vccload) - v(clkp)))
+    let vce = max(vce, vecmax(v(vccload) - v(clkn)))
+    echo "duty_in $din code $code: dcc_duty_pct $&duty clk_buffer_duty_pct $&clkduty swing $&swing vbc $&vbc vce $&vce"
+
+    * track the worst Vbc and Vce, the steps between listed codes and the end points
     let vbcworst = max($vbcmax, vbc)
     set vbcmax = "$&vbcworst"
+    let vceworst = max($vcemax, vce)
+    set vcemax = "$&vceworst"
     if $first = 1
       set dutylow = "$&duty"
       set codelow = $code
@@ -108,6 +138,7 @@ let dcc_vcc_current_ma = -1e3*dccsupply
 echo "dcc_vcc_current_ma = $&dcc_vcc_current_ma"
 echo "dcc_monotonic = $monotonic"
 echo "dcc_vbc_max_v = $vbcmax"
+echo "dcc_vce_max_v = $vcemax"
 echo "simulated span: 15 transient runs of 1.6 ns"
 .endc
 .end

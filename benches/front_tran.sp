@@ -9,7 +9,7 @@ Vvcc vcc 0 {vcc}
 Vvddl vddl 0 {vdd}
 Vvccl vccl 0 {vcc}
 
-* bias unit fed by a bench source until the bias block exists
+* bias unit fed by a bench source
 Ibias vccl bias 100u
 XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
@@ -19,6 +19,14 @@ XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XRvcas1 vccl cmos2cml_vcas 0 rppd w=0.5u l=32u b=0
 XRvcas2 cmos2cml_vcas 0 0 rppd w=0.5u l=64u b=0
 XCvcas cmos2cml_vcas 0 cap_cmim w=20u l=20u
+
+* clamp gate line, built as in the bias block from a bench current
+* The real bias block's own operating point fails at slow_hot, so the bench
+* keeps stand-ins with the same construction.
+Iclamp vccl cmos2cml_vclamp 20u
+XMclamp cmos2cml_vclamp cmos2cml_vclamp clampx 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=8.5p ad=8.5p ps=48.68u pd=48.68u
+XRclamp clampx 0 0 rppd w=0.5u l=105u b=0
+XCclamp cmos2cml_vclamp 0 cap_cmim w=20u l=20u
 
 * phases, 80 ps 20 to 80% edges through 100 ohm
 * ph180 and ph270 start high, as they would in steady state, so that window 3
@@ -82,7 +90,7 @@ Xff31 d31 dn31 clk db vddl vddl 0 sg13g2_dfrbp_1
 Xfront
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24
 + d25 d26 d27 d28 d29 d30 d31 ph0 ph90 ph180 ph270 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n
-+ s5p s5n s6p s6n s7p s7n bias cmos2cml_vcas vcc vdd 0 ser32to8
++ s5p s5n s6p s6n s7p s7n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd 0 ser32to8
 
 * 8:4 latch clock at CML clock levels through 50 ohm
 Vckp ckp_src 0 PULSE({vcc-1.075} {vcc-0.825} 0 66.7p 66.7p {400p-66.7p} 800p)

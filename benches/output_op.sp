@@ -10,12 +10,14 @@ Output stage operating point at Zout 108 and 92 ohm
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 
-* bias unit, diode-connected and fed by a bench current
-Ibias vcc bias dc 100u
-XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+* bias block with its external resistor
+* Its FFE replicas read the three predriver equivalents below.
+Xbias vdd rext bias vcas_bias vcc vdd 0 enh c2cvcas c2cvclamp ffe_bias pre_p pre_n main_p main_n
++ post_p post_n bias
+Rext rext 0 10k
 
-* cascode base at vcc - 0.37 V like the bias block's replica, through 200 ohm
-Vcasoff vcc vcas_src dc 0.37
+* cascode base through 200 ohm, set to the bias block's vcas and swept for its window
+Vcasoff vcc vcas_src dc 0.40
 Rcas vcas_src vcas 200
 
 * predriver equivalent
@@ -54,11 +56,13 @@ Itest txp txn dc 0
 Xout main_p main_n post_p post_n pre_p pre_n en_on en_on en_on en_on en_on
 + en_on en_on en_on en_on en_on en_on en_on en_on en_on
 + en_on en_on en_off en_off en_off en_off en_off en_off en_off
-+ en_off en_off code3 code2 code1 code0 vcas bias txp txn vcc vdd 0 tx_output
++ en_off en_off code3 code2 code1 code0 vcas ffe_bias txp txn vcc vdd 0 tx_output
 
 .control
 * declare before the first analysis, so that the vectors outlive each plot
 let vdd_level = 0
+let vcas_bias_offset = 0
+let ffe_ma = vector(2)
 let zout = vector(16)
 let trim = 0
 let trim_high = 15
@@ -91,6 +95,7 @@ let point_offset = 0
 
 op
 let vdd_level = v(vdd)
+let vcas_bias_offset = v(vcc) - v(vcas_bias)
 
 * sweep the trim code for Zout
 while trim < 16
@@ -133,9 +138,10 @@ while case < 2
   alter Vcode0 dc = vdd_level * (trim % 2)
   let zcase = zout[trim]
 
-* operating point at the nominal vcas
-  alter Vcasoff dc = 0.37
+* operating point at the bias block's vcas
+  alter Vcasoff dc = vcas_bias_offset
   op
+  let ffe_ma[case] = 1e3 * abs(@q.xout.xcascode.xqp.qnpn13g2[ie] + @q.xout.xcascode.xqn.qnpn13g2[ie])
   let vbc[0] = v(vcas) - v(txp)
   let vce[0] = v(txp) - v(xout.colp)
   let vbc[1] = v(vcas) - v(txn)
@@ -902,6 +908,11 @@ while case < 2
   echo "hbt predummy12_b vbc $&one_vbc vce $&one_vce"
   let case = case + 1
 end
+let figure = ffe_ma[0]
+echo "zout108_ffe_current_ma = $&figure"
+let figure = ffe_ma[1]
+echo "zout92_ffe_current_ma = $&figure"
+echo "vcas_bias_below_vcc_v = $&vcas_bias_offset"
 let figure = result[0]
 echo "zout108_code = $&figure"
 let figure = result[1]

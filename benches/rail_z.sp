@@ -1,28 +1,35 @@
 SAPTX 1.2 V rail impedance
 
-* Shared on-chip rail of four lanes
-* Each lane reaches the board rail through its own 1 nH pin and carries its own decap
-* and device capacitance. The board rail is held ideal, so the figures are the package
-* and the die alone. Pin resistance is left out, which overstates the Q.
-Vboard board 0 dc {vdd}
-* Merge the four 1 nH pins into one, because a loop of inductors has no DC solution.
-Lpins board rail 0.25n
+* Shared on-chip rails of four lanes
+* Each lane reaches the board through its own 1 nH pin on vdd, on vcc and on vss, and
+* carries its own decap and device capacitance. The board is held ideal, so the figures
+* are the package and the die alone. Pin resistance is left out, which overstates the Q.
+Vboard_vdd board_vdd 0 dc {vdd}
+Vboard_vcc board_vcc 0 dc {vcc}
+* Merge each rail's four 1 nH pins into one, because a loop of inductors has no DC solution.
+Lpins_vdd board_vdd rail 0.25n
+Lpins_vcc board_vcc vcc_rail 0.25n
+Lpins_vss vss 0 0.25n
 
-Xdecap0 rail 0 decap units=8
-Xdecap1 rail 0 decap units=8
-Xdecap2 rail 0 decap units=8
-Xdecap3 rail 0 decap units=8
+Xdecap0 rail vss decap units=8
+Xdecap1 rail vss decap units=8
+Xdecap2 rail vss decap units=8
+Xdecap3 rail vss decap units=8
+Xdecap_vcc0 vcc_rail vss decap units=1
+Xdecap_vcc1 vcc_rail vss decap units=1
+Xdecap_vcc2 vcc_rail vss decap units=1
+Xdecap_vcc3 vcc_rail vss decap units=1
 
 * Lane device capacitance on vdd, estimate of 50 pF a lane
 * (sel4 flops and selectors, phase buffers, comparators, cmos2cml inputs, kit flip-flops
 * of the logic and its well capacitance)
 .param cdevice=50p
-Cdevice rail 0 {4*cdevice}
+Cdevice rail vss {4*cdevice}
 
 * Test current, 1 A for the four lanes
-* The rail impedance seen from one lane is v(rail) with 1 A drawn by that lane. The
-* test source stands at the shared node, which is the same place.
-Itest 0 rail dc 0 ac 1
+* The rail impedance seen from one lane is v(rail) - v(vss) with 1 A drawn by that lane
+* from vdd into vss. The test source stands on the shared nodes, which is the same place.
+Itest rail vss dc 0 ac 1
 
 .control
 let run = 0
@@ -32,7 +39,7 @@ foreach cdev 50p 25p 100p
   ac dec 400 10meg 5g
 
   * measure the peak and its -3 dB band
-  let zmag = mag(v(rail))
+  let zmag = mag(v(rail) - v(vss))
   meas ac zpeak max zmag
   meas ac fpeak max_at zmag
   let threshold = zpeak/sqrt(2)

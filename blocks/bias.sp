@@ -1,9 +1,11 @@
 * Bias generator
 
-* Extra ports: enh is en shifted to vcc levels (vcc when enabled, vss when disabled), for
-* sg13_hv pMOS switches. cmos2cml_vcas is the cmos2cml cascode base, 0.74 to 0.83 V below
-* vcc over the corners (about 2/3 of vcc).
-.subckt bias en bias vcas vcc vdd vss enh cmos2cml_vcas
+* Extra ports: rext is the pin of the external precision resistor. enh is en shifted to vcc
+* levels (vcc when enabled, vss when disabled), for sg13_hv pMOS switches. cmos2cml_vcas and
+* cmos2cml_vclamp are the cmos2cml cascode base and drain clamp gate. ffe_bias is the FFE sink
+* gate, regulated by replica pairs on the three predriver outputs (pre_p to post_n).
+.subckt bias en rext bias vcas vcc vdd vss enh cmos2cml_vcas cmos2cml_vclamp ffe_bias
++ pre_p pre_n main_p main_n post_p post_n
 
 * Enable inverter
 XMeninvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,7 +46,7 @@ XCntail ntail vss cap_cmim w=10u l=10u
 * A weak pull-up holds kick high while na is low, and kick pulls pg down until the core
 * conducts. When disabled, Msd holds kick low against the pull-up. The pull-up gate sits
 * on vss, because on enb its long gate coupled the enable edge into kick (0.46 V below vss).
-XMsw kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsw kick vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsk kick na vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.34p ad=0.34p ps=4.34u pd=4.34u
 XMsd kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCkick kick vss cap_cmim w=10u l=10u
@@ -72,10 +74,11 @@ XMoffpd npd enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 * Bias line decoupling
 XCbias bias vss cap_cmim w=100u l=100u
 
-* vcas replica
-* A unit sink through 3.7 kohm gives vcc - 0.37 V. Both currents come from rppd ratios,
-* so the drop holds over the rppd corners.
-XRrep vcc nr vss rppd w=1u l=14u b=0
+* vcas replica of the pad's low level
+* The low pad sits the absolute FFE current times the calibrated termination below vcc,
+* a drop that follows neither rppd nor temperature. A unit sink through 4.0 kohm gives the
+* same kind of drop, because the unit follows 1/rppd, and puts vcas 0.40 V below vcc.
+XRrep vcc nr vss rppd w=1u l=15.2u b=0
 XMr1 vin vin nr nr sg13_hv_pmos w=20u l=0.5u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
 XMrs vin bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
@@ -89,11 +92,11 @@ XCvcas vcas vcc cap_cmim w=60u l=60u
 XMoffx nx enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMoffv vcas enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* cmos2cml cascode line, same replica and follower with a 7.3 kohm drop
-* The line sits 0.67 to 0.73 V below vcc. Lower, the off-side cascode, which carries
-* only its emitter bleed, saw more than 1.6 V of Vce at the cold corners.
-* The follower and its replica keep their wells on vcc.
-XRrep2 vcc nr2 vss rppd w=1u l=28u b=0
+* cmos2cml cascode line, same replica and follower with a 6.3 kohm drop
+* The line sits about 0.6 V below vcc. Lower, the off-side cascode, which carries only
+* its drain bleed, nears 1.6 V of Vce at fast_cold. The drain clamps, not this line,
+* keep the thin-oxide drains down. The follower and its replica keep their wells on vcc.
+XRrep2 vcc nr2 vss rppd w=1u l=24u b=0
 XMr2 vin2 vin2 nr2 vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
 XMrs2 vin2 bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMg1 nx2 vin2 cmos2cml_vcas vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
@@ -109,4 +112,76 @@ XMoffi2 vin2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * near vcc it would lift their emitters past 1.32 V on the thin-oxide input pair.
 XRdiv1 vcc cmos2cml_vcas vss rppd w=0.5u l=108u b=0
 XRdiv2 cmos2cml_vcas vss vss rppd w=0.5u l=277u b=0
+
+* Reference voltage
+* A copy of the core current into rppd gives 1.0 V, a fixed fraction of the bandgap
+* voltage. It sits on vcc, because the pin's amplifier needs the headroom.
+XMpv vref npd vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRv vref vss vss rppd w=0.5u l=92.2u b=0
+XCvref vref vss cap_cmim w=20u l=20u
+
+* Absolute unit, vref across rext
+* The amplifier holds the pin at vref, so Mx carries vref/rext (100 uA with 10.0 kohm).
+* Its tail comes from npd rather than the bias line, because the line settles about
+* 100 ns after the core and the loop must be up before the clocks start.
+XMpt ntd npd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMtd ntd ntd vss vss sg13_hv_nmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMot otail ntd vss vss sg13_hv_nmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMo1 oa rext otail vss sg13_hv_nmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMo2 og vref otail vss sg13_hv_nmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMo3 oa oa vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMo4 og oa vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMx rext og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=17p ad=17p ps=97.4u pd=97.4u
+XRz og ncz vss rppd w=1u l=3.6u b=0
+XCc ncz rext cap_cmim w=26u l=26u
+XMoffog og enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMofftd ntd enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Three copies of the absolute unit for the replicas
+XMpr ncr og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=3 as=17p ad=17p ps=97.4u pd=97.4u
+
+* Replica segments
+* Each is a tenth of an FFE segment: one emitter pair on a predriver's outputs over one
+* sink unit, with the collectors joined under a cascode on vcas as the segments' are.
+* The unit's drain sits where a segment's tail does, because 700 ohm takes off the pair's
+* smaller Vbe at a tenth of the current. The loop then sets ffe_bias so that the unit
+* carries exactly the absolute unit at the tail's own voltage. The FFE sinks are not
+* saturated at the cold corners, so a plain mirror would lose up to 8%.
+XQrpa nrc pre_p rta vss npn13G2 Nx=1
+XQrna nrc pre_n rta vss npn13G2 Nx=1
+XRda rta rsa vss rppd w=2u l=5u b=0
+XMra rsa ffe_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XQrpb nrc main_p rtb vss npn13G2 Nx=1
+XQrnb nrc main_n rtb vss npn13G2 Nx=1
+XRdb rtb rsb vss rppd w=2u l=5u b=0
+XMrb rsb ffe_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XQrpc nrc post_p rtc vss npn13G2 Nx=1
+XQrnc nrc post_n rtc vss npn13G2 Nx=1
+XRdc rtc rsc vss rppd w=2u l=5u b=0
+XMrc rsc ffe_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XQrc ncr vcas nrc vss npn13G2 Nx=2
+
+* FFE gate follower
+* ncr rises when the replicas sink less than three absolute units, and the follower
+* lifts ffe_bias. An HBT follower, because an sg13_hv nMOS there lost 0.3 V to body
+* effect and left the replica mirror without headroom at slow_cold. Its collector sits
+* 0.5 V under vcc to keep its Vce under 1.6 V at fast_cold. The 10 pF on ncr sets the
+* loop's dominant pole.
+XCcr ncr vss cap_cmim w=82u l=82u
+XRfc vcc nfc vss rppd w=1u l=19u b=0
+XCfc nfc vss cap_cmim w=20u l=20u
+XQfb nfc ncr ffe_bias vss npn13G2 Nx=1
+XMfbs ffe_bias bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XCffe ffe_bias vss cap_cmim w=60u l=60u
+XMoffcr ncr enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMoffffe ffe_bias enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cmos2cml drain clamp gate
+* 20 uA through a double-width copy of the clamp and 55 kohm puts each clamp's source
+* at about 1.1 V above vss when it carries its 10 uA bleed, whatever vcc and temperature.
+XMpc cmos2cml_vclamp npd vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcr cmos2cml_vclamp cmos2cml_vclamp nvx vss sg13_hv_nmos w=40u l=0.45u ng=4 as=8.5p ad=8.5p ps=48.68u pd=48.68u
+XRx nvx vss vss rppd w=0.5u l=105u b=0
+XCvclamp cmos2cml_vclamp vss cap_cmim w=20u l=20u
+XMoffvc cmos2cml_vclamp enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias

@@ -23,10 +23,21 @@ XRn vcc outn vss rppd w=3u l=2.27u b=0
 XCp outp vss cap_cmim w={cload} l={cload}
 XCn outn vss cap_cmim w={cload} l={cload}
 
-* Input pair
-XQ1 outn basep tail vss npn13G2 Nx=2
-XQ2 outp basen tail vss npn13G2 Nx=2
+* Input pair under cascodes
+* The followers put the pair's emitters two Vbe below vcc, so a bare pair saw 1.68 V
+* (typ) to 1.81 V (slow_cold) of Vce. The cascodes hold its collectors near vcc - 1.0 V.
+XQ1 cascn basep tail vss npn13G2 Nx=2
+XQ2 cascp basen tail vss npn13G2 Nx=2
+XQc1 outn cbase cascn vss npn13G2 Nx=2
+XQc2 outp cbase cascp vss npn13G2 Nx=2
 XMt tail bias vss vss sg13_hv_nmos w=16u l=1u ng=1 m=15 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Cascode base, one bias unit through 1.5 kohm
+* Both follow rppd, so the base sits 0.15 V below vcc at every corner. The cap ties it
+* to vcc so that it moves with the loads.
+XRcb vcc cbase vss rppd w=1u l=5.5u b=0
+XMcb cbase bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XCcb cbase vcc cap_cmim w=20u l=20u
 
 * Code buffers
 XIb0 code0 c0 cb0 vdd vss dcc_inv_pair

@@ -129,4 +129,25 @@ XMbmux_pren bmux_b bmux vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps
 XMbmux_outp yb bmux_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ 32 um cmos2cml input gate
 XMbmux_outn yb bmux_b vss vss sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u $ 32 um cmos2cml input gate
 
+* storage, buffer and output loads of the capture chain
+* Each inverter here overshot its rails by up to 57 mV when its input switched at
+* fast_cold, because it drove little more than its own Miller capacitance. These
+* loads take that to 33 mV. They sit off the window-to-output path.
+XCkslave0_nb slave0_nb vss cap_cmim w=3.6u l=3.6u
+XCkslave1_nb slave1_nb vss cap_cmim w=3.6u l=3.6u
+XCkretime2_nb retime2_nb vss cap_cmim w=3.6u l=3.6u
+XCkretime3_nb retime3_nb vss cap_cmim w=3.6u l=3.6u
+XCkslave0_b slave0_b vss cap_cmim w=2.6u l=2.6u
+XCkslave1_b slave1_b vss cap_cmim w=2.6u l=2.6u
+XCkretime2_b retime2_b vss cap_cmim w=2.6u l=2.6u
+XCkretime3_b retime3_b vss cap_cmim w=2.6u l=2.6u
+XCkslave0_n slave0_n vss cap_cmim w=3.2u l=3.2u
+XCkslave1_n slave1_n vss cap_cmim w=3.2u l=3.2u
+XCkretime2_n retime2_n vss cap_cmim w=3.2u l=3.2u
+XCkretime3_n retime3_n vss cap_cmim w=3.2u l=3.2u
+XCkmaster0_n master0_n vss cap_cmim w=3.2u l=3.2u
+XCkmaster1_n master1_n vss cap_cmim w=3.2u l=3.2u
+XCkmaster2_n master2_n vss cap_cmim w=3.2u l=3.2u
+XCkmaster3_n master3_n vss cap_cmim w=3.2u l=3.2u
+
 .ends sel4

@@ -41,6 +41,27 @@ Lane operating point failed at three corners
    ramps in turn (100, 300 and 1000 ns, each without and with a 1e12 ohm
    shunt on every node). The lane's own run keeps the full model.
 
+Lane stopped when the clocks started
+   Both typical lane runs with the absolute FFE unit stopped with "Timestep
+   too small" in the output cascode, 2.1 and 0.2 ns after the clocks started
+   at 400 ns, after the self-heating model's NaN note. In the second run
+   every bias line had settled (``ffe_bias`` 0.99 V, pads 0.57 V apart), so
+   the stop is numerical and lies in the lane bench's time step and
+   tolerances, not in a bias level.
+
+Attempts at the device stress rows
+   ``hbt_stress``: the first lanes gave 1.68 V (typ), 1.81 V (slow_cold) and
+   1.79 V (fast_cold) across the bare dcc pair. Cascodes at vcc - 0.12 V
+   brought the dcc under 1.0 V in a block bench, but that lane's operating
+   point failed. Cascodes at vcc - 0.15 V in a lane that starts from the
+   supply ramp give at most 1.14 V (typ), 1.05 V (slow_hot), 1.18 V
+   (slow_cold) and 1.20 V (fast_cold) over every dcc and 5 GHz buffer HBT
+   (``benches/dcc_tran.sp``), but no lane run with them has finished yet.
+   ``lv_mos_stress``: the first lane gave 1.34 V at typ (cmos2cml drain to
+   bulk) and 1.35 V at fast_cold (sel4). The drain clamps and the sel4 loads
+   of the notes under Front end are the fixes, with the block figures given
+   there. No lane run with them has finished yet.
+
 Rail bounced by 100 mV with 400 pF of decoupling
    The first typical lane run showed the on-chip 1.2 V rail moving between
    1.12 and 1.22 V, with a dip of about 80 mV at every ph0 edge. The logic's
@@ -49,14 +70,87 @@ Rail bounced by 100 mV with 400 pF of decoupling
    rail. The decoupling is now 800 pF per lane with 20% direct and the rest
    behind 1.8 ohm, a Q of 0.91 to 1.01 at 227 to 252 MHz (benches/rail_z.sp).
 
+Lane run as one transient
+   The power-up with its 2482 nodesets and the lane's own operating point cost
+   3204 CPU s at typ, and at slow_hot every power-up ramp stopped. The lane now
+   runs one transient with ``uic`` from the supply ramp to the last bit, with
+   the HBTs' self-heating on throughout. The supplies, the bench levels and
+   the neighbours' currents ramp from 0 over 100 ns, en rises at 120 ns, the
+   clocks stay parked until 900 ns and the data is launched from there. These
+   attempts led to it (hand runs of the lane deck, schematic):
+
+   =====================================================  ==================================================  ======
+   Settings                                               Outcome                                             CPU s
+   =====================================================  ==================================================  ======
+   slow_hot, maximum step 1 ns, en with the supplies      stopped at 62.7 ns, timestep too small in the       69
+                                                          output cascode after NaN in its self-heating
+   as above, en held low until 120 ns                     same stop at 62.7 ns                                62
+   slow_hot, maximum step 0.2 ns                          ramp passed; bias line at 0.65 V at 400 ns          192
+   typ, maximum step 0.2 ns, clocks from 400 ns           stopped 16.9 ns into the data, same NaN             1261
+   slow_hot, ramp with a corner every 0.5 ns, maximum     passed to 700 ns, 893 of 1222 points in the ramp    166
+   step 2 ns
+   as above, a corner every 1 ns                          passed at slow_hot (463 points in the ramp) and     92
+                                                          at typ, then stopped at typ at 70.5 ns once the
+                                                          dcd_detector was in the lane top
+   maximum step 2 ns into the clock start, PULSE or       stopped within 0.7 ns of the clock start at typ     220 to
+   tanh clocks, typ and slow_hot                          and slow_hot, each time after NaN in an HBT's       336
+                                                          self-heating
+   as above with method=trap                              stopped 1.6 ns after the clock start                267
+   PULSE clocks, trtol=1                                  passed 6 ns of data, but the clock corners held     828
+                                                          the step near 1.3 ps (4014 points)
+   a source corner every 20 ps from one word before       passed 6 ns of data with a 0.85 ps median step      660
+   the clocks                                             (3880 points)
+   tanh clocks, corners closing in on the clock start,    stopped 0.2 ns after the clock start in a           220
+   trtol=7                                                dcd_detector HBT
+   as above with trtol=1, slow_hot                        passed 6 ns of data with a 4.4 ps median step       575
+   as above with KLU, typ and slow_hot                    had not reached the clock start after 2100 s
+   =====================================================  ==================================================  ======
+
+   The ramp keeps a corner every 0.5 ns. The step must shrink before the
+   first clock edge and the truncation error must be held tightly (trtol=1)
+   while the clocks run, or the self-heating model meets NaN. The clocks are
+   tanh-shaped sines with the interface's 20 to 80% edges, because a PULSE
+   source cuts the step to a tenth at each of its corners. With these
+   settings the lane ran to its last bit at typ, slow_hot and fast_cold
+   (``signoff sim``), its transient taking 3093, 1830 and 4203 CPU s. The
+   cost is in the data: at typ 16,500 accepted and 7,800 rejected steps over
+   the 22.4 ns, about 37 ms per Newton iteration.
+
+Two bit errors at slow_hot
+   The first lane run to reach the data at slow_hot gave 2 errors over 127
+   bits and a closed eye (-23 mV). Bits 93 and 139, each a one after three
+   zeros, left the pads as zeros, so the one arrived a UI late. The sel4
+   streams, the 8:4 streams and the 4:2 even and odd streams were all correct
+   at their own bit centres, but with as little as 30 to 35 mV at those
+   instants, and the main and post final-mux outputs already carried both
+   errors (13 mV of margin on main). The final stage therefore misses its
+   timing at slow_hot. It is open, and the run used the tanh bench clocks; a
+   run with PULSE clocks at slow_hot was not made.
+
+Bench flip-flops were half the lane's sg13_lv devices
+   The 32 kit flip-flops (sg13g2_dfrbp_1) that launch d[31:0] held 1088 of the
+   2034 sg13_lv devices. Each is now the flop's own two output inverters,
+   copied from the kit's standard-cell SPICE, with the slave node (net5)
+   driven by a source at the time and edge that a short characterisation of
+   the kit flop gives at the run's corner. The characterisation clocks one
+   kit flop from the bench's ph0 source, with the lane's phase buffer and 31
+   more clock pins (2.8 fF each, typical Liberty) on ph0 and the bus wire
+   estimate on Q. Its clock to Q is 361/314 ps (rising/falling) at typ,
+   489/437 ps at slow_hot, 484/424 ps at slow_cold and 264/238 ps at fast_cold.
+   The 32 stand-ins hold 128 devices.
+
 dcc pair at 1.70 V of Vce
    The dcc's input followers put its pair's emitters two Vbe below vcc, and
    the first typical lane run found 1.70 V across the pair. Cascodes with
    their base at vcc - 0.12 V brought every dcc HBT under 1.0 V in a block
    bench, but with them the lane's operating point never converged, with any
    stepping method, nodesets, a bleed on the cascode emitters or the cascode
-   bases on vcc. The dcc was returned to its version without cascodes, so the
-   lane runs, and the 1.70 V stays open in ``signoff/pending``.
+   bases on vcc. The dcc was returned to its version without cascodes, and
+   the first lane's rows gave 1.68 V at typ, 1.81 V at slow_cold and 1.79 V
+   at fast_cold. The lane now runs as one transient from the supply ramp with
+   no operating point of its own, so the cascodes are back, with their base
+   at vcc - 0.15 V. At 0.12 V the cascode's base-collector bias reached
+   0.280 V at code -32 (typ), and 0.15 V balances it against the pair's.
 
 cmos2cml cascodes with the whole of vcc in standby
    With the bias disabled, the cmos2cml cascode line went to gnd and the
@@ -182,6 +276,23 @@ Gate coupling lifted the cmos2cml drains
    the opposite gate and a bleed of about 10 uA bring the drain to 1.00 to
    1.20 V.
 
+cmos2cml drain at 1.34 V when hot with high vcc
+   The off-side thin-oxide drain sat at ``cmos2cml_vcas`` less the cascode's
+   Vbe at its 10 uA bleed. That line follows vcc and the Vbe falls to about
+   0.60 V at 125 C, so with vcc at 2.625 V the drain stood at 1.32 V before
+   any edge, and the first typical lane run gave 1.34 V drain to bulk. An
+   sg13_hv nMOS clamp now sits between each cascode emitter and its drain,
+   with its gate on ``cmos2cml_vclamp``, a line built from 1.1 V above vss
+   plus a replica clamp's Vgs at the bleed's density. The drain then stays
+   near 1.1 V whatever vcc and temperature do (1.13 V in DC and 1.14 V peak
+   at 125 C with both supplies high, typ and fast models), and the largest
+   thin-oxide voltage of the block, 1.30 V, is now the input gate's own
+   overshoot above vdd (``benches/cmos2cml_hot.sp``, row
+   ``cmos2cml_hot_lv_stress``). Because the clamp, not the cascode base, now
+   holds the drain down, ``cmos2cml_vcas`` moved from vcc - 0.70 V to
+   vcc - 0.6 V, which takes the off-side cascode's Vce at fast_cold from
+   1.55 V to 1.47 V.
+
 TSPC flip-flops bootstrapped
    The first sel4 used TSPC flip-flops, which bootstrapped their floating
    third-stage nodes to 1.35 V at typ. Static master-slave flip-flops replaced
@@ -192,6 +303,23 @@ sel4 too slow
    with a four-high NAND4 pull-down and ph270 carrying twice the load of the
    other phases. A larger phase buffer, a wider NAND4 and local clock
    inverters gave 0.30 to 0.54 ns at every corner.
+
+sel4 inverter outputs kicked 57 mV past the rails
+   In the lane at fast_cold, sel4 reached 1.35 V against 1.32 V. On a clean
+   1.26 V rail (a design run of eight sel4 with their phase buffers, data
+   from 100 ohm and a 60 fF load per output, not kept as a bench) every
+   inverter in the capture chain overshot its
+   rails by 30 to 57 mV when its input switched, worst at the output
+   inverters that drive the mux (``slave0_nb`` and its kind). Three attempts
+   at that node gave: half-size output inverters, 63 to 68 mV, because the
+   input edge then outruns them; half-size buffers ahead of them, 47 mV
+   there, but 50 mV on the storage inverters' outputs, which lost their
+   load; a cap_cmim load of 10 to 19 fF on every storage, buffer and output
+   node of the capture chain, 33 mV at most. The loads are kept. With them
+   ``benches/front_tran.sp`` at slow_cold gives 0.46 to 0.59 ns from window
+   edge to CML crossing, 2.06 ns of capture setup and no bit-order error.
+   That bench's operating point fails at slow_hot with or without the loads
+   (in a cmos2cml cascode), so slow_hot was not run.
 
 Front-end bench started with no window open
    With every phase low at t = 0 no window was open, both cmos2cml inputs
@@ -264,9 +392,72 @@ dcc centring
    The buffer gave 49% at code 0 for a 50% input at every corner. Eight fixed
    units on ``outn`` centre it.
 
+FFE current followed 1/rppd
+   Every sink unit was a bandgap current set by rppd, so the FFE bank carried
+   13.1 to 18.6 mA over the corners while the calibrated pad load does not
+   move, and the output cascode's base-collector bias reached 0.33 to 0.37 V
+   where the unit ran high. The bias block now makes a second, absolute
+   unit: an amplifier holds the ``rext`` pin at a 1.0 V reference (the core
+   current through rppd, a fixed fraction of the bandgap voltage), and the
+   pin's 10.0 kohm sets 100 uA. The FFE sinks are not saturated at the cold
+   corners (a unit gives 94% of its current at 0.4 V of drain and 87% at
+   0.2 V against its diode), so a plain mirror would still miss by several
+   percent. Three replica segments, a tenth of a segment each on the three
+   predriver outputs, regulate ``ffe_bias`` until one unit at the tail's own
+   voltage carries the absolute unit. The CML stages keep the 1/rppd unit.
+   The bank carries 15.98 mA at typ, 15.61 mA at slow_hot, 15.51 mA at
+   slow_cold and 16.50 mA at fast_cold, and with Zout forced to 92 and
+   108 ohm no output-stage HBT exceeds 0.260, 0.251, 0.243 and 0.275 V of
+   Vbc (``benches/output_op.sp`` with the real bias block, whose ``vcas``
+   sits 0.39 to 0.42 V below vcc, inside every corner's window, the
+   narrowest being 0.37 to 0.44 V at fast_cold). The
+   remaining spread is the reference's own, 0.98 V at the slow corners and
+   1.04 V at fast_cold.
+
+Reference amplifier railed
+   The first absolute unit held the pin at 0.8 V through an nMOS follower
+   under a pMOS diode with l = 2 um. The diode's Vsg left the follower 0.3 V
+   of drain, so the amplifier's output sat at 2.44 V and the pin at 0.98 V
+   against 1.05 V (typ). A 40/1 um diode brought the pin within 2 mV of its
+   reference. The unit is now a pMOS source, mirrored straight to the
+   replicas, as the note on the FFE loop below describes.
+
+FFE gate follower lost its headroom
+   An sg13_hv nMOS follower from the replicas' collector node to
+   ``ffe_bias`` lost about 0.3 V to body effect, so the node rose to 2.16 V
+   at slow_cold, the replica mirror fell into triode and the bank carried
+   14.0 mA. The follower is now an npn13G2 with its collector 0.5 V under vcc,
+   and the replica pairs' collectors sit under a cascode on ``vcas``, as the
+   segments' do. The replica pairs' Vce fell from 1.74 V to 0.69 V at
+   slow_cold.
+
+FFE loop still settling when the clocks started
+   In the first lane run with the absolute unit, ``ffe_bias`` was 0.70 V
+   instead of 0.97 V when the clocks started at 400 ns, and the pads sat only
+   0.1 V below vcc. The core started 130 to 150 ns after ``en``, because the
+   start-up pull-up charging ``kick`` was 0.5/10 um, and the pin amplifier,
+   whose tail hung on the late bias line, then slewed for another 300 ns.
+   The pull-up is now 0.5/2 um, the amplifier drives a pMOS source with
+   Miller compensation and its tail comes from the core's own mirror, and
+   the replicas' pole capacitor is 10 pF, so in a ramp bench
+   with ``en`` at 150 ns the core is up by 200 ns and the pads reach their
+   level by 400 ns.
+
 Decap Q
    A 6.3 ohm damping resistor per unit gave a Q of 1.55 with 100 pF of device
    capacitance. It is 7 ohm per unit now.
+
+Decoupling with ground pins
+   With the vss pins the loop inductance of the shared rail doubles, and the
+   rail's peak fell to 136 MHz at 0.82 ohm. A bench model of four lanes' ph0
+   and phase charges on the rails gave 45 mV of bounce with the unit's old
+   split (20 pF direct, 80 pF behind 1.8 ohm at units=8). Sweeping the direct
+   share and the damping resistor in benches/rail_z.sp, 30 pF direct and 70 pF
+   behind 22 ohm a unit gave the lowest bounce (42 mV in the bench model) at a
+   Q of 1.36 to 1.41 (155 to 163 MHz, typ, slow_hot and fast_cold). 40 pF
+   direct gave 34 mV but a Q of 1.9, and a lower resistance raised the Q at
+   every split. The Q reaches 1.54 to 1.64 if the lanes' device capacitance
+   is 100 pF rather than the 50 pF estimate.
 
 Rail impedance bench had no DC solution
    Four parallel 1 nH inductors across the source failed gmin stepping. The
@@ -312,3 +503,676 @@ Inverted polarity gave fewer errors than expected
 Raw test file ignored by git
    A hand-written ASCII raw file matched the ignore rule for waveforms. It is
    kept as ``tests/cases/hand_ascii_raw.txt``.
+
+Logic
+-----
+
+Duty loop landed half an LSB low
+   Each per-phase search ends on the code below its trip, so the mean of the
+   two codes sat half an LSB low on average. At 45% input with a 1.5% detector
+   offset the first RTL loaded code 19 (49.75%) where 20 was right. Adding one
+   to the sum before halving gives code 20 (run_loops, RTL in Icarus).
+
+Harness hung on a failing comparator
+   When a Python comparator raised, run_loops stopped answering while the
+   simulation still waited for its answer. Closing the link on any error now
+   ends the simulation, and the error reaches the caller.
+
+Yosys read_verilog rejected the register block
+   The post-count clamp used ``return`` inside a function, which ``read_verilog
+   -sv`` does not parse. Assigning to the function's name lets both it and
+   ``read_slang`` read the RTL.
+
+Model
+-----
+
+Clocked pulse bench over its CPU budget
+   The first pulse bench drove the three final muxes with the 5 GHz clock and
+   fed them from sources in place of their retiming latches. At typ it took
+   66 CPU s for 4 ns, because the clock edges held the step near 2 ps, so the
+   57 ns that three separate 184 UI windows need would have cost about 900 s a
+   channel. Each final mux is now a source through the mux's own rppd load,
+   with 230 mV of swing and 25 ps edges. Without the clock the step grows to
+   its 200 ps limit in the tails.
+
+Far-end pulse sampled too coarsely
+   With the clock gone, the step grew to 100 ps across the far-end pulse,
+   because the ideal line behind the ladder sets no limit on it there. The
+   three banks' pulses then differed by up to 10% near their peak, and the
+   profile search chose pre 2, post 4 for the long channel. A source with a
+   corner every 5 ps while the pulses passed fixed the sampling, but each
+   corner cut the step to a tenth and the run needed 7317 time points. The
+   far end is now taken from a second run of the same channel netlist and
+   far-end load, driven by the transistor run's near-end voltages with a 2 ps
+   step, which costs about 1 CPU s. Against a transistor run with a 4 ps step
+   limit throughout, the bank pulses agree within 0.6% of the main cursor and
+   the long channel's peak-distortion eye with pre 0, post 5 is 144.4 mV
+   against 144.5 mV (typ, schematic, hand runs of the model bench's deck
+   before the bias block gained its external resistor).
+
+Pulse bench operating point failed under KLU
+   With Sparse the transistor run spent most of its time factoring at
+   slow_cold (77 of 160 CPU s), and KLU ran the same deck in 65 CPU s with
+   pulses within 0.04% of the Sparse ones. With the bias block's external
+   resistor, the KLU operating point failed at slow_cold on a singular matrix
+   at the bias line, after the HBT self-heating model met NaN on its first
+   guess. A 1e12 ohm shunt on every node cleared it for the short channel but
+   not for the long one. A 1e9 ohm shunt (2 nA at the pads) cleared both, and
+   the long channel's run took 40 CPU s against 103 s with Sparse, with its
+   peak-distortion eye 0.1% from the Sparse one. The bench runs KLU with that
+   shunt first and repeats a failed run with Sparse.
+
+Impedance and duty loops
+------------------------
+
+Latch x nodes overshot to 1.71 V
+   With their own reset pMOS, the StrongARM's x nodes rose to 1.71 V at the
+   strobe's rising edge in the first detector bench (typ), 0.39 V over the
+   sg13_lv limit. They now reset through the cross-coupled nMOS alone and stay
+   under vdd.
+
+Latch read 1 with its n input 2.3 mV higher
+   The set-reset stage and the ``valid`` gate loaded o1 and o2 through
+   different NAND inputs, so the latch favoured one side. Each o node now
+   drives one identical inverter, and a NOR set-reset stage and the ``valid``
+   gate hang on those.
+
+Kickback moved the zcal sense node by 2 mV
+   The latch's input pair kicked the preamp outputs by about 0.25 V at every
+   strobe, and the preamp's gate-drain capacitance carried it into ``sense``
+   and ``ref``. 96 fF on each preamp output holds it to a fraction of a step.
+
+Chopper switches read the two phases differently
+   In the first detector the switches passed the 5 GHz clock into the filter
+   and carried the divider's DC current. Their on-resistance varied over the
+   clock swing, and the detector gave 2.6 mV per % in one phase and 1.5 mV per
+   % in the other (typ). The clock is now divided and filtered ahead of the
+   chopper, so the switches pass a DC level and carry no current.
+
+Clock-run duty drifted with the HBTs' self-heating
+   From an operating point with the clock parked, the duty at the final
+   stage crept by 0.1% per ns for the whole 10 ns run, and sat 1.5 to 2% off
+   the value without self-heating. The clock run of the characterisation uses
+   a copy of the cells with ``selft=0``, which settles within 0.4 ns. The
+   thermal asymmetry that a steady 40% or 60% clock leaves in the buffers is
+   therefore not in the loop model.
+
+Corrector settled slowly after a step down
+   After a code step from +16 to -16 the duty at the final stage took about
+   0.8 ns to settle, against 0.4 ns for a step up. The clock run only ever
+   steps the code up.
+
+Detector read the dcc's DC balance as duty
+   Averaging the clock lines themselves, the detector read the DC shift of
+   the corrector's DAC (0.18 mV per code at typ) along with the crossings, so
+   the loop settled 0.5 to 1% off 50% at the ends of the code range. Over 8
+   mismatch samples the worst was 1.67% against 1.5% (dcd bench, typ). An HBT
+   limiter ahead of the divider now gives the filter a copy of the clock whose
+   mean follows its crossings, and the typical error fell to 0.18%.
+
+Detector comparator offset ran the corrector out of range
+   The latch alone spread the trip by 6.8 mV (sigma at the filter) over 8
+   samples, about 3% of duty, so in half of them one phase's trip search ran
+   past code -32 and the mean of the two codes was wrong (up to 4.1%, dcd
+   bench, typ). A preamp like the one in zcal now drives the latch. Widening
+   the latch's cross-coupled devices instead (4 um by 0.5 um) slowed it so
+   much that both o nodes fell before it regenerated and the set-reset stage
+   saw set and reset together, so that change was undone. With the preamp at
+   a gain of 9 the worst sample gave 1.75%, and with a 0.4 V load drop (gain
+   12) 1.49% (dcd bench, typ, 8 samples). That sample's corrector gives
+   53.6% at code 0 for a 50% clock, so at 55% in it cannot go below 51.2% even
+   at code -32, and its margin is the corrector's range.
+
+Clock-run operating point failed at fast_cold
+   With the clock source parked at one level at t = 0, the operating point of
+   the clock path failed at fast_cold in gmin and source stepping, and the
+   transient operating point stopped with a time step too small in the dcc's
+   input follower. Starting both clock lines half-way between their levels
+   was not enough on its own. With a 1 Tohm shunt on every node as well
+   (``rshunt``, 2.5 pA at vcc), the operating point converges at every corner.
+
+Bisection struck the latch's balance point
+   A perfectly matched latch strobed at exactly zero input had not decided
+   when the strobe fell. The bisection starts a quarter of its last step off
+   centre, and a step that is still undecided is taken as the trip, provided
+   the decided steps change sign there.
+
+Output-stage AC run near its CPU budget
+   Each code's AC analysis of the output stage needs its own operating point,
+   which takes dynamic gmin stepping (about 9 CPU s at typ, 14 s at
+   fast_cold). Nodesets on the level shifters and segment enables and a larger
+   iteration limit did not remove it. The termination bench took 60.1 CPU s at
+   fast_cold with a 7-step zcal bisection, and the bisection now has 6 steps.
+
+zcal preamp gate over the sg13_lv limit with rref open
+   With ``rref`` open, the pin rises towards the replica node and ``sense``
+   to about 2 vcc / 2.5. The sg13_lv input pair then had 1.99 V from gate to
+   bulk at typ (zcal stress deck, schematic). The pair is now sg13_hv, so an
+   open or shorted reference stresses no sg13_lv device. An open reference
+   reads below the reference at every code and a shorted one above it, bias on
+   or off. The first sg13_hv pair (20 um by 2 um) had about half the gain of
+   the sg13_lv pair. Over 8 mismatch samples at typ its comparator offsets
+   reached -4.5 and +5.5 mV, and two samples fell outside the bisection's 8 mV
+   span (termination bench). A pair of 40 um by 4 um did no better in the
+   samples it finished. A wider, shorter pair (80 um by 1 um) restores the
+   gain (4.6 against 3.5 for the old pair in a DC run at typ), and the 8
+   samples give 98.1 to 103.9 ohm (termination bench, typ, schematic). At
+   slow_hot the search now ends on code 2 (98.8 ohm), where code 3 (101.2 ohm)
+   is nearer by 0.05 ohm. The sg13_lv comparator ended on code 3 there with
+   an offset of 1.1 mV, against 0.06 mV now. At slow_cold both end on code 4
+   (98.4 ohm) next to code 5 (101.1 ohm).
+
+dcd_detector limiter Vce reached 1.62 V at slow_cold
+   The 600 ohm level shift left the limiter's collectors high enough that the
+   off transistor had 1.62 V from collector to emitter at slow_cold and 1.60 V
+   at fast_cold with the 5 GHz clock running (dcd stress deck, schematic,
+   self-heating off), because the cold base-emitter drop pulls the emitters
+   down. The shift is now 900 ohm, and the worst Vce is 1.48 V. The divider
+   ahead of the chopper was raised from 0.45 to 0.477 to hold the comparator's
+   common level, because with the lower collectors alone the comparator never
+   decided at slow_cold (dcd bench). The duty error after correction is then
+   0.04% at typ and at most 1.26% over 8 samples (dcd bench, schematic).
+
+Latch hold stage over the sg13_lv limit with the strobe running (open)
+   In both latches the NOR set-reset stage leaves its series pMOS node
+   floating at vdd when both pMOS are off, and the upper device's turn-off
+   lifts it by about 0.2 V. The lower pMOS then has 1.40 V from source to
+   drain at typ and 1.48 V at fast_cold (zcal and dcd stress decks with the
+   strobe running, schematic). The strobe's rising edge also lifts o1 and o2
+   to 1.33 V (zcal) and 1.36 V (dcd_detector) at fast_cold. A 37 fF load on
+   each stack node, with 24 fF on o1, o2 and ``waiting``, held every sg13_lv
+   device of the dcd_detector to 1.30 V at fast_cold. With all of these loads
+   the dcd_detector comparator did not decide within the bench's 0.6 ns
+   strobe at slow_cold, and with the stack-node loads alone its offset came
+   out at 43 mV there (dcd bench). The loads were taken out again, and this
+   limit is still missed.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with low supplies and fast devices with
+the cold end. The specification's ranges (supplies within 5%, -40 to 125 C)
+also allow crossings that no locked corner pairs, and the design benches were
+run once at the crossings below with ``benches/crossed.py``. All figures in
+this section come from schematic simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - R and C
+     - HBT
+     - vdd
+     - vcc
+     - Temperature
+   * - A
+     - ss
+     - wcs
+     - wcs
+     - 1.26 V
+     - 2.625 V
+     - -40 C
+   * - B
+     - ff
+     - bcs
+     - bcs
+     - 1.14 V
+     - 2.375 V
+     - 125 C
+   * - C
+     - tt
+     - typ
+     - typ
+     - 1.26 V
+     - 2.625 V
+     - 125 C
+   * - D
+     - ff
+     - bcs
+     - bcs
+     - 1.26 V
+     - 2.625 V
+     - 125 C
+   * - E
+     - ss
+     - bcs
+     - wcs
+     - 1.2 V
+     - 2.5 V
+     - 27 C, and -40 C or 125 C
+   * - F
+     - ff
+     - wcs
+     - bcs
+     - 1.2 V
+     - 2.5 V
+     - 27 C, and -40 C or 125 C
+
+The script writes each crossing's model header from the kit's corner
+libraries in the same form as ``signoff``, runs one ngspice at a time with one
+thread, and keeps every run in its own folder (``build/crossed`` unless
+``--out`` names another). It judges the figures that each bench prints, and
+from the node voltages of every analysis it adds the device limits of the
+architecture for each block in the deck: the largest Vce and Vbc of any
+npn13G2, the largest voltage across any two terminals of any sg13_lv device,
+and the lowest mean drain voltage of any bias-unit sink, which must stay at
+0.2 V or above. E and F run at 27 C and at the temperature extreme that is
+worse for the block. The AC benches, output_cap, bias_op and
+serialiser_tran ran at both extremes, cmos2cml_slow at -40 C for E and 125 C
+for F. You run one bench at one crossing with::
+
+   python3 benches/crossed.py --bench serialiser_tran --crossing a
+
+The script runs outside CI. Two of its cases stand in ``signoff/saptx.toml``
+as project rows (``predriver_peaking_hot_high`` and
+``final_mux_peaking_hot_high``), which run the AC benches at 125 C with both
+supplies high at every locked corner.
+
+Results
+~~~~~~~
+
+Each row is one run. Vbc, Vce and tail are the worst over the blocks in the
+deck, and for ``serialiser_tran`` the Vbc of each CML block is given and Vce
+leaves out the dcc. The serialiser rows were run with HBT self-heating off, as
+a note below explains. The predriver's bandwidth stays between 6.70 and
+8.87 GHz, inside the 6.16 to 10.07 GHz of the locked corners, and its 8 GHz
+row is a stretch. The benches of bias, cmos2cml, dcc, sel4, the output stage
+and the loop blocks ran last and only where the table lists them:
+``front_tran`` at C, ``dcc_tran`` at C and D, ``dcd`` at C and D, and
+``output_op`` at none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Outcome
+   * - predriver_ac
+     - A
+     - peaking 0.037 dB, 7.28 GHz; Vbc 0.067 V, Vce 1.23 V, tail 0.49 V
+     - pass
+   * - predriver_ac
+     - B
+     - peaking 0.030 dB, 8.28 GHz; Vbc 0.093 V, Vce 1.02 V, tail 0.61 V
+     - pass
+   * - predriver_ac
+     - C
+     - peaking 0.025 dB, 7.20 GHz; Vbc 0.065 V, Vce 1.06 V, tail 0.80 V
+     - pass
+   * - predriver_ac
+     - D
+     - peaking 0.030 dB, 8.42 GHz; Vbc 0.091 V, Vce 1.03 V, tail 0.85 V
+     - pass
+   * - predriver_ac
+     - E
+     - peaking 0.033 dB, 7.43 GHz; Vbc 0.092 V, Vce 1.13 V, tail 0.51 V
+     - pass
+   * - predriver_ac
+     - E, -40 C
+     - peaking 0.040 dB, 7.93 GHz; Vbc 0.095 V, Vce 1.18 V, tail 0.41 V
+     - pass
+   * - predriver_ac
+     - E, 125 C
+     - peaking 0.023 dB, 6.70 GHz; Vbc 0.086 V, Vce 1.06 V, tail 0.67 V
+     - pass
+   * - predriver_ac
+     - F
+     - peaking 0.039 dB, 8.38 GHz; Vbc 0.075 V, Vce 1.15 V, tail 0.52 V
+     - pass
+   * - predriver_ac
+     - F, -40 C
+     - peaking 0.051 dB, 8.87 GHz; Vbc 0.065 V, Vce 1.20 V, tail 0.41 V
+     - pass
+   * - predriver_ac
+     - F, 125 C
+     - peaking 0.027 dB, 7.62 GHz; Vbc 0.090 V, Vce 1.07 V, tail 0.68 V
+     - pass
+   * - final_mux_ac
+     - A
+     - peaking 0.014 dB, 22.2 GHz; Vbc 0.221 V, Vce 1.23 V, tail 0.48 V
+     - pass
+   * - final_mux_ac
+     - B
+     - peaking 0.013 dB, 37.8 GHz; Vbc 0.109 V, Vce 1.08 V, tail 0.60 V
+     - pass
+   * - final_mux_ac
+     - C
+     - peaking 0.011 dB, 27.2 GHz; Vbc 0.121 V, Vce 1.08 V, tail 0.80 V
+     - pass
+   * - final_mux_ac
+     - D
+     - peaking 0.013 dB, 37.5 GHz; Vbc 0.111 V, Vce 1.08 V, tail 0.85 V
+     - pass
+   * - final_mux_ac
+     - E
+     - peaking 0.013 dB, 30.7 GHz; Vbc 0.171 V, Vce 1.14 V, tail 0.51 V
+     - pass
+   * - final_mux_ac
+     - E, -40 C
+     - peaking 0.015 dB, 31.6 GHz; Vbc 0.221 V, Vce 1.18 V, tail 0.41 V
+     - pass
+   * - final_mux_ac
+     - E, 125 C
+     - peaking 0.010 dB, 29.5 GHz; Vbc 0.109 V, Vce 1.08 V, tail 0.67 V
+     - pass
+   * - final_mux_ac
+     - F
+     - peaking 0.016 dB, 25.4 GHz; Vbc 0.146 V, Vce 1.16 V, tail 0.51 V
+     - pass
+   * - final_mux_ac
+     - F, -40 C
+     - peaking 0.019 dB, 24.7 GHz; Vbc 0.198 V, Vce 1.21 V, tail 0.40 V
+     - pass
+   * - final_mux_ac
+     - F, 125 C
+     - peaking 0.012 dB, 25.7 GHz; Vbc 0.131 V, Vce 1.08 V, tail 0.68 V
+     - pass
+   * - output_cap
+     - A
+     - code 8 at 108.6 ohm, nearest 100 ohm 100.1 ohm, return loss 11.8 dB, 327 fF a side; Vbc 0.265 V, sg13_lv 1.26 V
+     - pass
+   * - output_cap
+     - B
+     - code 14 at 111.2 ohm, nearest 100 ohm 101.4 ohm, return loss 11.1 dB, 352 fF a side; Vbc 0.265 V, sg13_lv 1.14 V
+     - pass, but 352 fF against the 350 fF allocation
+   * - output_cap
+     - C
+     - code 10 at 108.5 ohm, nearest 100 ohm 99.8 ohm, return loss 11.3 dB, 345 fF a side; Vbc 0.261 V, sg13_lv 1.26 V
+     - pass
+   * - output_cap
+     - D
+     - code 14 at 111.1 ohm, nearest 100 ohm 101.0 ohm, return loss 11.1 dB, 351 fF a side; Vbc 0.265 V, sg13_lv 1.26 V
+     - pass, but 351 fF against the 350 fF allocation
+   * - output_cap
+     - E
+     - code 14 at 109.8 ohm, nearest 100 ohm 100.6 ohm, return loss 11.2 dB, 353 fF a side; Vbc 0.261 V, sg13_lv 1.20 V
+     - pass, but 353 fF against the 350 fF allocation
+   * - output_cap
+     - E, -40 C
+     - code 14 at 109.0 ohm, nearest 100 ohm 99.5 ohm, return loss 11.3 dB, 346 fF a side; Vbc 0.266 V, sg13_lv 1.20 V
+     - pass
+   * - output_cap
+     - E, 125 C
+     - code 13 at 108.5 ohm, nearest 100 ohm 99.9 ohm, return loss 11.0 dB, 360 fF a side; Vbc 0.255 V, sg13_lv 1.20 V
+     - pass, but 360 fF against the 350 fF allocation
+   * - output_cap
+     - F
+     - code 9 at 111.4 ohm, nearest 100 ohm 99.0 ohm, return loss 11.6 dB, 328 fF a side; Vbc 0.267 V, sg13_lv 1.20 V
+     - pass
+   * - output_cap
+     - F, -40 C
+     - code 9 at 110.0 ohm, nearest 100 ohm 100.2 ohm, return loss 11.9 dB, 321 fF a side; Vbc 0.269 V, sg13_lv 1.20 V
+     - pass
+   * - output_cap
+     - F, 125 C
+     - code 8 at 110.6 ohm, nearest 100 ohm 99.1 ohm, return loss 11.5 dB, 333 fF a side; Vbc 0.265 V, sg13_lv 1.20 V
+     - pass
+   * - serialiser_tran
+     - A
+     - errors 0, 0, 0 of 96; eye 548 mV; Vbc cml_latch 0.293, cml_mux 0.296, clk_buffer 0.289, final_mux 0.296 V; Vce 1.37 V; tail 0.59 V
+     - pass
+   * - serialiser_tran
+     - B
+     - errors 0, 0, 0 of 96; eye 430 mV; Vbc cml_latch 0.241, cml_mux 0.244, clk_buffer 0.246, final_mux 0.240 V; Vce 1.15 V; tail 0.68 V
+     - pass
+   * - serialiser_tran
+     - C
+     - errors 0, 0, 0 of 96; eye 484 mV; Vbc cml_latch 0.271, cml_mux 0.274, clk_buffer 0.268, final_mux 0.269 V; Vce 1.20 V; tail 0.88 V
+     - pass
+   * - serialiser_tran
+     - D
+     - errors 0, 0, 0 of 96; eye 441 mV; Vbc cml_latch 0.246, cml_mux 0.249, clk_buffer 0.249, final_mux 0.247 V; Vce 1.15 V; tail 0.93 V
+     - pass
+   * - serialiser_tran
+     - E
+     - errors 0, 0, 0 of 96; eye 429 mV; Vbc cml_latch 0.240, cml_mux 0.244, clk_buffer 0.245, final_mux 0.236 V; Vce 1.25 V; tail 0.59 V
+     - pass
+   * - serialiser_tran
+     - E, -40 C
+     - errors 0, 0, 0 of 96; eye 439 mV; Vbc cml_latch 0.241, cml_mux 0.244, clk_buffer 0.247, final_mux 0.239 V; Vce 1.30 V; tail 0.49 V
+     - pass
+   * - serialiser_tran
+     - E, 125 C
+     - errors 17, 0, 18 of 96; main eye closed; Vbc cml_latch 0.237, cml_mux 0.241, clk_buffer 0.243, final_mux 0.230 V; Vce 1.18 V; tail 0.73 V
+     - fail: 17 errors on the main tap, 18 errors on the post tap
+   * - serialiser_tran
+     - F
+     - errors 0, 0, 0 of 96; eye 555 mV; Vbc cml_latch 0.297, cml_mux 0.298, clk_buffer 0.290, final_mux 0.300 V; Vce 1.30 V; tail 0.63 V
+     - fail: final_mux Vbc 0.3004 V against 0.3 V
+   * - serialiser_tran
+     - F, -40 C
+     - errors 0, 0, 0 of 96; eye 556 mV; Vbc cml_latch 0.294, cml_mux 0.295, clk_buffer 0.291, final_mux 0.298 V; Vce 1.35 V; tail 0.54 V
+     - pass
+   * - serialiser_tran
+     - F, 125 C
+     - errors 0, 0, 0 of 96; eye 549 mV; Vbc cml_latch 0.298, cml_mux 0.300, clk_buffer 0.290, final_mux 0.299 V; Vce 1.22 V; tail 0.79 V
+     - pass
+   * - rail_z
+     - A
+     - Q 1.40 at 162 MHz, 0.96 ohm
+     - pass
+   * - rail_z
+     - B
+     - Q 1.41 at 157 MHz, 0.99 ohm
+     - pass
+   * - rail_z
+     - C
+     - Q 1.36 at 161 MHz, 0.96 ohm
+     - pass
+   * - rail_z
+     - D
+     - Q 1.41 at 157 MHz, 0.99 ohm
+     - pass
+   * - rail_z
+     - E
+     - Q 1.42 at 156 MHz, 0.99 ohm
+     - pass
+   * - rail_z
+     - E, 125 C
+     - Q 1.41 at 157 MHz, 0.99 ohm
+     - pass
+   * - rail_z
+     - F
+     - Q 1.40 at 162 MHz, 0.96 ohm
+     - pass
+   * - rail_z
+     - F, 125 C
+     - Q 1.41 at 163 MHz, 0.97 ohm
+     - pass
+   * - bias_op
+     - A
+     - unit 93.0 uA, vcas -0.413 V and cmos2cml_vcas -0.625 V from vcc, settles in 336 ns; sg13_lv 1.29 V on, 1.26 V off; Vbc 0.967 V
+     - fail: bias Vbc 0.9673 V against 0.3 V
+   * - bias_op
+     - B
+     - unit 109.1 uA, vcas -0.396 V and cmos2cml_vcas -0.595 V from vcc, settles in 342 ns; sg13_lv 1.15 V on, 1.14 V off; Vbc 0.861 V
+     - fail: bias Vbc 0.8614 V against 0.3 V, bias Vce 1.624 V against 1.6 V
+   * - bias_op
+     - C
+     - unit 100.3 uA, vcas -0.414 V and cmos2cml_vcas -0.625 V from vcc, settles in 370 ns; sg13_lv 1.28 V on, 1.26 V off; Vbc 0.850 V
+     - fail: bias Vbc 0.8503 V against 0.3 V
+   * - bias_op
+     - D
+     - unit 112.1 uA, vcas -0.411 V and cmos2cml_vcas -0.623 V from vcc, settles in 327 ns; sg13_lv 1.27 V on, 1.26 V off; Vbc 0.863 V
+     - fail: bias Vbc 0.8634 V against 0.3 V
+   * - bias_op
+     - E
+     - unit 109.5 uA, vcas -0.399 V and cmos2cml_vcas -0.599 V from vcc, settles in 309 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.912 V
+     - fail: bias Vbc 0.9119 V against 0.3 V, bias Vce 1.603 V against 1.6 V
+   * - bias_op
+     - E, -40 C
+     - unit 110.2 uA, vcas -0.397 V and cmos2cml_vcas -0.598 V from vcc, settles in 284 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.963 V
+     - fail: bias Vbc 0.9631 V against 0.3 V, bias Vce 1.602 V against 1.6 V
+   * - bias_op
+     - E, 125 C
+     - unit 107.7 uA, vcas -0.401 V and cmos2cml_vcas -0.599 V from vcc, settles in 360 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.835 V
+     - fail: bias Vbc 0.8352 V against 0.3 V, bias Vce 1.67 V against 1.6 V
+   * - bias_op
+     - F
+     - unit 93.9 uA, vcas -0.417 V and cmos2cml_vcas -0.628 V from vcc, settles in 339 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.937 V
+     - fail: bias Vbc 0.9374 V against 0.3 V
+   * - bias_op
+     - F, -40 C
+     - unit 95.0 uA, vcas -0.421 V and cmos2cml_vcas -0.634 V from vcc, settles in 312 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.986 V
+     - fail: bias Vbc 0.9862 V against 0.3 V
+   * - bias_op
+     - F, 125 C
+     - unit 92.0 uA, vcas -0.411 V and cmos2cml_vcas -0.616 V from vcc, settles in 396 ns; sg13_lv 1.21 V on, 1.20 V off; Vbc 0.863 V
+     - fail: bias Vbc 0.8625 V against 0.3 V
+   * - cmos2cml_slow
+     - A
+     - tail 0.508 V, swing 269 mV; sg13_lv 1.243 V, Vce 1.71 V, Vbc 0.309 V
+     - fail: cml_latch Vbc 0.3092 V against 0.3 V, cmos2cml Vce 1.71 V against 1.6 V
+   * - cmos2cml_slow
+     - B
+     - tail 0.537 V, swing 222 mV; sg13_lv 1.111 V, Vce 1.46 V, Vbc 0.258 V
+     - pass
+   * - cmos2cml_slow
+     - C
+     - tail 0.609 V, swing 248 mV; sg13_lv 1.236 V, Vce 1.55 V, Vbc 0.284 V
+     - pass
+   * - cmos2cml_slow
+     - D
+     - tail 0.602 V, swing 224 mV; sg13_lv 1.232 V, Vce 1.54 V, Vbc 0.261 V
+     - pass
+   * - cmos2cml_slow
+     - E
+     - tail 0.473 V, swing 224 mV; sg13_lv 1.185 V, Vce 1.62 V, Vbc 0.260 V
+     - fail: cmos2cml Vce 1.617 V against 1.6 V
+   * - cmos2cml_slow
+     - E, -40 C
+     - tail 0.449 V, swing 223 mV; sg13_lv 1.186 V, Vce 1.68 V, Vbc 0.263 V
+     - fail: cmos2cml Vce 1.676 V against 1.6 V
+   * - cmos2cml_slow
+     - F
+     - tail 0.573 V, swing 269 mV; sg13_lv 1.173 V, Vce 1.59 V, Vbc 0.309 V
+     - fail: cml_latch Vbc 0.3093 V against 0.3 V
+   * - cmos2cml_slow
+     - F, 125 C
+     - tail 0.616 V, swing 270 mV; sg13_lv 1.170 V, Vce 1.49 V, Vbc 0.308 V
+     - fail: cml_latch Vbc 0.3077 V against 0.3 V
+   * - dcc_tran
+     - C
+     - LSB 0.285%, monotonic 1; dcc Vce 0.97 V, Vbc 0.255 V, sg13_lv 1.31 V
+     - fail: bias Vbc 0.5716 V against 0.3 V
+   * - dcc_tran
+     - D
+     - LSB 0.235%, monotonic 1; dcc Vce 0.97 V, Vbc 0.252 V, sg13_lv 1.31 V
+     - fail: bias Vbc 0.6333 V against 0.3 V
+   * - front_tran
+     - C
+     - delay 0.36 to 0.39 ns, bit order errors 0, setup 2.17 ns, hold 1.00 ns; sg13_lv sel4 1.295 V, cmos2cml 1.287 V, phase_buffer 1.282 V
+     - pass
+   * - zcal
+     - A
+     - trip code 5, offset 0.12 mV, replica 427 to 704 ohm
+     - pass
+   * - zcal
+     - B
+     - trip code 10, offset 0.00 mV, replica 370 to 595 ohm
+     - pass
+   * - zcal
+     - C
+     - trip code 7, offset 0.11 mV, replica 407 to 658 ohm
+     - pass
+   * - zcal
+     - D
+     - trip code 10, offset 0.04 mV, replica 365 to 595 ohm
+     - pass
+   * - zcal
+     - E
+     - trip code 10, offset -0.36 mV, replica 371 to 587 ohm
+     - pass
+   * - zcal
+     - F
+     - trip code 5, offset 0.03 mV, replica 419 to 708 ohm
+     - pass
+   * - dcd
+     - C
+     - no figures
+     - fail: the clock deck's operating point failed (see the note)
+   * - dcd
+     - D
+     - no figures
+     - fail: the clock deck's operating point failed (see the note)
+
+Failures at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+AC benches did not start hot with both supplies high
+   At C, D and E at 125 C the operating points of ``predriver_ac`` and
+   ``final_mux_ac`` failed in every stepping method. The HBT self-heating
+   model met NaN during gmin stepping from zero, and every node went to NaN.
+   With HBT self-heating off the same decks converged at once, so the
+   circuit itself was not at fault. Both benches now give the operating point
+   starting levels (the bias line at 1 V and the outputs at their typical
+   distance below vcc). Their figures at the four locked corners did not
+   change, and the rows ``predriver_peaking_hot_high`` and
+   ``final_mux_peaking_hot_high`` keep the case in CI.
+
+Serialiser operating point failed at every crossing
+   The operating point of ``serialiser_tran`` failed at A to F with the full
+   HBT model, in every stepping method and in a transient start, and even
+   from nodesets on all 995 nodes taken from a converged run. It converges at
+   the locked corners. The deck converged once self-heating was off in both
+   dcc and clk_buffer, but not with it off in either alone, nor with the
+   clocks block simulated by itself. The serialiser runs of the table were
+   therefore made with ``--no-self-heating`` (``selft=0`` on every npn13G2).
+   At typ that changes the largest Vbc of any serialiser block by less than
+   1 mV (0.2700 against 0.2694 V in cml_latch).
+
+Serialiser lost bits at E, 125 C, and its final mux reached 0.300 V at F
+   At E and 125 C the final stage of ``serialiser_tran`` gave 17 errors of 96
+   on the main tap and 18 on the post tap, with the pre tap's eye down to
+   28 mV. At F its final mux reached 0.3004 V of Vbc against 0.3 V. The bench
+   feeds its bias line from a fixed 100 uA unit, while the bias block's units
+   follow 1/rppd. At E, with bcs resistors, every CML swing in the bench
+   therefore fell by a tenth while the wcs HBTs were slow at 125 C, and at F,
+   with wcs resistors, every swing grew by a tenth. The bias block's own unit
+   is 107.7 uA at E, 125 C and 93.9 uA at F (``bias_op`` at those crossings).
+   With the bench unit set to those values the same decks gave 0 errors of 96
+   on all three taps with eyes of 401 to 436 mV at E, 125 C, and 0.282 V of
+   final mux Vbc at F (hand runs of the crossing decks with the unit changed).
+   The blocks were not changed. Both cases stay open in ``signoff/pending``
+   until the serialiser bench takes its unit from the bias block.
+
+   The same fixed unit drives the load latch of ``cmos2cml_slow``, whose hold
+   pair reached 0.305 to 0.309 V of Vbc at slow_hot, slow_cold, A, F and F at
+   125 C, that is at the locked slow corners as well.
+
+Output capacitance over its allocation at the crossings with bcs resistors
+   With bcs resistors the code nearest 108 ohm turns on more termination legs,
+   so ``output_cap`` read up to 70.8 fF in the termination and 51.7 fF in the
+   cascode against their 60 fF and 40 fF shares, and 352 to 360 fF a side in
+   all at B, D and E against the 350 fF allocation. The locked corners already
+   exceed the shares (66.3 fF of termination at fast_cold, 51.5 fF of cascode
+   at slow_hot). The return loss stays at 11.0 dB or more at every crossing,
+   against the specification's 10 dB, so the termination was not changed.
+
+Bias, cmos2cml and dcc at the crossings
+   These blocks were being changed while the crossings ran, and their benches
+   ran last, on the tree of that time, with no change made to them. In every
+   ``bias_op`` run, the locked corners included, the bias block's FFE replica
+   cascode (``XQrc``) sits saturated with 0.83 to 0.99 V of Vbc, and its
+   follower ``XQfb`` reaches 1.60 to 1.67 V of Vce at B and at E (at 27, -40
+   and 125 C), as it does at slow_hot (1.655 V). The bias unit follows 1/rppd
+   from 92.0 uA (F, 125 C) to 112.1 uA (D), and the bias settles in 284 to
+   396 ns. In ``cmos2cml_slow`` the cmos2cml cascode reaches 1.71 V of Vce at A
+   and 1.62 to 1.68 V at E, against 1.601 V at typ and 1.705 V at fast_cold,
+   and its sg13_lv devices stay at 1.243 V or less. The thin-oxide case of
+   125 C with both supplies high has its own bench (``cmos2cml_hot.sp``),
+   which was not run here.
+
+   The dcc itself works at C and D in ``dcc_tran`` (monotonic, 0.235 to
+   0.285% per code, 0.255 V of Vbc at most), with its sg13_lv devices at
+   1.306 and 1.312 V, close to the 1.32 V limit. The rows of those runs fail
+   on the bias block's replica cascode, as above.
+
+dcd characterisation did not start hot with both supplies high
+   The clock deck of ``characterise_dcd`` (``saptx.loops``) failed its
+   operating point at C and at D with the same NaN in the HBT self-heating
+   model, while it ran at typ (27.5 CPU s). zcal was characterised at A to F
+   and found trip codes 5 to 10.

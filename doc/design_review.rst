@@ -32,16 +32,21 @@ Findings of the architecture review
      - high
      - The model also superposes its pulses over exactly the bits and sampling
        phase that the lane ran, with no budget terms, and compares that eye.
-     - Not built yet. The model is the next stage of work; ``model_agreement``
-       stands in ``signoff/pending``. ``saptx.model`` holds only the
-       peak-distortion profile choice today (``tests/test_model.py``).
+     - ``tests/test_model.py`` (a synthetic pulse with cursors beyond 7 UI
+       whose peak-distortion and superposed eyes are known). The model bench
+       prints the peak-distortion eye at every corner, and the lane bench
+       prints ``model_error_pct`` from ``saptx.model.lane_agreement``, which
+       superposes the corner's transistor pulses over the bits that the lane
+       compared and measures them with the lane's own eye measurement.
    * - DR2
      - A chopped one-bit detector ties for every duty error inside its offset,
        so a 2 sigma offset stops the loop at 1.8% from a 45% input.
      - high
      - Search the trip code in each chopper phase and load the mean of the two.
-     - Not built yet (dcd_detector and the duty loop's logic). The rows
-       ``duty_cycle_error`` and ``duty_cycle_error_mismatch`` are pending.
+     - The logic bench (detector offsets of 0, 10 and 20 mV of either sign at
+       45% and 55% input, through the RTL's per-phase search) and the dcd
+       bench at every corner and over 8 mismatch samples (rows
+       ``duty_cycle_error`` and ``duty_cycle_error_mismatch``).
    * - DR3
      - With rref open every decision agrees and the 4-bit search ends at code 15
        after four steps, so status shows done with Zout near 112 to 124 ohm.
@@ -49,8 +54,14 @@ Findings of the architecture review
      - After the search, strobe around the final code; no sign change, or an end
        code with four equal decisions, sets a sticky range error and loads
        mid-scale.
-     - Not built yet (zcal and the logic). The rows ``output_impedance``,
-       ``logic_bench`` and ``logic_reset`` are pending.
+     - The logic bench: rref open, shorted, and 400 and 600 ohm where they
+       fall beyond the trim range (400 ohm at the slow_hot figures, 600 ohm at
+       the fast_cold ones) set the range error, and 500 ohm ends done. A 400
+       or 600 ohm reference inside the trim range (at the typical figures)
+       ends done at code 0 or 14, because the trim must reach exactly such
+       codes at the slow and fast corners, so the logic cannot tell them from
+       a good reference. ``doc/registers.rst`` states this. A comparator that
+       never answers ends in the time-out.
    * - DR4
      - Without the logic on the 1.2 V rail the simulated bounce is about four
        times too small, and a 1 nH pin with lightly damped cap_cmim rings with
@@ -70,8 +81,9 @@ Findings of the architecture review
      - Budget at 54 ohm and wcs: pad and ESD 200 fF, cascode 40 fF,
        termination 60 fF, wiring 50 fF, 350 fF in all.
      - ``benches/output_cap.sp`` prints each side's capacitance at 5 GHz at the
-       wcs corner against the budget. The S22 row belongs to the termination
-       bench, which is not built yet (``return_loss`` pending).
+       wcs corner against the budget. The termination bench measures S22 up
+       to 5 GHz at the code that the logic found and one code either side, at
+       every corner (row ``return_loss``).
    * - DR6
      - With the follower output at vcc - Vbe the switching pair needs
        vcas at or above vcc - 0.3 V and the cascode needs it at or below, so at
@@ -104,8 +116,10 @@ Findings of the architecture review
      - medium
      - A CPU budget for every bench, characterisation from initial conditions
        in runs of 10 ns or less, and each bench printing its simulated span.
-     - The README records the CPU time of each bench from the CI log; the lane
-       prints ``simulated_ns``. The loop benches are not built yet.
+     - The README records the CPU time of each bench from the CI log. The
+       lane, model, termination and dcd benches print their simulated span,
+       and the detector and comparators are characterised in runs of 10 ns or
+       less.
 
 Cases from the second review
 ----------------------------
@@ -142,9 +156,12 @@ Cases from the second review
        same decision at the final code and its neighbour, setting a false range
        error in about 9% of bring-ups.
      - medium
-     - Strobe one code further out on each side (final - 1 and final + 2, within
-       0 to 15) and set the range error only when both decisions agree.
-     - Not built yet (zcal and the logic); listed in ``signoff/pending``.
+     - Fixed. The logic strobes one code further out on each side (final - 1
+       and final + 2, within 0 to 15) and sets the range error only when both
+       decisions agree.
+     - The RTL's range check and the logic bench's noisy-comparator case
+       (no false range error over a fixed-seed set of runs with noise at the
+       final code).
 
 Review of the changed plan
 --------------------------
@@ -215,10 +232,12 @@ no simulation.
        code 0 with four equal decisions, the range check loads mid-scale, and
        Zout becomes 115 to 122 ohm although code 0 would have passed.
      - medium
-     - Not built yet. The calibration must tell an open or shorted reference
-       from a plausible end code with a coarse comparison of its own, and keep
-       the end code when the reference is plausible.
-     - Not built yet (zcal and the logic); listed in ``signoff/pending``.
+     - Fixed. zcal has an extension leg that moves the replica one LSB beyond
+       either end code. When the search ends at code 0 or 15 with four equal
+       decisions, the logic strobes once more with that leg, keeps the end code
+       if the decision changes, and sets the range error otherwise.
+     - The logic bench's end-code cases at 0 and 15, and the termination bench
+       at slow_hot.
    * - C7
      - With input followers the dcc's tail at slow_cold is 0.495 V when ck5g's
        high level is at vcc, and negative if the clock came at vcc - 0.85 V.
@@ -226,3 +245,69 @@ no simulation.
      - The bench drives ck5g at CML data levels (high level at vcc), which
        ``doc/interfaces.rst`` fixes.
      - ``benches/dcc_tran.sp`` at slow_cold; the lane at the cold corners.
+
+Review of the second-stage changes
+----------------------------------
+
+The section "Second stage" of ``doc/plan_changes.rst`` was read against the
+specification and the architecture alone, with hand analysis and no
+simulation. Where the plan left a figure open, the review assumed one and
+said so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - If zcal compared the two drops directly, an sg13_lv gate would sit near
+       vcc - 0.19 V; if it compared the rref pin with a fraction of vcc, a 5%
+       shift of the on-chip 5.6 kohm would move the trip by about 19 codes.
+     - high
+     - No change. zcal compares the replica's node and the rref node through
+       a resistive sum network, so the trip is a ratio of rppd resistors and
+       the comparator input sits near vcc / 2.5, under the thin-oxide limit.
+     - The termination bench at every corner and over 8 mismatch samples
+       (the logic's code gives 98.1 to 103.9 ohm), and the zcal stress deck
+       with rref at 500 ohm, open and shorted.
+   * - N2
+     - The 0.45 divider sits ahead of the chopper, so its ratio mismatch is
+       never cancelled. A 0.28% mismatch gives 3 mV, 1.5% of duty.
+     - medium
+     - Open. Move the chopper ahead of the limiter (swap ckp and ckn at the
+       input), so that the limiter, the divider and the first filter sit
+       inside the chop.
+     - The dcd bench over 8 mismatch samples (worst 1.26% against 1.5%).
+   * - N3
+     - At slow_hot the safe trim code 8 gives about 119 ohm, and with the FFE
+       at 16.5 mA the output cascode's base-collector bias reaches 0.30 to
+       0.33 V in the error state, where the driver stays enabled.
+     - medium
+     - Open. Make the safe code the low-impedance end, or hold ``ffe_bias``
+       off in the error state.
+     - Not covered yet. Listed in ``signoff/pending``.
+   * - N4
+     - The lane's transient alone costs far more than its 400 CPU s target,
+       so the CPU plan no longer holds on a 2-core machine.
+     - medium
+     - Time every lane run and re-budget. The short-channel lane stays a
+       single typical run.
+     - The README's CPU time for every bench, from the CI log.
+   * - N5
+     - Each phase's search ends one step below its trip, and the mean
+       rounded up can leave up to 1.5 LSB (0.375%) rather than 0.5 LSB.
+     - low
+     - Open. Round the mean to nearest with a floor for negative sums.
+     - The logic bench's duty cases (corrected duty within 1.5%).
+   * - N6
+     - The bias block's overrun, the cmos2cml bleeds and the FFE at 16.5 mA
+       take the energy to about 19.8 pJ/bit before the logic's power from
+       the flow.
+     - low
+     - Trim the bias block back to its 1 mA budget and take the logic's power
+       from the flow report.
+     - The lane's ``energy_pj_per_bit`` at typ (stretch row).

@@ -51,29 +51,52 @@ Bias
 
 Every tail under an HBT pair is an sg13_hv nMOS sink, so that no thin-oxide
 device sees the vcc rail when the bias is disabled and the follower outputs
-drift up. The ``bias`` port carries the gate voltage of the unit sink:
+drift up. Two kinds of unit sink gate leave the ``bias`` block:
 
 .. code-block:: spice
 
-   XMt tail bias gnd gnd sg13_hv_nmos w=16u l=1u m=N   ; N x 100 uA
+   XMt tail bias vss vss sg13_hv_nmos w=16u l=1u m=N       ; N x 100 uA, follows 1/rppd
+   XMt tail ffe_bias vss vss sg13_hv_nmos w=16u l=1u m=10  ; 1 mA, absolute (FFE segments only)
 
-The unit gives 100 uA within about 6% for a drain at 0.4 V or more (about 0.97 V
+The ``bias`` unit comes from the bandgap core through rppd, so it follows
+1/rppd. Every CML stage uses it, because its swing is I·R on rppd loads. The
+unit gives 100 uA within about 6% for a drain at 0.4 V or more (about 0.97 V
 of gate drive at typical, 1.03 V at slow_cold). Blocks scale their tails with
-``m``. A block bench makes ``bias`` with one diode-connected unit fed by a
-100 uA bench source until the ``bias`` block exists.
+``m``.
+
+The ``ffe_bias`` unit is absolute. The block holds its ``rext`` pin at a
+reference of 1.0 V, a fixed fraction of the bandgap voltage, so the external
+resistor sets the unit (``vref``/``rext``, 100 uA with 10.0 kohm). Three
+replica segments, each a tenth of an FFE segment on one predriver's outputs,
+regulate ``ffe_bias`` so that one sink unit carries that current at the FFE
+tail's own voltage. The FFE sinks are not saturated at the cold corners, so
+the bank current would otherwise depend on the tail voltage.
 
 The ``bias`` block makes every line:
 
-==================  ==================================  ==========================================
-Line                Level                               Serves
-==================  ==================================  ==========================================
-``bias``            sg13_hv unit sink gate, 100 uA      every tail sink
-``vcas``            vcc - 0.37 V, vcc-referenced        output cascode bases
-``cmos2cml_vcas``   vcc - 0.74 to 0.83 V                cmos2cml cascode bases
-``enh``             en shifted to vcc levels            sg13_hv pMOS switches
-==================  ==================================  ==========================================
+=====================  ==========================================  ==========================================
+Line                   Level                                       Serves
+=====================  ==========================================  ==========================================
+``bias``               sg13_hv unit sink gate, 100 uA (1/rppd)     every CML tail, follower and DAC
+``ffe_bias``           sg13_hv unit sink gate, absolute            FFE segment sinks
+``vcas``               vcc - 0.40 V, vcc-referenced                output cascode bases
+``cmos2cml_vcas``      vcc - 0.6 V, vcc-referenced                 cmos2cml cascode bases
+``cmos2cml_vclamp``    1.1 V plus a clamp's Vgs, above vss         cmos2cml drain clamp gates
+``enh``                en shifted to vcc levels                    sg13_hv pMOS switches
+=====================  ==========================================  ==========================================
 
-With ``en`` low, ``bias`` and ``cmos2cml_vcas`` go to gnd and ``vcas`` to vcc.
+``vcas`` is a replica of the low pad. That level is the absolute FFE current
+times the calibrated termination below vcc, so it follows neither rppd nor
+temperature. A ``bias`` unit through an rppd resistor gives a drop of the
+same kind. ``cmos2cml_vclamp`` is built from 20 uA through a double-width
+copy of the clamp and 55 kohm, so that a clamp carrying its 10 uA bleed
+holds the thin-oxide drain near 1.1 V at any vcc and temperature.
+
+The ``rext`` pin takes a 0.1% resistor of 10.0 kohm to vss on the board. It
+sits at 1.0 V and carries 100 uA.
+
+With ``en`` low, ``bias``, ``ffe_bias`` and ``cmos2cml_vclamp`` go to vss,
+``vcas`` goes to vcc and ``cmos2cml_vcas`` is held at 0.72 vcc by a divider.
 
 Clocks and bench sources
 ------------------------
@@ -114,17 +137,79 @@ resistors and capacitors are the kit's rppd and cap_cmim. Long nets carry a
 wire capacitance to gnd that is an estimate, written as a plain capacitor with
 the comment ``wire load estimate`` and its length.
 
+Loop comparators
+----------------
+
+``zcal`` and ``dcd_detector`` answer the logic's two loops. Each has a
+StrongARM latch behind a preamp, strobed by the logic on vdd levels: the latch
+evaluates while ``strobe`` is high and resets while it is low, and its
+set-reset stage holds ``out`` through the reset. ``valid`` rises once the
+latch has decided and falls with ``strobe``. Both blocks take the CML unit
+gate on ``bias`` for their preamp tail (50 uA), and ``dcd_detector`` also for
+its limiter (0.4 mA).
+
+========================  =====================================================================
+Signal                    Meaning
+========================  =====================================================================
+zcal ``out``              high when the replica leg at the trim code reads above the reference
+zcal ``code3..code0``     the trim code on vdd levels, as the logic drives the lane's ``trim``
+zcal ``extend0``          high switches one more LSB leg in, so code 0 reads as code -1
+zcal ``extend1``          high switches one LSB leg out, so code 15 reads as code 16
+dcd_detector ``out``      high in chop 0 when the 5 GHz clock's duty reads above 50%, high in
+                          chop 1 when it reads below
+dcd_detector ``chop``     on vdd levels; high swaps the limited clock's two sides ahead of the
+                          filter
+========================  =====================================================================
+
+The replica in ``zcal`` is one side of the termination at 1/10 scale, with
+its own level shifters, so its switches see the same 0 and vcc gate levels as
+the termination's. It sits in series with a 5.6 kohm on-chip resistor and the
+external reference at ``rref``, which goes to board vss. A half-LSB leg that
+is always on makes the replica at code k read as the termination at code
+k - 1/2, so the logic's search, which keeps the highest code that reads
+below the reference, ends on the code nearest 500 ohm, that is 100 ohm
+differential. ``rref`` carries its own ``pad_esd`` in the lane top.
+
+The preamp input pair of ``zcal`` is sg13_hv. Its gates sit at about
+vcc / 2.5 (1.0 V) in normal use and with the bias off, and rise to about
+2 vcc / 2.5 (2.1 V at fast_cold) when ``rref`` is open. An open ``rref`` reads
+below the reference at every code and a shorted one reads above it, so the
+search ends at an end code and the logic's end-code check flags the fault.
+
+``dcd_detector`` limits the 5 GHz clock with an HBT pair, scales each side by
+0.477, filters it (5 ns ahead of the chopper and 12 ns behind it) and compares
+the two sides. Allow at least 60 ns after a chop toggle or a dcc code change
+before the strobe. The logic waits 1.5 us.
+
+=================  ===========  ==========  ============================================
+Block              vcc          vdd         Gain
+=================  ===========  ==========  ============================================
+zcal               0.44 mA      0.09 mA     2.3 mV at the preamp input for one code step
+dcd_detector       0.44 mA      0.05 mA     2.3 mV at the filter for 1% of duty
+=================  ===========  ==========  ============================================
+
+The currents are those of an operating point at typ with the strobe low, and
+the gains come from the termination and dcd benches at typ (schematic).
+
 Extended ports and parameters
 -----------------------------
 
 ====================  ==========================================  ============================================
 Block                 Addition                                    Reason
 ====================  ==========================================  ============================================
-bias                  ports ``enh``, ``cmos2cml_vcas``            vcc-level enable and the cmos2cml cascode line
-cmos2cml              port ``vcas``                               cascode base from ``cmos2cml_vcas``
+bias                  ports ``rext``, ``enh``,                    external resistor pin, vcc-level enable, the
+                      ``cmos2cml_vcas``, ``cmos2cml_vclamp``,     cmos2cml cascode and clamp lines, the FFE sink
+                      ``ffe_bias``, ``pre_p`` to ``post_n``       gate and the predriver outputs its replicas read
+cmos2cml              ports ``vcas``, ``vclamp``                  cascode base and drain clamp gate
 cml_latch, cml_mux    parameters ``tail`` (units), ``load`` (l)   one cell serves 0.4, 0.8 and 1.5 mA
 clk_buffer            parameter ``size``                          5 mA for 5 GHz, 2 mA for the others
 decap                 parameter ``units`` (100 pF each)           8 on vdd, 1 on vcc
 tx_output (parent)    ``en_main0..15``, ``en_post0..5``,          one enable per segment; a termination
                       ``en_pre0..2``, ``code3..code0``            code bit high turns its leg off
+saptx_lane (top)      port ``rext`` after ``en``                  the board's precision resistor
+saptx_lane (top)      ports ``rref`` to ``dcd_valid`` after       the calibration reference and the loop
+                      ``rext``, in the order of the lane top      comparators' pins to the logic
+zcal                  ports ``extend1``, ``extend0``, ``valid``,  end-code check, decision flag and preamp tail
+                      ``bias``
+dcd_detector          ports ``valid``, ``bias``                   decision flag, limiter and preamp tails
 ====================  ==========================================  ============================================

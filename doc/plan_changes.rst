@@ -99,3 +99,70 @@ bit toggles of its own PRBS7 seed, with their own decoupling. The long
 channel runs the profile pre 0, post 5 and the short channel pre 0, post 2,
 each the largest peak-distortion opening of its channel's pulse with ideal
 taps.
+
+Second stage
+------------
+
+The loops, the logic and the model changed the plan in the places below. The
+figures come from the benches named beside them, on schematics.
+
+Absolute FFE current
+   The FFE segments' sinks take their gate from a new line, ``ffe_bias``, and
+   every CML stage keeps the ``bias`` unit that follows 1/rppd. An amplifier
+   in ``bias`` holds the ``rext`` pin at 1.0 V, a fixed fraction of the
+   bandgap voltage, so the board's 10.0 kohm resistor (0.1%) sets a unit of
+   100 uA. Three replica segments, each a tenth of an FFE segment on one
+   predriver's outputs with its collectors under a cascode on ``vcas``, set
+   ``ffe_bias`` so that one sink unit carries the absolute unit at the FFE
+   tail's own voltage. A plain mirror would lose up to 8% at the cold corners,
+   where the FFE sinks are not saturated. The bank carries 15.51 to 16.50 mA
+   over the corners (``benches/output_op.sp``). ``vcas`` sits 0.39 to 0.42 V
+   below vcc as a replica of the low pad, and every output-stage HBT keeps its
+   base-collector bias at or under 0.275 V with Zout at 92 and 108 ohm. The
+   bias block draws 1.37 to 1.68 mA from vcc against its 1 mA budget.
+
+Device stress
+   * The dcc's input pair sits under cascodes whose base is 0.15 V below vcc.
+     Every dcc and 5 GHz buffer HBT stays at or under 1.20 V of Vce and
+     0.27 V of Vbc (``benches/dcc_tran.sp``).
+   * An sg13_hv nMOS clamp sits between each cmos2cml cascode and its
+     thin-oxide drain, with its gate on a new line ``cmos2cml_vclamp`` that is
+     referenced to vss, so the drain stays near 1.1 V at any vcc and
+     temperature. ``cmos2cml_vcas`` moved to vcc - 0.6 V.
+   * sel4's capture chain carries 10 to 19 fF of cap_cmim on its storage,
+     buffer and output nodes, which halves its overshoot past the rails.
+
+Impedance calibration
+   zcal places one side of the termination at 1/10 scale, with its own level
+   shifters, in series with 5.6 kohm and the external 500 ohm reference at
+   ``rref`` (to board vss). An sg13_lv preamp and a StrongARM latch compare
+   the two, strobed by the logic. A half-LSB leg that is always on makes the
+   search end on the code nearest 100 ohm differential, and an extension leg
+   moves the replica one LSB beyond either end code for the range check of
+   case C6. Each comparator has a ``valid`` output, and the logic strobes
+   again when it stays low, so the time-out counts strobes.
+
+Duty-cycle detector
+   dcd_detector limits the 5 GHz clock with an HBT pair, scales each side by
+   0.45, filters it (5 ns ahead of the chopper and 12 ns behind it), and
+   compares the two sides through a preamp and a StrongARM latch. The logic
+   waits 1.5 us after each chopper toggle or code change. It loads the mean of
+   the two phases' trip codes, rounded up by one, because each successive
+   approximation ends one step below its trip.
+
+Logic
+   After a range error the logic still runs the duty loop and ends in the
+   error state. A time-out loads the safe codes (trim 8, dcc 0) while a code
+   that a loop did find is kept. The profile is loaded and the driver stays
+   enabled in every case.
+
+Model
+   The model's pulse bench drives each predriver from a source through the
+   final mux's own load resistor with the final mux's edges, rather than
+   from clocked final muxes, because the 5 GHz clock made one channel's run
+   cost about 900 CPU s. Each bank sends one bit 184 UI from the next, with
+   pre 3, main 7 and post 6 segments on, and the bank pulses are scaled by
+   segment count (linear superposition). The far end comes from a linear run
+   of the channel driven by the transistor run's near-end voltages. The
+   budget's crosstalk term is 4 mV peak, 1% of the launch swing, because no
+   bench simulates crosstalk.

@@ -3,7 +3,7 @@
 .subckt ser32to8
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24
 + d25 d26 d27 d28 d29 d30 d31 ph0 ph90 ph180 ph270 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n
-+ s5p s5n s6p s6n s7p s7n bias cmos2cml_vcas vcc vdd vss
++ s5p s5n s6p s6n s7p s7n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss
 
 * phase buffers
 Xbuf_ph0 ph0 bph0 vdd vss phase_buffer
@@ -62,14 +62,14 @@ Cw_d30 d30 vss 50f
 Cw_d31 d31 vss 50f
 
 * converters
-Xc2c0 y0 yb0 s0p s0n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c1 y1 yb1 s1p s1n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c2 y2 yb2 s2p s2n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c3 y3 yb3 s3p s3n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c4 y4 yb4 s4p s4n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c5 y5 yb5 s5p s5n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c6 y6 yb6 s6p s6n bias cmos2cml_vcas vcc vdd vss cmos2cml
-Xc2c7 y7 yb7 s7p s7n bias cmos2cml_vcas vcc vdd vss cmos2cml
+Xc2c0 y0 yb0 s0p s0n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c1 y1 yb1 s1p s1n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c2 y2 yb2 s2p s2n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c3 y3 yb3 s3p s3n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c4 y4 yb4 s4p s4n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c5 y5 yb5 s5p s5n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c6 y6 yb6 s6p s6n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
+Xc2c7 y7 yb7 s7p s7n bias cmos2cml_vcas cmos2cml_vclamp vcc vdd vss cmos2cml
 
 * selector to converter wires, wire load estimate of 50 um each
 Cw_y0 y0 vss 10f

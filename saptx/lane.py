@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -11,16 +12,31 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+             / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 UI = 100e-12
 WORD_PERIOD = 3.2e-9
-T0 = 1.0e-9
-POWER_UP = 1.0e-6
-RAMP = 100e-9
 PRBS7_PERIOD = 127
+REXT_OHM = 10.0e3
+
+# power-up, then clocks and data in the same transient
+RAMP = 100e-9
+ENABLE = 120e-9
+T0 = 900e-9
+
+# transient settings, chosen by measurement at every corner
+MAX_STEP = 2e-9
+RAMP_STEP = 0.5e-9
+LANDING = (200e-9, 50e-9, 12e-9, 3e-9, 1e-9, 0.3e-9)
+GRID = 4e-12
+OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=1"
 
 PARENTS = ["lane/ser32to8.sp", "lane/ser8to4.sp", "lane/ser4to2.sp", "lane/final_stage.sp",
            "lane/clocks.sp", "lane/tx_output.sp", "lane/lane_top.sp"]
+
+# load on each launched bit in the flip-flop characterisation, the data bus wire estimate
+BUS_LOAD = 50e-15
 
 
 @dataclass
@@ -45,95 +61,176 @@ class LaneSetup:
     words: int = 0
     logic_power_w: float = 4e-3
     stop: float = 0.0
-    step: float = 4e-12
     notes: list = field(default_factory=list)
 
 
-# fixed codes until the logic trains them
-SETUPS = {
-    "long": LaneSetup(
-        channel="channel_long", profile=Profile(pre=0, post=5), dcc_code=0,
-        notes=["profile pre 0, post 5: the largest peak-distortion opening of the long channel's "
-               "pulse with ideal taps in steps of 1/16 (python3 -m saptx.model)",
-               "trim code: the code nearest 100 ohm at this corner (benches/output_op.sp), "
-               "which the calibration is to find",
-               "dcc code 0 because the bench clock has 50% duty"]),
-    "short": LaneSetup(
-        channel="channel_short", profile=Profile(pre=0, post=2), dcc_code=0,
-        notes=["profile pre 0, post 2: the largest peak-distortion opening of the short channel's "
-               "pulse with ideal taps in steps of 1/16 (python3 -m saptx.model)",
-               "trim code: the code nearest 100 ohm at this corner (benches/output_op.sp), "
-               "which the calibration is to find",
-               "dcc code 0 because the bench clock has 50% duty"]),
-}
+SETUPS = {"long": LaneSetup(channel="channel_long", profile=Profile(pre=0, post=5), dcc_code=0),
+          "short": LaneSetup(channel="channel_short", profile=Profile(pre=0, post=2), dcc_code=0)}
 
-# trim code nearest 100 ohm differential at each corner, from benches/output_op.sp
+# trim code nearest 100 ohm differential at each corner, from benches/output_op.sp, for benches
+# that run without the loops
 TRIM_CODES = {"typ": 8, "slow_hot": 2, "slow_cold": 5, "fast_cold": 12}
 
-
-def pulse(name, plus, minus, low, high, delay, edge_2080, period, duty=0.5):
-    """A PULSE source whose 20 to 80% edge is edge_2080 and whose 50% crossing of the rise is at delay."""
-    full = edge_2080 / 0.6
-    width = duty * period - full
-    start = delay - full / 2
-    return f"{name} {plus} {minus} PULSE({low} {high} {start:.6e} {full:.6e} {full:.6e} {width:.6e} {period:.6e})"
-
-
-# power-up attempts, tried in this order: supply ramp time and shunt to gnd on every node
+# supply ramps of the standby bench, tried in this order: ramp time and shunt on every node
 POWER_UP_TRIES = [(100e-9, None), (100e-9, 1e12), (300e-9, None), (300e-9, 1e12), (1e-6, None), (1e-6, 1e12)]
 
 
-def supply_ramp(value, ramp=RAMP):
-    """A level that rises with the supplies over the power-up ramp."""
-    return f"PWL(0 0 {ramp:.3e} {{{value}}})"
+@dataclass(frozen=True)
+class LaunchTiming:
+    """Kit flip-flop timing at one corner, from its clock source's 50% point."""
+    rise_ps: float
+    fall_ps: float
+    rise_edge_ps: float
+    fall_edge_ps: float
+    clock_to_q_rise_ps: float
+    clock_to_q_fall_ps: float
+
+
+def ramped(value):
+    """A bench level that rises with the supplies."""
+    return f"PWL(0 0 {RAMP:.3e} {value})"
+
+
+def smooth_wave(period, edge_2080, first_rise):
+    """A clock from -1 to 1 as tanh(k sin) with the given 20 to 80% edge, rising through 0 at first_rise.
+
+    It is held at -1 until a quarter period before first_rise, where it joins
+    smoothly. ngspice places no breakpoint on it, so the time step follows
+    the circuit instead of restarting small at every corner of a PULSE.
+    """
+    theta = np.pi * edge_2080 / period
+    low, high = 1e-3, 100.0
+    for _ in range(100):
+        k = (low + high) / 2
+        if np.arctanh(0.6 * np.tanh(k)) / k > np.sin(theta):
+            low = k
+        else:
+            high = k
+    start = first_rise - period / 4
+    return (f"(time < {start:.6e} ? -1 : tanh({k:.6f}*sin({2 * np.pi / period:.8e}*(time - {first_rise:.6e})))"
+            f"/{np.tanh(k):.8f})")
 
 
 def cml_clock(name, period, edge_2080):
-    """A differential CML clock from the bench, 50 ohm per side, rising at T0."""
+    """A differential CML clock, 50 ohm per side, parked until T0 and running after it."""
+    wave = smooth_wave(period, edge_2080, T0)
     return "\n".join([
-        pulse(f"V{name}p", f"{name}_srcp", "0", "{vcc-0.25}", "{vcc}", T0, edge_2080, period),
-        pulse(f"V{name}n", f"{name}_srcn", "0", "{vcc}", "{vcc-0.25}", T0, edge_2080, period),
+        f"V{name}p_dc {name}_dcp 0 {ramped('{vcc-0.25}')}",
+        f"V{name}n_dc {name}_dcn 0 {ramped('{vcc}')}",
+        f"B{name}p {name}_srcp {name}_dcp V = 0.125*(1 + {wave})",
+        f"B{name}n {name}_srcn {name}_dcn V = -0.125*(1 + {wave})",
         f"R{name}p {name}_srcp {name}p 50",
         f"R{name}n {name}_srcn {name}n 50",
     ])
 
 
-def cmos_phase(name, quarter):
-    """One 312.5 MHz phase on vdd from the bench, 100 ohm source."""
-    delay = T0 + quarter * WORD_PERIOD / 4
+def phase_source(name, first_rise, ground):
+    """A 312.5 MHz phase from 0 to vdd with an 80 ps edge, low until its first rise."""
+    return f"B{name} {name}_src {ground} V = {{vdd}}*0.5*(1 + {smooth_wave(WORD_PERIOD, 80e-12, first_rise)})"
+
+
+def cmos_phase(name, quarter, ground="vss_chip"):
+    """One 312.5 MHz phase on vdd, 100 ohm source, low until its first edge."""
     return "\n".join([
-        pulse(f"V{name}", f"{name}_src", "0", 0, "{vdd}", delay, 80e-12, WORD_PERIOD),
+        phase_source(name, T0 + quarter * WORD_PERIOD / 4, ground),
         f"R{name} {name}_src {name} 100",
     ])
 
 
-def word_sources(bits, words):
-    """PWL sources for the flops' D inputs, changing at ph180 so that each ph0 edge takes the next word."""
-    lines = []
+def kit_cell(name):
+    """Device lines of one kit standard cell, with its port list."""
+    text = KIT_CELLS.read_text()
+    match = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise RuntimeError(f"{KIT_CELLS} has no cell {name}")
+    return match.group(1).split(), [line for line in match.group(2).splitlines() if line.strip()]
+
+
+def launch_stage():
+    """The kit flip-flop's own output inverters as a subcircuit driven at the slave's output net5.
+
+    Only the bench uses it: it keeps the flop's real drive on d[31:0] at a
+    thirtieth of the flop's devices.
+    """
+    _, lines = kit_cell("sg13g2_dfrbp_1")
+    stage = [line for line in lines if line.split()[1].lower() in ("q", "net1")]
+    if len(stage) != 4:
+        raise RuntimeError(f"expected two output inverters in sg13g2_dfrbp_1, found {len(stage)} devices")
+    return "\n".join([".subckt launch_stage net5 Q VDD VSS", *stage, ".ends launch_stage"])
+
+
+def launch_timing(header, netlist, folder):
+    """Clock to net5 and clock to Q of one kit flip-flop at the header's corner.
+
+    The flop's clock is the bench's ph0 source through 100 ohm, loaded like
+    the lane's ph0: the lane's own phase buffer and 31 more clock pins
+    (2.8 fF each, the kit's typical Liberty). Its output drives the bus wire
+    estimate. It captures 0, 1 and 0 on three ph0 edges.
+    """
+    first = 1e-9
+    rise, fall = first + WORD_PERIOD, first + 2 * WORD_PERIOD
+    data = (f"PWL(0 0 {rise - WORD_PERIOD / 2:.4e} 0 {rise - WORD_PERIOD / 2 + 100e-12:.4e} {{vdd}} "
+            f"{fall - WORD_PERIOD / 2:.4e} {{vdd}} {fall - WORD_PERIOD / 2 + 100e-12:.4e} 0)")
+    after = {"rise": rise - 0.2e-9, "fall": fall - 0.2e-9}
+    measures = [("net5_rise", "xflop.net5", "vdd/2", "rise"), ("net5_r20", "xflop.net5", "0.2*vdd", "rise"),
+                ("net5_r80", "xflop.net5", "0.8*vdd", "rise"), ("net5_fall", "xflop.net5", "vdd/2", "fall"),
+                ("net5_f80", "xflop.net5", "0.8*vdd", "fall"), ("net5_f20", "xflop.net5", "0.2*vdd", "fall"),
+                ("q_rise", "q", "vdd/2", "rise"), ("q_fall", "q", "vdd/2", "fall")]
+    deck = "\n".join([
+        "* Kit flip-flop launch timing", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+        "Vvdd vdd 0 {vdd}",
+        phase_source("ph0", first, "0"), "Rph0 ph0_src ph0 100",
+        "Xbuffer ph0 bph0 vdd 0 phase_buffer", "Cbph0 bph0 0 100f", "Cpins ph0 0 87f",
+        f"Vd d_src 0 {data}", "Rd d_src d 100",
+        "Xflop q qn ph0 d vdd vdd 0 sg13g2_dfrbp_1", f"Cbus q 0 {BUS_LOAD:.3e}",
+        *[f".meas tran {name} when v({net})='{level}' {edge}=1 from={after[edge]:.4e}"
+          for name, net, level, edge in measures],
+        ".tran 1p 8n", ".control", "run", ".endc", ".end", ""])
+    (folder / "launch.sp").write_text(deck)
+    result, seconds = run_ngspice(folder, "launch")
+    log = (folder / "launch.log").read_text(errors="replace")
+    times = {}
+    for name, *_ in measures:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if result.returncode != 0 or not match:
+            raise RuntimeError(f"flip-flop measure {name} failed; see {folder / 'launch.log'}")
+        times[name] = float(match.group(1))
+    print(f"lane: flip-flop characterisation took {seconds:.1f} CPU s", flush=True)
+    return LaunchTiming(
+        rise_ps=(times["net5_rise"] - rise) * 1e12, fall_ps=(times["net5_fall"] - fall) * 1e12,
+        rise_edge_ps=(times["net5_r80"] - times["net5_r20"]) * 1e12,
+        fall_edge_ps=(times["net5_f20"] - times["net5_f80"]) * 1e12,
+        clock_to_q_rise_ps=(times["q_rise"] - rise) * 1e12, clock_to_q_fall_ps=(times["q_fall"] - fall) * 1e12)
+
+
+def launches(bits, words, timing, ground="vss_chip"):
+    """Launch stages that take word w on the ph0 edge at T0 + w words, low before T0."""
+    lines = [launch_stage()]
+    for index in range(32):
+        points, level = [(0.0, 0)], 0
+        for word in range(words):
+            value = int(bits[32 * word + index])
+            if value != level:
+                delay, edge = ((timing.rise_ps, timing.rise_edge_ps) if value
+                               else (timing.fall_ps, timing.fall_edge_ps))
+                middle = T0 + word * WORD_PERIOD + delay * 1e-12
+                full = edge * 1e-12 / 0.6
+                points += [(middle - full / 2, level), (middle + full / 2, value)]
+                level = value
+        text = " ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in points)
+        lines += [f"Vlaunch{index} launch{index} {ground} PWL({text})",
+                  f"Xlaunch{index} launch{index} d{index} vdd_lane {ground} launch_stage"]
+    return "\n".join(lines)
+
+
+def enable(ground="vss_chip"):
+    """en from the logic, held low until the supplies are up, 100 ohm source."""
     edge = 100e-12
-    for index in range(32):
-        points = [(0.0, bits[index])]
-        for word in range(1, words):
-            change = T0 + (word - 1) * WORD_PERIOD + WORD_PERIOD / 2
-            previous, value = bits[32 * (word - 1) + index], bits[32 * word + index]
-            if value != previous:
-                points += [(change, previous), (change + edge, value)]
-        text = " ".join(f"{time:.6e} {level}" for time, level in
-                        [(time, "{vdd}" if level else "0") for time, level in points])
-        lines.append(f"Vd{index} dsrc{index} 0 PWL({text})")
-        lines.append(f"Rd{index} dsrc{index} dflop{index} 100")
-    return "\n".join(lines)
+    return "\n".join([f"Ven en_src {ground} PWL(0 0 {ENABLE:.6e} 0 {ENABLE + edge:.6e} {{vdd}})",
+                      "Ren en_src en 100"])
 
 
-def flops():
-    """Kit flip-flops that launch d[31:0] on ph0, as the logic's output registers do."""
-    lines = []
-    for index in range(32):
-        lines.append(f"Xflop{index} d{index} dbar{index} ph0 dflop{index} vdd_lane vdd_lane 0 sg13g2_dfrbp_1")
-    return "\n".join(lines)
-
-
-def logic_load(stop, power):
+def logic_load(stop, power, ground="vss_chip"):
     """The rest of the logic as a ph0-synchronous triangle of charge on the lane's vdd."""
     charge = power / (1.2 * (1 / WORD_PERIOD))
     base = 0.5e-9
@@ -143,15 +240,39 @@ def logic_load(stop, power):
     while edge < stop:
         points += [f"{edge:.6e} 0", f"{edge + base / 2:.6e} {peak:.6e}", f"{edge + base:.6e} 0"]
         edge += WORD_PERIOD
-    return f"Ilogic vdd_lane 0 PWL({' '.join(points)})"
+    return f"Ilogic vdd_lane {ground} PWL({' '.join(points)})"
+
+
+def stepped_ramp(name):
+    """A supply ramp written with a corner every RAMP_STEP.
+
+    ngspice lands a time step on every corner and restarts small after it,
+    so the step stays short while the rails rise, where the HBTs' self-heating
+    model otherwise met NaN, and is free to grow once they are up.
+    """
+    count = round(RAMP / RAMP_STEP)
+    points = ["0 0"] + [f"{RAMP * k / count:.4e} {{{name}*{k / count:.4f}}}" for k in range(1, count + 1)]
+    return f"PWL({' '.join(points)})"
+
+
+def landing():
+    """A source with corners closing in on T0, so that the time step shrinks before the clocks start.
+
+    Each corner cuts the step and restarts the integration at first order.
+    Stepping straight from the long steps of the quiet bias into the first
+    clock edges met NaN in the HBTs' self-heating model at every corner tried.
+    """
+    corners = [T0 - lead for lead in LANDING if lead < T0 - RAMP]
+    points = " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(corners, 1))
+    return f"Vlanding landing 0 PWL(0 0 {points})\nRlanding landing 0 1k"
 
 
 def rails():
     """Board supplies, four 1 nH package pins per rail into shared on-chip rails, and this lane's meters."""
-    lines = ["Vvcc_board vcc_board 0 {vcc}", "Vvdd_board vdd_board 0 {vdd}"]
+    lines = [f"Vvcc_board vcc_board 0 {stepped_ramp('vcc')}", f"Vvdd_board vdd_board 0 {stepped_ramp('vdd')}"]
     for pin in range(4):
-        for rail in ("vcc", "vdd"):
-            lines += [f"Lpkg_{rail}{pin} {rail}_board {rail}_pin{pin} 1n",
+        for rail, board in (("vcc", "vcc_board"), ("vdd", "vdd_board"), ("vss", "0")):
+            lines += [f"Lpkg_{rail}{pin} {board} {rail}_pin{pin} 1n",
                       f"Rpkg_{rail}{pin} {rail}_pin{pin} {rail}_chip 0.1"]
     lines += ["Vmeter_vcc vcc_chip vcc_lane 0", "Vmeter_vdd vdd_chip vdd_lane 0"]
     return "\n".join(lines)
@@ -161,7 +282,7 @@ def neighbour_load(index, seed, stop, setup, vdd_dc=5e-3, vcc_dc=74e-3, phase_ch
     """One neighbouring lane as bench current sources with this lane's currents and its own PRBS7 seed."""
     from saptx import prbs
 
-    bits = prbs.prbs7(seed, 8 * int(stop / WORD_PERIOD + 2) * 4)
+    bits = prbs.prbs7(seed, 8 * int((stop - T0) / WORD_PERIOD + 2) * 4)
     logic_charge = setup.logic_power_w / (1.2 / WORD_PERIOD)
     base = 0.5e-9
     events = []
@@ -175,17 +296,36 @@ def neighbour_load(index, seed, stop, setup, vdd_dc=5e-3, vcc_dc=74e-3, phase_ch
         events.append((edge, charge))
         edge += WORD_PERIOD / 4
         phase += 1
-    points = [f"0 {vdd_dc:.6e}"]
+    points = ["0 0", f"{RAMP:.6e} {vdd_dc:.6e}"]
     for time, charge in events:
         peak = vdd_dc + 2 * charge / base
         points += [f"{time:.6e} {vdd_dc:.6e}", f"{time + base / 2:.6e} {peak:.6e}",
                    f"{time + base:.6e} {vdd_dc:.6e}"]
     return "\n".join([
-        f"Inbr{index}_vdd vdd_chip 0 PWL({' '.join(points)})",
-        f"Inbr{index}_vcc vcc_chip 0 {vcc_dc}",
-        f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=8",
-        f"Xnbr{index}_decap_vcc vcc_chip 0 decap units=1",
+        f"Inbr{index}_vdd vdd_chip vss_chip PWL({' '.join(points)})",
+        f"Inbr{index}_vcc vcc_chip vss_chip {ramped(f'{vcc_dc:g}')}",
+        f"Xnbr{index}_decap_vdd vdd_chip vss_chip decap units=8",
+        f"Xnbr{index}_decap_vcc vcc_chip vss_chip decap units=1",
     ])
+
+
+def bias_resistor(ground="vss_chip"):
+    """The external precision resistor of the absolute bias, with an estimate of its pin's capacitance."""
+    return "\n".join([f"Rext rext {ground} {REXT_OHM:g}", f"Cext rext {ground} 2p"])
+
+
+# zcal and dcd_detector pins, parked during a lane run
+LOOP_PORTS = ["rref", "zcal_strobe", "zcal_out", "dcd_chop", "dcd_strobe", "dcd_out",
+              "zcal_extend1", "zcal_extend0", "zcal_valid", "dcd_valid"]
+
+
+def loop_parts(ground="vss_chip"):
+    """The 500 ohm reference at rref, the loops' inputs parked low through 100 ohm, a load on each output."""
+    lines = [f"Rref rref {ground} 500", f"Cref rref {ground} 2p"]
+    lines += [f"Rpark_{pin} {pin} {ground} 100" for pin in ("zcal_strobe", "dcd_chop", "dcd_strobe",
+                                                           "zcal_extend1", "zcal_extend0")]
+    lines += [f"Cload_{pin} {pin} {ground} 5f" for pin in ("zcal_out", "zcal_valid", "dcd_out", "dcd_valid")]
+    return "\n".join(lines)
 
 
 def far_end():
@@ -202,41 +342,46 @@ def profile_enables(profile):
     return enables
 
 
-def top_instance(setup, enable="vdd_lane"):
+def top_instance(setup, enable="vdd_lane", ground="0"):
     """The lane under test, with its codes tied to the logic levels that the bench holds."""
     ports = [f"d{index}" for index in range(32)]
     ports += ["ph0", "ph90", "ph180", "ph270", "ck5gp", "ck5gn", "ck2g5p", "ck2g5n", "ck1g25p", "ck1g25n"]
     code = setup.dcc_code & 0x3F
-    ports += ["vdd_lane" if code >> bit & 1 else "0" for bit in range(5, -1, -1)]
+    ports += ["vdd_lane" if code >> bit & 1 else ground for bit in range(5, -1, -1)]
     enables = profile_enables(setup.profile)
     for bank, size in (("pre", 3), ("post", 6), ("main", 16)):
-        ports += ["vdd_lane" if enables[f"{bank}_en{segment}"] else "0" for segment in range(size - 1, -1, -1)]
-    ports += ["vdd_lane" if setup.trim_code >> bit & 1 else "0" for bit in range(3, -1, -1)]
-    ports += [enable, "txp", "txn", "vcc_lane", "vdd_lane", "0"]
+        ports += ["vdd_lane" if enables[f"{bank}_en{segment}"] else ground for segment in range(size - 1, -1, -1)]
+    ports += ["vdd_lane" if setup.trim_code >> bit & 1 else ground for bit in range(3, -1, -1)]
+    ports += [enable, "rext"]
+    ports += LOOP_PORTS
+    ports += ["txp", "txn", "vcc_lane", "vdd_lane", ground]
     return f"Xlane {' '.join(ports)} saptx_lane"
 
 
-def deck(setup, header, netlist, saved, nodesets=()):
-    """The whole lane deck for one corner."""
+def board(setup, ground="vss_chip"):
+    """The lane's own board parts: the bias resistor, the channel and its far-end load."""
+    return "\n".join([bias_resistor(ground), loop_parts(ground), f"Xchannel txp txn rxp rxn {setup.channel}",
+                      far_end()])
+
+
+def deck(setup, header, netlist, saved, timing):
+    """The whole lane deck for one corner, from the supply ramp to the last bit."""
     from saptx import prbs
 
     stop = setup.stop
     bits = prbs.prbs7(setup.seed, 32 * setup.words)
-    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    parts = [f"* SAPTX lane over {setup.channel}",
-             f".include {header}", f".include {netlist}", f".include {kit_cells}"]
+    parts = [f"* SAPTX lane over {setup.channel}", f".include {header}", f".include {netlist}"]
     parts += [f".include {ROOT / path}" for path in PARENTS + [f"lane/{setup.channel}.sp"]]
     parts += ["", "* " + "\n* ".join(setup.notes), "", rails(), "",
               cml_clock("ck5g", 200e-12, 25e-12), cml_clock("ck2g5", 400e-12, 40e-12),
               cml_clock("ck1g25", 800e-12, 40e-12)]
     parts += [cmos_phase(name, quarter) for quarter, name in enumerate(["ph0", "ph90", "ph180", "ph270"])]
-    parts += [word_sources(bits, setup.words), flops(), logic_load(stop, setup.logic_power_w), "",
-              top_instance(setup), f"Xchannel txp txn rxp rxn {setup.channel}", far_end(), ""]
+    parts += [launches(bits, setup.words, timing), logic_load(stop, setup.logic_power_w), enable(), "",
+              top_instance(setup, enable="en", ground="vss_chip"), board(setup), ""]
     parts += [neighbour_load(index, seed, stop, setup) for index, seed in enumerate(setup.neighbour_seeds)]
-    parts += ["", *nodesets, ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
-              f".save {' '.join(saved)}",
-              f".tran {setup.step:.3e} {stop:.6e}",
-              ".control", "set filetype=binary", "run", "linearize", "write lane.raw", ".endc", ".end"]
+    parts += [landing(), "", f".options {OPTIONS}", f".save {' '.join(saved)}",
+              f".tran {GRID:.3e} {stop:.6e} {T0:.6e} {MAX_STEP:.3e} uic",
+              ".control", "set filetype=binary", "run", "rusage all", "linearize", "write lane.raw", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
 
@@ -248,23 +393,49 @@ def kit_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def stress_devices(header, netlist, folder):
+def run_ngspice(folder, name):
+    """Run one deck in batch mode; return the result and its CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                            stdout=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def stress_top(netlist, folder, ground="0"):
+    top = folder / "stress_top.sp"
+    parents = "\n".join(f".include {ROOT / path}" for path in PARENTS)
+    top.write_text(f"* stress view\n.include {netlist}\n{parents}\n"
+                   + top_instance(SETUPS["long"], ground=ground) + "\n.end\n")
+    return top
+
+
+def stress_devices(header, netlist, folder, ground="0"):
     """Every npn13G2 and sg13_lv device of the lane, with its nets as the lane deck names them."""
     from saptx import netlist as flat
 
-    top = folder / "stress_top.sp"
-    parents = "\n".join(f".include {ROOT / path}" for path in PARENTS)
-    top.write_text(f"* stress view\n.include {netlist}\n{parents}\n" + top_instance(SETUPS["long"]) + "\n.end\n")
-    return flat.flatten(str(top), title=True)
+    return flat.flatten(str(stress_top(netlist, folder, ground)), title=True)
+
+
+def ffe_emitters(netlist, folder):
+    """Emitter-current vectors of every npn13G2 inside the FFE segments."""
+    from saptx import netlist as flat
+
+    subcircuits, _, _ = flat.parse(flat.read_lines(netlist))
+    if "ffe_segment" not in subcircuits:
+        raise RuntimeError(f"{netlist} has no ffe_segment")
+    segment = subcircuits["ffe_segment"]
+    pairs = [name for name, _, cell, _ in segment.instances if cell in flat.HBT]
+    others = flat.KIT_OTHERS | set(flat.HBT) | set(flat.LV_MOS)
+    segments = flat.flatten(str(stress_top(netlist, folder)), leaves={"ffe_segment": segment.ports},
+                            others=others, title=True)
+    if not segments or not pairs:
+        raise RuntimeError("the lane holds no FFE segment with an npn13G2")
+    return [f"@q.{each.name}.{pair}.qnpn13g2[ie]" for each in segments for pair in pairs]
 
 
 def without_self_heating(netlist, folder):
-    """A copy of the cells with every npn13G2 instance's self-heating turned off.
-
-    Only the power-up and standby ramps use it. On a ramp the kit's HBT
-    self-heating model met NaN at every corner, while the lane's own run keeps
-    the full model.
-    """
+    """A copy of the cells with every npn13G2 instance's self-heating turned off (standby ramps only)."""
     text = Path(netlist).read_text()
     lines = [line + " selft=0" if re.match(r"(?i)^x\S*\s.*\bnpn13g2\b", line) else line
              for line in text.split("\n")]
@@ -275,92 +446,42 @@ def without_self_heating(netlist, folder):
     return path
 
 
-def powerup_deck(setup, header, netlist, ramp=RAMP, shunt=None):
-    """The lane powering up with every clock and input parked, run until its bias has settled."""
-    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    parts = [f"* SAPTX lane power-up over {setup.channel}",
-             f".include {header}", f".include {netlist}", f".include {kit_cells}"]
-    parts += [f".include {ROOT / path}" for path in PARENTS + [f"lane/{setup.channel}.sp"]]
-    parts += [rails().replace("0 {vcc}", f"0 {supply_ramp('vcc', ramp)}").replace("0 {vdd}", f"0 {supply_ramp('vdd', ramp)}")]
-    for name in ("ck5g", "ck2g5", "ck1g25"):
-        parts += [f"V{name}p {name}_srcp 0 {supply_ramp('vcc-0.25', ramp)}", f"V{name}n {name}_srcn 0 {supply_ramp('vcc', ramp)}",
-                  f"R{name}p {name}_srcp {name}p 50", f"R{name}n {name}_srcn {name}n 50"]
-    parts += [f"R{name} {name} 0 100" for name in ("ph0", "ph90", "ph180", "ph270")]
-    parts += [f"Rd{index} dflop{index} 0 100" for index in range(32)]
-    parts += [flops(), top_instance(setup), f"Xchannel txp txn rxp rxn {setup.channel}", far_end()]
-    for index in range(len(setup.neighbour_seeds)):
-        parts += [f"Inbr{index}_vdd vdd_chip 0 PWL(0 0 {ramp:.3e} 5e-3)",
-                  f"Inbr{index}_vcc vcc_chip 0 PWL(0 0 {ramp:.3e} 74e-3)",
-                  f"Xnbr{index}_decap_vdd vdd_chip 0 decap units=8",
-                  f"Xnbr{index}_decap_vcc vcc_chip 0 decap units=1"]
-
-    options = ".options method=gear reltol=1e-3" + (f" rshunt={shunt:g}" if shunt else "")
-    parts += [options, ".save all", f".tran 1n {ramp + POWER_UP:.3e}",
-              ".control", "set filetype=binary", "run", "write powerup.raw", ".endc", ".end"]
-    return "\n".join(parts) + "\n"
-
-
-def powerup_nodesets(setup, folder, header, netlist):
-    """Nodesets for every circuit node from the settled end of the power-up.
-
-    Started from nothing, the lane's operating point failed at some corners:
-    the bandgap core has a second, zero-current state, and the HBT self-heating
-    model met NaN on its first guess. The power-up run with parked clocks finds
-    the working state, which then starts the lane's own operating point.
-    """
-    from saptx import raw
-
-    # try each ramp in turn; the kit's HBT self-heating model can meet NaN on a ramp
-    plot = None
-    for attempt, (ramp, shunt) in enumerate(POWER_UP_TRIES):
-        name = f"powerup{attempt}"
-        (folder / f"{name}.raw").unlink(missing_ok=True)
-        cells = without_self_heating(netlist, folder)
-        (folder / f"{name}.sp").write_text(
-            powerup_deck(setup, header, cells, ramp, shunt).replace("write powerup.raw", f"write {name}.raw"))
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                                stdout=subprocess.DEVNULL)
-        if result.returncode == 0 and (folder / f"{name}.raw").is_file():
-            candidate = raw.read_raw(folder / f"{name}.raw")
-            if candidate.time[-1] >= 0.99 * (ramp + POWER_UP):
-                plot = candidate
-                print(f"lane: power-up {attempt} settled (ramp {ramp * 1e9:.0f} ns, shunt {shunt})", flush=True)
-                break
-        print(f"lane: power-up {attempt} failed (ramp {ramp * 1e9:.0f} ns, shunt {shunt}); see {name}.log", flush=True)
-    if plot is None:
-        raise RuntimeError(f"every power-up attempt failed; see {folder}/powerup*.log")
-    lines = []
-    for name, values in plot.vectors.items():
-        net = name[2:-1] if name.startswith("v(") else name
-        if name == "time" or "#" in net or net.startswith("i(") or "_src" in net or "board" in net:
-            continue
-        lines.append(f".nodeset v({net})={float(values[-1]):.6g}")
-    if not any(line.startswith(".nodeset v(xlane.bias)") for line in lines):
-        raise RuntimeError("the power-up saved no bias line voltage")
-    return lines
-
-
 def simulate(setup, folder, header, netlist):
-    """Write and run the lane deck; return the transient plot and the devices."""
+    """Write and run the lane deck; return the plot, the devices, the FFE vectors and the CPU time."""
     from saptx import netlist as flat
     from saptx import raw
 
-    devices = stress_devices(header, netlist, folder)
-    saved = sorted(set(flat.saved_vectors(devices)) | {
-        "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(vdd_lane)", "v(vcc_lane)",
-        "v(vdd_board)", "v(vcc_board)", "i(vmeter_vcc)", "i(vmeter_vdd)"})
-    print("lane: powering up with the clocks parked", flush=True)
-    text = deck(setup, header, netlist, saved, powerup_nodesets(setup, folder, header, netlist))
-    (folder / "lane.sp").write_text(text)
-    print(f"lane: {len(devices)} stressed devices, {len(saved)} saved vectors, "
-          f"{setup.words} words, stop {setup.stop * 1e9:.1f} ns", flush=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
         kit_spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=folder, stdout=subprocess.DEVNULL)
+
+    # characterise the launching flip-flop at this corner
+    timing = launch_timing(header, netlist, folder)
+    print(f"lane: kit flip-flop clock to Q {timing.clock_to_q_rise_ps:.1f} ps rising, "
+          f"{timing.clock_to_q_fall_ps:.1f} ps falling; net5 at {timing.rise_ps:.1f} and {timing.fall_ps:.1f} ps, "
+          f"edges {timing.rise_edge_ps:.1f} and {timing.fall_edge_ps:.1f} ps", flush=True)
+
+    # write the deck
+    devices = stress_devices(header, netlist, folder, ground="vss_chip")
+    emitters = ffe_emitters(netlist, folder)
+    saved = sorted(set(flat.saved_vectors(devices)) | set(emitters) | {
+        "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(vdd_lane)", "v(vcc_lane)", "v(vss_chip)",
+        "v(vdd_board)", "v(vcc_board)", "i(vmeter_vcc)", "i(vmeter_vdd)"})
+    (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
+    print(f"lane: {len(devices)} stressed devices, {len(saved)} saved vectors, {setup.words} words; "
+          f"supplies ramp over {RAMP * 1e9:.0f} ns, clocks start at {T0 * 1e9:.0f} ns, "
+          f"stop {setup.stop * 1e9:.1f} ns", flush=True)
+
+    # run from the supply ramp to the last bit
+    (folder / "lane.raw").unlink(missing_ok=True)
+    result, seconds = run_ngspice(folder, "lane")
     log = (folder / "lane.log").read_text(errors="replace")
-    if result.returncode != 0 or "rror" in log and "simulation(s) aborted" in log:
+    print(f"lane: transient took {seconds:.0f} CPU s", flush=True)
+    if result.returncode != 0 or not (folder / "lane.raw").is_file() or "simulation(s) aborted" in log:
         raise RuntimeError(f"ngspice failed on the lane deck (exit {result.returncode}); see {folder / 'lane.log'}")
-    return raw.read_raw(folder / "lane.raw", plot="Transient Analysis (linearized)"), devices
+    plot = raw.read_raw(folder / "lane.raw", plot="Transient Analysis (linearized)")
+    if plot.time[-1] < 0.999 * setup.stop:
+        raise RuntimeError(f"the lane stopped at {plot.time[-1] * 1e9:.2f} ns; see {folder / 'lane.log'}")
+    return plot, devices, emitters, seconds
 
 
 def latency_search(settle, sent_count):
@@ -372,35 +493,73 @@ def latency_search(settle, sent_count):
     return {"min_shift": earliest, "max_shift": latest}
 
 
-def figures(setup, plot, devices):
+def within(vectors, start, stop):
+    """The vectors at the time points from start to stop."""
+    inside = (vectors["time"] >= start) & (vectors["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return {name: values[inside] for name, values in vectors.items()}
+
+
+def figures(setup, plot, devices, emitters):
     """The lane's figures from one transient."""
     from saptx import measure, prbs
 
-    time = plot.time
+    # data is launched from T0, so the received waveform is timed from there
+    time = plot.time - T0
     sent = prbs.prbs7(setup.seed, 32 * setup.words)
     far = plot["v(rxp)"] - plot["v(rxn)"]
-    settle = setup.stop - (PRBS7_PERIOD + 4) * UI
+    settle = setup.stop - T0 - (PRBS7_PERIOD + 4) * UI
     check = measure.compare_bits(time, far, UI, sent, settle=settle, count=PRBS7_PERIOD,
                                  **latency_search(settle, len(sent)))
     start = check.latency + check.first * UI - UI / 2
     stop = start + PRBS7_PERIOD * UI
+
     # meters read positive into the lane, a supply's own current reads negative
     supplies = [(plot["v(vcc_board)"], -plot["i(vmeter_vcc)"]), (plot["v(vdd_board)"], -plot["i(vmeter_vdd)"])]
-    vce = measure.hbt_vce_max_v(devices, plot)
-    lv = measure.lv_mos_vmax_v(devices, plot)
+    rail = plot["v(vdd_lane)"] - plot["v(vss_chip)"]
+    vce = measure.hbt_vce_max_v(devices, plot.vectors)
+    lv = measure.lv_mos_vmax_v(devices, plot.vectors)
+    vbc = measure.hbt_vbc_max_v(devices, within(plot.vectors, T0 + start, T0 + stop))
     print(f"lane: latency {check.latency * 1e9:.3f} ns, first compared bit {check.first}", flush=True)
-    print(f"lane: largest Vce at {vce.device} ({vce.terminals}); largest lv voltage at {lv.device} ({lv.terminals})")
-    return {
+    print(f"lane: largest Vce at {vce.device}, largest lv voltage at {lv.device} ({lv.terminals}), "
+          f"largest Vbc at {vbc.device}", flush=True)
+    return check, {
         "bit_errors": check.bit_errors,
         "bits_compared": check.bits_compared,
         "eye_height_mv": measure.eye_height_mv(time, far, UI, sent, check),
         "eye_width_ui": measure.eye_width_ui(time, far, UI, sent, check),
-        "vdd_bounce_mv": measure.vdd_bounce_mv(time, plot["v(vdd_lane)"], start, stop),
+        "vdd_bounce_mv": measure.vdd_bounce_mv(time, rail, start, stop),
         "hbt_vce_max_v": vce.value,
+        "hbt_vbc_max_v": vbc.value,
         "lv_mos_vmax_v": lv.value,
+        "ffe_current_ma": measure.ffe_current_ma(time, [plot[f"i({name})"] for name in emitters], start, stop),
         "energy_pj_per_bit": measure.energy_pj_per_bit(time, supplies, start, stop, UI),
-        "simulated_ns": setup.stop * 1e9,
     }
+
+
+def loop_setup(setup, channel, corner, header, netlist, folder):
+    """Take the trim and dcc codes that the logic finds on this corner's loop models, and the reset profile."""
+    from saptx import logic, loops
+
+    codes = loops.corner_codes(header, netlist, folder)
+    pre, post = logic.PROFILES[channel]
+    setup.trim_code, setup.dcc_code = int(codes["trim_code"]), int(codes["dcc_code"])
+    setup.profile = Profile(pre=pre, post=post)
+    setup.notes = [f"corner {corner}: trim code {setup.trim_code} and dcc code {setup.dcc_code:+d}, found by the "
+                   "logic on this corner's zcal and dcd_detector models (saptx.loops.corner_codes)",
+                   f"profile pre {pre}, post {post}: the register block's {channel} reset profile"]
+    print(f"lane: trim code {setup.trim_code}, dcc code {setup.dcc_code:+d}, profile pre {pre}, post {post}",
+          flush=True)
+
+
+def model_error_pct(setup, channel, corner, check, eye_height_mv, header, netlist, folder):
+    """The model's exact-bit eye against the lane's, from this corner's own tap pulses."""
+    from saptx import model, prbs, pulses
+
+    bits = prbs.prbs7(setup.seed, 32 * setup.words)[check.first:check.first + check.bits_compared]
+    measured = pulses.tap_pulses(header, netlist, folder, channel, trim_code=setup.trim_code, corner=corner)
+    return model.lane_agreement(measured, (setup.profile.pre, setup.profile.post), bits, eye_height_mv)
 
 
 def main(argv=None):
@@ -412,20 +571,29 @@ def main(argv=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not header or not netlist:
-        sys.exit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
-
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in TRIM_CODES:
-        sys.exit(f"lane: no trim code is known for corner {corner!r}")
+    if not header or not netlist or not corner:
+        sys.exit("lane: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must name the corner header, "
+                 "the cells and the corner")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        kit_spiceinit(folder)
+
+    # run the loops, then the lane from the supply ramp to the last bit
     setup = SETUPS[args.channel]
-    setup.trim_code = TRIM_CODES[corner]
-    setup.notes = setup.notes + [f"corner {corner}: trim code {setup.trim_code}"]
+    loop_setup(setup, args.channel, corner, header, netlist, folder)
     setup.words = args.words
     setup.stop = T0 + args.words * WORD_PERIOD
-    plot, devices = simulate(setup, folder, header, netlist)
-    for name, value in figures(setup, plot, devices).items():
-        print(f"{name} = {value:.6g}")
+    plot, devices, emitters, seconds = simulate(setup, folder, header, netlist)
+    check, values = figures(setup, plot, devices, emitters)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    print(f"simulated_ns = {setup.stop * 1e9:.6g}", flush=True)
+
+    # compare with the model on this corner's own pulses
+    error = model_error_pct(setup, args.channel, corner, check, values["eye_height_mv"], header, netlist, folder)
+    print(f"model_error_pct = {error:.6g}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(each.ru_utime + each.ru_stime for each in usage):.6g}")
 
 
 if __name__ == "__main__":

@@ -196,6 +196,29 @@ def vdd_bounce_mv(time, volts, start, stop):
     return 1e3 * (rail.max() - rail.min())
 
 
+def ffe_current_ma(time, emitter_currents, start, stop):
+    """Mean total tail current of the FFE bank between start and stop, in mA.
+
+    Each entry is one switching transistor's emitter current as the kit's
+    model reports it, negative while current leaves the emitter, so the two
+    emitters of a segment sum to that segment's tail current.
+    """
+    if not len(emitter_currents):
+        raise MeasureError("no FFE emitter currents given")
+    total = np.zeros(len(np.asarray(time)))
+    for number, amps in enumerate(emitter_currents):
+        amps = np.asarray(amps, dtype=float)
+        if amps.shape != total.shape:
+            raise MeasureError(f"emitter current {number} has {amps.shape} points where time has {total.shape}")
+        total -= amps
+    time, total = waveform(time, total)
+    instants, total = window(time, total, start, stop)
+    mean = trapezoid(total, instants) / (stop - start)
+    if mean <= 0:
+        raise MeasureError(f"the FFE bank carries {mean * 1e3:.3g} mA, so the emitter current sign is suspect")
+    return 1e3 * mean
+
+
 def energy_pj_per_bit(time, supplies, start, stop, unit_interval):
     """Energy drawn from the supplies between start and stop, per bit sent.
 
@@ -248,6 +271,11 @@ def largest_voltage(devices, vectors, cells, pairs):
 
 def hbt_vce_max_v(devices, vectors):
     return largest_voltage(devices, vectors, HBT, [("c", "e")])
+
+
+def hbt_vbc_max_v(devices, vectors):
+    """Largest base-collector forward bias of any npn13G2."""
+    return largest_voltage(devices, vectors, HBT, [("b", "c")])
 
 
 def lv_mos_vmax_v(devices, vectors):

@@ -30,7 +30,8 @@ def deck(setup, header, cells, saved, ramp, shunt):
         parts += [f"R{phase} {phase} 0 100"]
     parts += [f"Rd{index} d{index} 0 100" for index in range(32)]
 
-    parts += [lane.top_instance(setup, enable="0"), f"Xchannel txp txn rxp rxn {setup.channel}", lane.far_end()]
+    parts += [lane.top_instance(setup, enable="0"), lane.bias_resistor("0"), lane.loop_parts("0"),
+              f"Xchannel txp txn rxp rxn {setup.channel}", lane.far_end()]
     parts += [".options method=gear" + (f" rshunt={shunt:g}" if shunt else "")]
     stop = ramp + 2 * SETTLE_AFTER_RAMP
     parts += [f".save {' '.join(saved)}", f".tran 1n {stop:.3e}", ".control", "set filetype=binary", "run",

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from saptx.measure import (
-    MeasureError, compare_bits, energy_pj_per_bit, eye_height_mv, eye_width_ui,
-    hbt_vce_max_v, lv_mos_vmax_v, vdd_bounce_mv,
+    MeasureError, compare_bits, energy_pj_per_bit, eye_height_mv, eye_width_ui, ffe_current_ma,
+    hbt_vbc_max_v, hbt_vce_max_v, lv_mos_vmax_v, vdd_bounce_mv,
 )
 from saptx.netlist import Device
 from saptx.prbs import bits_from_words, prbs7, words_from_bits
@@ -231,6 +231,28 @@ def test_energy_sign_from_ngspice(tmp_path):
     assert energy_pj_per_bit(plot.time, [supply], 0, 10e-9, UI) == pytest.approx(0.6, rel=1e-6)
 
 
+def test_ffe_current_sum_and_mean():
+    print("16 segments of -1 mA per emitter pair, and a 2 mA step halfway: 16 mA, then 17 mA")
+    time = np.linspace(0, 10e-9, 1001)
+    emitters = [np.full_like(time, -0.4e-3) for _ in range(16)] + [np.full_like(time, -0.6e-3) for _ in range(16)]
+    assert ffe_current_ma(time, emitters, 2e-9, 8e-9) == pytest.approx(16, rel=1e-9)
+    emitters[0] = np.where(time >= 5e-9, -2.4e-3, -0.4e-3)
+    assert ffe_current_ma(time, emitters, 2e-9, 8e-9) == pytest.approx(17, rel=2e-3)
+
+
+def test_ffe_current_sign_and_input_raise():
+    print("emitter currents of the wrong sign, of the wrong length, or none at all raise")
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError, match="sign"):
+        ffe_current_ma(time, [np.full_like(time, 1e-3)], 0, 10e-9)
+    with pytest.raises(MeasureError, match="points"):
+        ffe_current_ma(time, [np.full(100, -1e-3)], 0, 10e-9)
+    with pytest.raises(MeasureError):
+        ffe_current_ma(time, [], 0, 10e-9)
+    with pytest.raises(MeasureError):
+        ffe_current_ma(time, [np.full_like(time, -1e-3)], 0, 12e-9)
+
+
 # device stress
 
 def hbt(name, collector, emitter):
@@ -278,6 +300,17 @@ def test_hbt_vce_sign(nodes):
     assert hbt_vce_max_v([reversed_hbt], nodes).value == pytest.approx(-2.2)
 
 
+def test_hbt_vbc_both_orders(nodes):
+    print("largest Vbc: 0.85 V forward on qf, found whichever device comes first, reverse bias negative")
+    qf = Device("qf", "npn13g2", {"c": "low", "b": "base", "e": "tail", "bn": "0"})
+    qr = Device("qr", "npn13g2", {"c": "high", "b": "base", "e": "tail", "bn": "0"})
+    for devices in ([qf, qr], [qr, qf]):
+        worst = hbt_vbc_max_v(devices, nodes)
+        assert worst.device == "qf" and worst.terminals == ("b", "c")
+        assert worst.value == pytest.approx(0.85)
+    assert hbt_vbc_max_v([qr], nodes).value == pytest.approx(-0.6)
+
+
 def test_lv_mos_both_orders(nodes):
     print("largest lv MOS terminal voltage: 1.35 V drain to gate on mn, either order")
     mp = mos("mp", "sg13_lv_pmos", "out", "vdd", "vdd", "vdd")
@@ -309,6 +342,8 @@ def test_missing_node_raises(nodes):
     print("a device whose node was not saved raises")
     with pytest.raises(MeasureError, match="v\\(absent\\)"):
         hbt_vce_max_v([hbt("qa", "absent", "low")], nodes)
+    with pytest.raises(MeasureError, match="v\\(absent\\)"):
+        hbt_vbc_max_v([Device("qa", "npn13g2", {"c": "high", "b": "absent", "e": "low", "bn": "0"})], nodes)
     with pytest.raises(MeasureError, match="v\\(absent\\)"):
         lv_mos_vmax_v([mos("mn", "sg13_lv_nmos", "out", "absent", "0", "0")], nodes)
 

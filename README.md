@@ -128,18 +128,24 @@ architecture's target for the lane is 400 CPU seconds a corner, so the lane
 runs about five times over it. The cost is the sg13_lv PSP devices:
 about 25 ms per Newton iteration for the whole lane.
 
-The lane bench first powers the lane up with every clock parked while the
-supplies ramp, because the operating point alone did not converge at every
-corner, and starts its own operating point from the end of that run. It tries
-a fixed list of ramps in turn. It then runs 7 words (23.4 ns) of PRBS7 and
-measures the last 127 bits.
+The lane bench runs one transient from the supply ramp to the last bit, with
+no operating point of its own and the HBTs' self-heating on throughout. The
+supplies and the bench levels rise from 0 over 100 ns, en rises at 120 ns, and
+the clocks stay parked until 900 ns, when the bias has settled at every
+corner. It then launches 7 words (22.4 ns) of PRBS7 and measures the last 127
+bits. The settings that make this run at every corner (a ramp with a corner
+every 0.5 ns, tanh-shaped clocks, a step that closes in on the clock start,
+trtol=1) and the attempts behind them are in
+[doc/design_notes.rst](doc/design_notes.rst). Before the transient the bench
+runs the loops for its codes and characterises one kit flip-flop at the
+corner; after it, it measures the tap pulses at the same corner for
+`model_error_pct`. In hand runs the whole command took 1953 CPU s at slow_hot
+and the transient 2960 CPU s at typ, about 37 ms per Newton iteration with a
+step near 1.4 ps while the clocks run.
 
-## Fixed codes
+## Codes and profile
 
-Until the logic exists, the lane runs with fixed codes, each stated in the
-generated deck. The long channel uses pre 0, post 5 of 16 segments, the largest
-peak-distortion opening of the channel's pulse with ideal taps (`python3 -m
-saptx.model`). The trim code is the one nearest 100 ohm at each corner (8 at
-typ, 2 at slow_hot, 5 at slow_cold, 12 at fast_cold, from
-`benches/output_op.sp`), which the calibration is to find. The dcc code is 0,
-because the bench clock has 50% duty.
+The lane takes its trim and dcc codes from the logic, run on models of this
+corner's zcal and dcd_detector (`saptx.loops.corner_codes`), and its FFE
+profile from the register block's long reset profile (pre 0, post 5 of 16
+segments). The generated deck states each of them.
