@@ -185,19 +185,25 @@ no simulation.
        below vcc, and the output cascode's base-collector bias reaches 0.33 to
        0.37 V with vcas at vcc - 0.37 V.
      - high
-     - Open. The FFE's current must come from a reference that does not
-       follow rppd (the bandgap voltage over the external reference, or a
-       replica trimmed with the termination code), and vcas from a replica of
-       the pad's low level.
-     - Not covered yet: the lane prints Vce, not Vbc. Listed in
+     - Fixed. The FFE sinks take the absolute ``ffe_bias`` line (the bandgap
+       voltage over the external 10.0 kohm at ``rext``, regulated by replica
+       segments), and ``vcas`` is a replica of the pad's low level, 0.39 to
+       0.42 V below vcc. The output-stage HBTs keep 0.275 V or less with Zout
+       at 92 and 108 ohm (``benches/output_op.sp``).
+     - The lane's ``hbt_vbc_max_v`` and ``ffe_current_ma`` at every corner
+       (project rows ``hbt_vbc`` and ``ffe_current``). ``hbt_vbc`` is missed
+       in the bias block's own replica cascode and is listed in
        ``signoff/pending``.
    * - C2
      - At slow_cold the FFE tail keeps 0.34 V, each segment gives 0.93 mA and
        the unit spread takes the bank to 13.1 to 14.9 mA, 0.65 to 0.74 Vppd.
      - medium
-     - Open, with C1: a sink that stays saturated at 0.30 V and a fixed
-       reference.
-     - The lane's eye height at slow_cold; listed in ``signoff/pending``.
+     - Fixed with C1. The replica segments set ``ffe_bias`` at the FFE tail's
+       own voltage, so the bank carries 15.51 to 16.50 mA over the corners
+       (``benches/output_op.sp``) although the sinks are not saturated at the
+       cold corners.
+     - The lane's ``ffe_current_ma`` (row ``ffe_current``) and eye height at
+       every corner.
    * - C3
      - The off-side cmos2cml cascode carries only its 10 uA bleed, so its Vbe
        at -40 C is about 0.84 V and its Vce reaches 1.58 to 1.67 V.
@@ -205,9 +211,10 @@ no simulation.
      - ``cmos2cml_vcas`` now sits 0.67 to 0.73 V below vcc (bias_op bench).
        The hotter drain this gives the cmos2cml input pair reached 1.34 V
        drain to bulk in the typical lane run, so the sg13_lv row is open.
-     - The lane's ``hbt_vce_max_v`` and ``lv_mos_vmax_v``. The lane prints
-       only the worst device, which was the dcc's pair at every corner run,
-       so the cascodes' own Vce is not reported yet.
+     - The lane's ``hbt_vce_max_v`` and ``lv_mos_vmax_v`` (the lane names the
+       worst device), and the project row ``cmos2cml_hot_lv_stress`` at 125 C
+       with both supplies high. A clamp on a vss-referenced line now holds
+       the thin-oxide drain near 1.1 V.
    * - C4
      - With en low, ``cmos2cml_vcas`` goes to gnd and the cascode collectors
        to vcc, so the cascodes see 2.4 to 2.6 V of Vce with their bases held
@@ -222,10 +229,10 @@ no simulation.
        the decoupling direct, the droop is 51 to 69 mV for pulses of 400 to
        100 ps, and with rppd 14% high the peak moves to 289 MHz.
      - high
-     - Open. The lane gives 60.0 mV at typ, 59.1 mV at slow_cold and
-       61.0 mV at fast_cold with the logic's charge as a 0.5 ns triangle. The
-       next step is more of each unit direct (30 pF direct, 70 pF behind 14
-       to 16 ohm), checked against the Q of 1.5.
+     - Fixed. Each 100 pF unit puts 30 pF straight on the rail and 70 pF
+       behind 22 ohm. With the ground pins the rail's peak has a Q of 1.36 to
+       1.41 at 155 to 163 MHz, and the lane's on-chip vdd-to-vss bounce is
+       47.9 mV at typ, 45.2 mV at slow_hot and 50.3 mV at fast_cold.
      - The lane's ``rail_bounce`` row; ``benches/rail_z.sp``.
    * - C6
      - At slow_hot the 100 ohm code is 2. A one-step error ends the search at
@@ -311,3 +318,112 @@ said so.
      - Trim the bias block back to its 1 mA budget and take the logic's power
        from the flow report.
      - The lane's ``energy_pj_per_bit`` at typ (stretch row).
+
+Findings of the review of the first lane
+----------------------------------------
+
+The first transistor lane was read as netlists and waveforms, with short
+block benches for the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The cmos2cml thin-oxide drain sits at 1.32 V in DC at 125 C with vcc
+       at 2.625 V (1.339 V at tt, 1.368 V at ff).
+     - high
+     - An sg13_hv nMOS clamp between each cascode emitter and its drain, with
+       its gate on ``cmos2cml_vclamp``, referenced to vss.
+     - Project row ``cmos2cml_hot_lv_stress`` (``benches/cmos2cml_hot.sp`` at
+       typ and fast_cold, 125 C, both supplies high): 1.296 V at typ.
+   * - R2
+     - The lane did not start at slow_hot. Every power-up ramp stopped with a
+       time step too small in the bandgap core.
+     - high
+     - One transient from the supply ramp to the data with no operating point
+       of its own, a ramp with a source corner every 0.5 ns, clocks parked
+       until 900 ns, tanh-shaped clocks and trtol=1. The bias start-up was
+       made faster.
+     - The lane at every corner in CI. It now starts and runs at slow_hot, where
+       it gives 2 errors over 127 bits from the final stage's timing (row
+       ``prbs_corners``, listed in ``signoff/pending``).
+   * - R3
+     - The lane cost 3204 CPU s at typ, 43% of it in an operating point with
+       2482 nodesets, and 1088 of its 2034 thin-oxide devices were bench
+       flip-flops.
+     - high
+     - No operating point, and each bench flip-flop is the kit flop's own two
+       output inverters driven at the clock-to-Q of a kit flop characterised
+       at the run's corner (128 devices for 32 flops).
+     - The README's CPU time per corner. The lane's transient still costs
+       about 3100 CPU s at typ because trtol=1 holds the step short while
+       the clocks run, so the CPU plan is not met (review N4).
+   * - R4
+     - The FFE current followed 1/rppd (13.1 to 18.6 mA), and the output
+       cascode's Vbc reached 0.33 to 0.37 V where it was high.
+     - high
+     - The absolute ``ffe_bias`` line from ``rext``, as in C1 and C2.
+     - Project rows ``ffe_current`` and ``hbt_vbc`` on the lane at every
+       corner: 15.60 to 16.48 mA.
+   * - R5
+     - Wire loads were counted twice between parent and child, so the lane
+       cancelled most of the final mux's peaking.
+     - medium
+     - Each estimate in exactly one file, and the spirals re-derived from the
+       lane's own loads.
+     - Not built yet. It goes with the predriver's layout, in the next stage.
+   * - R6
+     - predriver_ac lacked the lane's bank-input wire load, and the taps'
+       loads follow the profile (1.9 ps of skew in the long profile).
+     - medium
+     - Load the bench as the lane does, and make the tap loads independent of
+       the profile or budget the skew.
+     - Not built yet. It goes with the predriver's layout, in the next stage.
+   * - R7
+     - The predriver's spiral adds 3% of bandwidth, because the followers and
+       the bank's input set the pole.
+     - medium
+     - Put the dominant pole at the peaked node, then size the spiral there.
+     - Not built yet. It goes with the predriver's layout, in the next stage.
+   * - R8
+     - Every block's ground port was gnd, which ngspice ties to node 0, so no
+       ground pin could be simulated.
+     - medium
+     - Every block's ground port is ``vss``. The lane bench has four 1 nH vss
+       pins, and the bounce is the on-chip vdd-to-vss difference.
+     - The lane's ``vdd_bounce_mv`` with the ground pins (row
+       ``rail_bounce``) and ``benches/rail_z.sp``.
+   * - R9
+     - The energy figure left out dcd_detector and zcal (about 0.3 pJ/bit).
+     - low
+     - Both cells are now in the lane top, so the lane's meters count them.
+     - The lane's ``energy_pj_per_bit`` (20.25 pJ/bit at typ, stretch row).
+   * - R10
+     - The channel models read about 123 ohm at the long channel's near end
+       at 5 GHz, and the loss with pads dips above 5.8 GHz.
+     - medium
+     - Spread the loss along the line.
+     - Not built yet. It goes with the channels' profiles, in the last stage.
+   * - R11
+     - On a fresh clone ``make lane`` and ``make test`` stopped at the first
+       import of scipy, and ``make lane`` ended in a make error on any missed
+       row.
+     - low
+     - Every make target that runs Python first installs requirements.txt
+       (``make deps``). ``make lane`` prints the lane's figures and the rows
+       that it missed, and fails only when the run gave no figure.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R12
+     - The profile choice read only 20 UI of the pulse and sampled at the
+       unequalised peak.
+     - low
+     - The model reads the tail to at least 150 UI or until it falls under
+       0.1% of the main cursor, and searches the sampling phase.
+     - ``tests/test_model.py`` (a pulse of known long tail, and a phase search
+       with a known best phase).

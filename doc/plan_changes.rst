@@ -50,12 +50,12 @@ Decoupling
 ----------
 
 The 1.2 V rail carries 800 pF per lane, not 400 pF. Each 100 pF unit puts
-20 pF straight on the rail and 80 pF behind a 14 ohm rppd. With four lanes on
-one on-chip rail, each through its own 1 nH pin, the rail's impedance peak has
-a Q of 0.91 to 1.01 at 227 to 252 MHz, and 0.50 to 0.54 ohm at 312.5 MHz
-(benches/rail_z.sp). With 400 pF and 10% of it direct, the lane's rail
-bounced by 100 mV peak to peak at typ: the logic's ph0 edge charge of four
-lanes passed through the damping resistor. The vcc rail keeps 100 pF.
+30 pF straight on the rail and 70 pF behind a 22 ohm rppd. With four lanes on
+one on-chip rail, and each lane's supply and ground pins of 1 nH, the rail's
+impedance peak has a Q of 1.36 to 1.41 at 155 to 163 MHz
+(``benches/rail_z.sp``). With 400 pF and 10% of it direct, the first lane's
+rail bounced by 100 mV peak to peak at typ: the logic's ph0 edge charge of
+four lanes passed through the damping resistor. The vcc rail keeps 100 pF.
 
 CML levels
 ----------
@@ -89,9 +89,16 @@ Front end
 Lane bench
 ----------
 
-The lane first runs with every clock parked while its supplies ramp, and the
-end of that run starts its operating point, because the operating point alone
-failed at several corners. Four lanes share one on-chip rail of each supply, and each lane reaches the
+The lane runs one transient from the supply ramp to the last bit, with no
+operating point of its own. The supplies ramp over 100 ns, en rises at
+120 ns, the clocks stay parked until 900 ns and then run as tanh-shaped
+sines with the interface's edges, and trtol=1 holds the step while they run.
+The launching flip-flops are the kit flop's own two output inverters, driven
+at the clock-to-Q of one kit flop characterised at the run's corner. Ground
+reaches the board through one 1 nH pin per lane, as each supply does, and
+the bounce is the on-chip vdd-to-vss difference. The lane takes its trim and dcc
+codes from the logic, run on the models of its own corner's zcal and
+dcd_detector. Four lanes share one on-chip rail of each supply, and each lane reaches the
 board through its own 1 nH pin. The three neighbours are current sources with
 the planned currents (74 mA on vcc, 5 mA on vdd), the logic's 4 mW as a
 ph0-synchronous charge, and each phase edge's selector charge scaled by the

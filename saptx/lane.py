@@ -590,8 +590,12 @@ def main(argv=None):
     print(f"simulated_ns = {setup.stop * 1e9:.6g}", flush=True)
 
     # compare with the model on this corner's own pulses
-    error = model_error_pct(setup, args.channel, corner, check, values["eye_height_mv"], header, netlist, folder)
-    print(f"model_error_pct = {error:.6g}")
+    # A closed eye has no height to compare, so the figure is left out and its row reads as not measured.
+    if values["eye_height_mv"] > 0:
+        error = model_error_pct(setup, args.channel, corner, check, values["eye_height_mv"], header, netlist, folder)
+        print(f"model_error_pct = {error:.6g}")
+    else:
+        print(f"lane: eye closed ({values['eye_height_mv']:.1f} mV), so model_error_pct is not measured", flush=True)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(each.ru_utime + each.ru_stime for each in usage):.6g}")
 

@@ -162,10 +162,8 @@ def eye_height_mv(time, volts, unit_interval, sent, check, steps=128):
     return 1e3 * eye_openings(time, volts, unit_interval, sent, check, offsets).max()
 
 
-def eye_width_ui(time, volts, unit_interval, sent, check, threshold_mv=0.0, steps=128):
-    """Share of the UI, around the best phase, where the opening exceeds the threshold."""
-    offsets = np.linspace(-unit_interval, unit_interval, 2 * steps + 1)
-    margin = eye_openings(time, volts, unit_interval, sent, check, offsets) - threshold_mv * 1e-3
+def open_width(offsets, margin):
+    """Width, in the units of offsets, of the open region around the largest margin, edges interpolated."""
     best = int(np.argmax(margin))
     if margin[best] <= 0:
         return 0.0
@@ -177,14 +175,21 @@ def eye_width_ui(time, volts, unit_interval, sent, check, threshold_mv=0.0, step
     while right < len(margin) - 1 and margin[right + 1] > 0:
         right += 1
     if left == 0 or right == len(margin) - 1:
-        raise MeasureError("the eye stays open over two UI, so the waveform carries no data")
+        raise MeasureError("the eye stays open across the whole scan, so the waveform carries no data")
 
     # place each edge where the opening crosses the threshold
     def crossing(inner, outer):
         fraction = margin[inner] / (margin[inner] - margin[outer])
         return offsets[inner] + fraction * (offsets[outer] - offsets[inner])
 
-    return (crossing(right, right + 1) - crossing(left, left - 1)) / unit_interval
+    return crossing(right, right + 1) - crossing(left, left - 1)
+
+
+def eye_width_ui(time, volts, unit_interval, sent, check, threshold_mv=0.0, steps=128):
+    """Share of the UI, around the best phase, where the opening exceeds the threshold."""
+    offsets = np.linspace(-unit_interval, unit_interval, 2 * steps + 1)
+    margin = eye_openings(time, volts, unit_interval, sent, check, offsets) - threshold_mv * 1e-3
+    return open_width(offsets, margin) / unit_interval
 
 
 # supply

@@ -8,6 +8,8 @@ import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import log_ndtr, logsumexp, ndtri
 
+from saptx import measure
+
 SEGMENTS = 16
 PRE_RANGE = range(0, 4)
 POST_RANGE = range(0, 7)
@@ -181,22 +183,10 @@ def opening_scan(pulse, count, instants):
 
 def crossing_width(offsets, margin):
     """Width of the region around the largest margin where it stays positive, edges interpolated."""
-    best = int(np.argmax(margin))
-    if margin[best] <= 0:
-        return 0.0
-    left, right = best, best
-    while left > 0 and margin[left - 1] > 0:
-        left -= 1
-    while right < len(margin) - 1 and margin[right + 1] > 0:
-        right += 1
-    if left == 0 or right == len(margin) - 1:
-        raise ModelError("the eye stays open across the whole scan")
-
-    def edge(inner, outer):
-        fraction = margin[inner] / (margin[inner] - margin[outer])
-        return offsets[inner] + fraction * (offsets[outer] - offsets[inner])
-
-    return edge(right, right + 1) - edge(left, left - 1)
+    try:
+        return measure.open_width(np.asarray(offsets), np.asarray(margin))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def peak_distortion(pulses, profile, span_ui=None):

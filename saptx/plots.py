@@ -7,7 +7,7 @@ import numpy as np
 
 from saptx import lane, measure, prbs, raw
 
-LANE_RAW = Path("build/signoff/saptx.sim.lane/spec/lane/typ/lane.raw")
+LANE_RAW = Path("build/lane-typ/spec/lane/typ/lane.raw")
 MODEL_PULSES = Path("build/model-typ/spec/model/typ/pulses_long.npz")
 
 

@@ -32,46 +32,67 @@ the way in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 Every figure below comes from a schematic simulation in ngspice 45 with the
-kit's models, with junction areas on every device and estimated wire loads.
-No layout has been drawn, so nothing is extracted, and no model figure exists
-yet. Only `signoff`'s verdict SIGNOFF PASS is a sign-off; the rows not met are
-listed, with their best figures, in [signoff/pending](signoff/pending).
+kit's models, with junction areas on every device and estimated wire loads, or
+from the model fed by such simulations where the row says so. No layout has
+been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
+a sign-off. The rows not met are listed, with their best figures, in
+[signoff/pending](signoff/pending).
 
-Figures are from `signoff run signoff/saptx.toml` (benches `lane`, `standby`,
-`predriver_ac` and `final_mux_ac`, one run per corner), on schematics. A dash
-means not measured.
+The figures come from `signoff sim signoff/saptx.toml BENCH --corner CORNER`
+runs of this stage, one bench and one corner at a time, on the tree as
+committed. The lane's fast_cold figures were measured from that run's saved
+waveforms after a vector-name fault in the bench had stopped it, and the
+lane's slow_cold column has no run of its own yet. A dash means not measured.
 
-| Row (specification) | Limit | typ | slow_hot | slow_cold | fast_cold |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | lane does not start | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 180 mV | - | 155 mV | 221 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | - | 0.83 UI | 0.84 UI |
-| 1.2 V rail bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 60.0 mV (miss) | - | 59.1 mV | 61.0 mV (miss) |
-| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.68 V (miss) | - | 1.81 V (miss) | 1.79 V (miss) |
-| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.34 V (miss) | - | 1.26 V | 1.35 V (miss) |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.9 pJ/bit | - | 16.6 pJ/bit | 24.3 pJ/bit |
+| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 2 of 127 (miss) | - | 0 of 127 |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 179 mV | closed (miss) | - | 185 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0 UI (miss) | - | 0.81 UI |
+| On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.9 mV | 45.2 mV | - | 50.3 mV |
+| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.48 V | 1.32 V | - | 1.57 V |
+| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.26 V | 1.20 V | - | 1.327 V (miss) |
+| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.329 V (miss) | 0.290 V | - | 0.418 V (miss) |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.60 mA | - | 16.48 mA |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.45% | - | - | 4.2% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 20.25 pJ/bit | 17.15 pJ/bit | - | 24.05 pJ/bit |
+| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 424 mV | 392 mV | 411 mV | 445 mV |
+| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -807 | -619 | -764 | -963 |
+| Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 98.4 ohm | 101.1 ohm |
+| The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.9 ohm | | | |
+| Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.47 dB | 12.08 dB |
+| Duty error after correction, 45% and 55% in (`dcd.dcd_corrected_pct`, model with the detector on transistors) | at most 1.5% | 0.04% | 0.26% | 0.39% | 0.07% |
+| The same over 8 mismatch samples at typ | at most 1.5% | worst 1.26% | | | |
+| Logic bench failures (`logic.failures`) | 0 | 0 of 47 checks | | | |
+| Unknown outputs after reset (`reset.unknown_outputs`) | 0 | 0 of 105 bits | | | |
 | Predriver gain peaking (`predriver_ac.peaking_db`) | at most 0.5 dB | 0.036 dB | 0.021 dB | 0.037 dB | 0.056 dB |
 | Predriver group-delay rise (`predriver_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`) | at least 8 GHz | 7.9 GHz | 6.2 GHz | 7.2 GHz | 10.1 GHz |
 | Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.014 dB | 0.009 dB | 0.014 dB | 0.021 dB |
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.40 V | 1.23 V | 1.39 V | 1.51 V |
-| Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.20 V | 1.14 V | 1.26 V |
+| Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0.021 to 0.030 dB and 0.009 to 0.013 dB over the four process corners | | | |
+| cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V | | | 1.292 V |
+| Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.53 V | 1.48 V | - | 1.48 V |
+| Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | - | 1.26 V |
 
-The final mux rows come from the clean-clone run of `.ci/run`, whose
-figures for every other row above were the same. The model, the short-channel lane, the termination and duty-cycle loops,
-the logic and its flow are not built yet, so their rows stand in
-`signoff/pending`. At slow_hot the lane does not start: every power-up ramp
-met NaN in the kit's HBT self-heating model and the operating point alone
-fails there.
+At slow_hot the lane now starts and runs, but two bits, each a one after
+three zeros, leave the pads as zeros: the main and post final-mux outputs
+already carry both errors while the 4:2 streams are right, so the final stage
+misses its timing there. The bias block's replica cascode (`xbias.xqrc`)
+sets the lane's largest Vbc, and a dcc code buffer sets the largest sg13_lv
+voltage at fast_cold.
 
 The PRBS rows compare exactly one PRBS7 period (127 bits) after the pipeline
 has filled. A run of 127 bits proves no low error rate, and ngspice's devices
-are silent in a transient, so no error rate is claimed.
+are silent in a transient. The model's error rate is an estimate that assumes
+1 mV rms of random noise, 0.5 ps rms of random jitter, 4 mV of crosstalk and a
+residual duty error of 1.5% of the period (see [doc/model.rst](doc/model.rst)).
 
 ![Channel loss](doc/channel_loss.png)
 
 ![Long-channel eye at typical](doc/eye_long_typ.png)
+
+![Long-channel bathtub at typical, model](doc/bathtub_long_typ.png)
 
 ## Getting started
 
@@ -82,20 +103,27 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`) | device models, standard cells for the logic's flip-flops |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | spirals, channels, measurements, the lane bench (`pip install -r requirements.txt`) |
+| Icarus Verilog (`iverilog`, `vvp`) | the logic's bench and reset test |
+| Python 3.11 with numpy, scipy, matplotlib, pytest, cocotb | spirals, channels, measurements, the model, the lane and loop benches, the logic's bench (`requirements.txt`, which every make target installs) |
 
 Two commands cover the work:
 
 ```
-make lane     # the typical lane over the long channel, printing its figures
+make lane     # the typical lane over the long channel, printing its figures and the rows it missed
 make test     # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
+Both install the Python packages first. `make lane` fails only when the run
+gave no figures, and a missed row is printed under its own heading.
+
 `.ci/run` installs the packages and runs `make test` in a clean clone. `make
-plots` regenerates the channel-loss plot and, after `make lane`, the eye plot.
-`make spirals` and `make channels` regenerate the spiral models
-(`build/spice/spirals.sp`) and the channel netlists (`lane/channel_*.sp`,
-which are committed and must not change).
+plots` regenerates the channel-loss plot, after `make lane` the eye plot, and
+the model's bathtub plot. `make spirals` regenerates the spiral models
+(`build/spice/spirals.sp`), and `make channels` checks that the committed
+channel netlists (`lane/channel_*.sp`) still match a fresh fit in their nodes,
+delay and loss; `python3 -m saptx.channel lane/` rewrites them.
+`python3 benches/crossed.py` runs the design benches at the crossed corners
+(outside CI; results in [doc/design_notes.rst](doc/design_notes.rst)).
 
 ## Repository
 
@@ -103,45 +131,57 @@ which are committed and must not change).
 |---|---|
 | `blocks/` | one leaf block per file, hand-written SPICE with the reason for each size beside the device; `spiral_*.toml` hold the spiral geometries |
 | `lane/` | the parents (serialiser stages, final stage, clocks, output stage, lane top) and the generated channels |
-| `benches/` | ngspice decks: the AC benches that signoff runs, and the block benches used in design |
-| `saptx/` | Python: spirals, channels, the AC measurement, the lane bench, its measurements and the profile choice |
+| `rtl/` | the logic in synthesisable SystemVerilog, top `saptx_logic` (register map and sequencer in [doc/registers.rst](doc/registers.rst)) |
+| `benches/` | ngspice decks: the AC and stress benches that signoff runs, the block benches used in design, and the crossed-corner runner |
+| `saptx/` | Python: spirals, channels, measurements, the lane, loop, model and logic benches, the loop models and the peak-distortion model ([doc/model.rst](doc/model.rst)) |
 | `tests/` | unit tests, `tests/cases` (inputs written here), `tests/faults` (planted bugs) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | interfaces, design review, design notes, plan changes and plots |
 
 ## Benches and CPU time
 
-Wall time of each run in the `signoff run` above, eight cores shared by every
-bench. The lane and standby runs are single-threaded ngspice, so their wall
-time is close to their CPU time.
+CPU seconds of each bench run of this stage, from the benches' own figures
+(`cpu_s` where printed) and ngspice's logs, with eight cores shared by every
+run. Every ngspice run is single-threaded.
 
-| Bench | Runs | Time each | Simulated span |
+| Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 25 to 37 min (slow_hot fails after 7 min of power-up attempts) | 1.1 to 2 us of power-up, then 23.4 ns |
-| standby | 4 corners | 0.5 to 3 min | 0.3 to 1.2 us |
-| predriver_ac, final_mux_ac | 4 corners each | 1 to 2 s | AC, 10 MHz to 100 GHz |
-| fault `predriver_spiral_flat` | predriver_ac at 4 corners | 4 s in all | |
+| lane | 4 corners | 3174 (typ), 1953 (slow_hot), 4261 (fast_cold); slow_cold not finished in a hand run | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| model | 4 corners | 140 to 153 | 114.4 ns of pulses for each channel |
+| termination | 4 corners and 8 samples | 32 to 57 | 7.2 ns |
+| dcd | 4 corners and 8 samples | 22 to 41 | 26 ns |
+| standby | 4 corners | 60 to 180 | 0.3 to 1.2 us |
+| cmos2cml_hot | 2 | 12 to 16 | a few ns |
+| predriver_ac, final_mux_ac | 8 each, with the rows at 125 C | 1 to 2 | AC, 10 MHz to 100 GHz |
+| logic, reset | 1 each | 61 to 66, and 3 | RTL in Icarus |
+| faults | predriver_ac, dcd and logic at their corners | about 200 in all | |
 
-`.ci/run` on a clean clone took 34 minutes on eight cores, of which the
-specification check took 1968 s; its unit tests (127) took 12 s. The
-architecture's target for the lane is 400 CPU seconds a corner, so the lane
-runs about five times over it. The cost is the sg13_lv PSP devices:
-about 25 ms per Newton iteration for the whole lane.
+The sum is about 15,000 CPU s, of which the four lanes take about 13,000.
+On eight cores the specification check lasts about as long as the slowest
+lane, about 75 minutes. On a 2-core machine it would take over two hours, so
+CI does not fit that machine's 120 minutes yet, and the architecture's 400 CPU
+s a lane corner is missed by a factor of eight to ten. Nearly all of the
+lane's cost is its clocked data part: at typ about 16,500 accepted and 7,800
+rejected steps over 22.4 ns, because trtol=1 holds the step near 1.4 ps
+while the clocks run. With a looser truncation tolerance the kit's HBT
+self-heating model met NaN near the clock start at every corner tried. The
+case stands in `signoff/pending`.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own and the HBTs' self-heating on throughout. The
 supplies and the bench levels rise from 0 over 100 ns, en rises at 120 ns, and
 the clocks stay parked until 900 ns, when the bias has settled at every
 corner. It then launches 7 words (22.4 ns) of PRBS7 and measures the last 127
-bits. The settings that make this run at every corner (a ramp with a corner
-every 0.5 ns, tanh-shaped clocks, a step that closes in on the clock start,
-trtol=1) and the attempts behind them are in
+bits. The settings that made this run reach the data at typ, slow_hot and
+fast_cold (a ramp with a corner every 0.5 ns, tanh-shaped clocks, a step that
+closes in on the clock start, trtol=1) and the attempts behind them are in
 [doc/design_notes.rst](doc/design_notes.rst). Before the transient the bench
 runs the loops for its codes and characterises one kit flip-flop at the
 corner; after it, it measures the tap pulses at the same corner for
-`model_error_pct`. In hand runs the whole command took 1953 CPU s at slow_hot
-and the transient 2960 CPU s at typ, about 37 ms per Newton iteration with a
-step near 1.4 ps while the clocks run.
+`model_error_pct`. The launching flip-flops are each the kit flop's own two
+output inverters, driven at the clock-to-Q of one kit flop characterised at
+the run's corner, which cut the bench's thin-oxide devices from 1088 to 128
+for the 32 flops.
 
 ## Codes and profile
 
