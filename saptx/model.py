@@ -345,8 +345,6 @@ def lane_eye(pulses, profile, bits, sampling_phase=None):
     phases and takes the largest opening within half a UI of it. With
     sampling_phase (s, pulse frame) given, the scan is centred there instead.
     """
-    from saptx import measure
-
     period = len(bit_levels(bits))
     count = samples_per_ui(pulses)
     history = int(math.ceil(len(pulses.banks["main"]) / count)) + 2
