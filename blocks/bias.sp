@@ -16,6 +16,11 @@ XMeninvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XRenh vcc enh vss rppd w=0.5u l=480u b=0
 XMenh enh enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* Inverted level shift, for the FFE follower's supply switch
+* Low when enabled, at a cost of 10 uA from vcc.
+XRenhb vcc enhb vss rppd w=0.5u l=480u b=0
+XMenhb enhb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * Current-mode bandgap core
 * Each branch carries Vbe/R1 + Vt*ln(8)/R0, about 14 uA, with R1/R0 set for a flat current
 * from -40 to 125 C. Long devices keep the mirror and pair offsets small.
@@ -168,7 +173,10 @@ XQrc ncr vcas nrc vss npn13G2 Nx=2
 * 0.5 V under vcc to keep its Vce under 1.6 V at fast_cold. The 10 pF on ncr sets the
 * loop's dominant pole.
 XCcr ncr vss cap_cmim w=82u l=82u
-XRfc vcc nfc vss rppd w=1u l=19u b=0
+* Switch the follower's supply off while disabled. With ffe_bias held at vss its Vce
+* reached 1.76 V at slow_cold in standby.
+XMsfc nsfc enhb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u    ; about 20 mV at 100 uA
+XRfc nsfc nfc vss rppd w=1u l=19u b=0
 XCfc nfc vss cap_cmim w=20u l=20u
 XQfb nfc ncr ffe_bias vss npn13G2 Nx=1
 XMfbs ffe_bias bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
