@@ -443,6 +443,15 @@ FFE loop still settling when the clocks started
    with ``en`` at 150 ns the core is up by 200 ns and the pads reach their
    level by 400 ns.
 
+FFE gate follower at 1.76 V of Vce in standby
+   With the bias disabled, ``ffe_bias`` is held at vss while the follower's
+   collector sits near vcc through its resistor, and the standby bench gave
+   1.756 V of Vce in ``xbias.xqfb`` at slow_cold (1.534 V at typ). An
+   sg13_hv pMOS now switches the follower's supply off while disabled, on a
+   new vcc-level line that is low when enabled (10 uA from vcc). The standby
+   bench then gave 1.360 V at slow_cold and 1.483 V at fast_cold, where
+   other HBTs set the worst figure (``signoff sim`` of ``standby``).
+
 Decap Q
    A 6.3 ohm damping resistor per unit gave a Q of 1.55 with 100 pF of device
    capacitance. It is 7 ohm per unit now.
