@@ -56,8 +56,8 @@ lane's slow_cold column has no run of its own yet. A dash means not measured.
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.60 mA | - | 16.48 mA |
 | Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.45% | - | - | 4.2% |
 | Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 20.25 pJ/bit | 17.15 pJ/bit | - | 24.05 pJ/bit |
-| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 424 mV | 392 mV | 411 mV | 445 mV |
-| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -807 | -619 | -764 | -963 |
+| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 424 mV | 387 mV | 411 mV | 444 mV |
+| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -807 | -612 | -764 | -963 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 98.4 ohm | 101.1 ohm |
 | The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.9 ohm | | | |
 | Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.47 dB | 12.08 dB |
@@ -72,8 +72,8 @@ lane's slow_cold column has no run of its own yet. A dash means not measured.
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0.021 to 0.030 dB and 0.009 to 0.013 dB over the four process corners | | | |
 | cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V | | | 1.292 V |
-| Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.53 V | 1.48 V | - | 1.48 V |
-| Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | - | 1.26 V |
+| Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
+| Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
 
 At slow_hot the lane now starts and runs, but two bits, each a one after
 three zeros, leave the pads as zeros: the main and post final-mux outputs
