@@ -124,8 +124,12 @@ Two bit errors at slow_hot
    at their own bit centres, but with as little as 30 to 35 mV at those
    instants, and the main and post final-mux outputs already carried both
    errors (13 mV of margin on main). The final stage therefore misses its
-   timing at slow_hot. It is open, and the run used the tanh bench clocks; a
-   run with PULSE clocks at slow_hot was not made.
+   timing at slow_hot. That run placed a source corner every 1 ns on the
+   ramp. The clean-clone run of ``.ci/run``, with a corner every 0.5 ns and
+   the same data part, gave 0 errors over 127 bits and a 147 mV, 0.80 UI eye
+   at slow_hot. The lane's outcome there therefore turns on a margin of tens
+   of millivolts inside the final stage, which stays open as a case in
+   ``signoff/pending``. A run with PULSE clocks at slow_hot was not made.
 
 Bench flip-flops were half the lane's sg13_lv devices
    The 32 kit flip-flops (sg13g2_dfrbp_1) that launch d[31:0] held 1088 of the

@@ -38,24 +38,26 @@ been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The figures come from `signoff sim signoff/saptx.toml BENCH --corner CORNER`
-runs of this stage, one bench and one corner at a time, on the tree as
-committed. The lane's fast_cold figures were measured from that run's saved
-waveforms after a vector-name fault in the bench had stopped it, and the
-lane's slow_cold column has no run of its own yet. A dash means not measured.
+The lane's slow_hot column and the model, termination, dcd, logic and reset
+figures come from the clean-clone run of `.ci/run` on the tree of this stage. The lane's typ and
+fast_cold columns come from `signoff sim signoff/saptx.toml lane` runs with
+the same data part (at fast_cold with ramp corners every 1 ns, measured from
+that run's saved waveforms after a vector-name fault in the bench had stopped
+it). The standby figures come from `signoff sim` runs after the follower's
+supply switch. A dash means not measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 2 of 127 (miss) | - | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 179 mV | closed (miss) | - | 185 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0 UI (miss) | - | 0.81 UI |
+| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | - | 0 of 127 |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 179 mV | 147 mV | - | 185 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0.80 UI | - | 0.81 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.9 mV | 45.2 mV | - | 50.3 mV |
-| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.48 V | 1.32 V | - | 1.57 V |
+| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.48 V | 1.26 V | - | 1.57 V |
 | Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.26 V | 1.20 V | - | 1.327 V (miss) |
-| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.329 V (miss) | 0.290 V | - | 0.418 V (miss) |
-| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.60 mA | - | 16.48 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.45% | - | - | 4.2% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 20.25 pJ/bit | 17.15 pJ/bit | - | 24.05 pJ/bit |
+| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.329 V (miss) | 0.281 V | - | 0.418 V (miss) |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.74 mA | - | 16.48 mA |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.45% | 8.5% | - | 4.2% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 20.25 pJ/bit | 17.23 pJ/bit | - | 24.05 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 424 mV | 387 mV | 411 mV | 444 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -807 | -612 | -764 | -963 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 98.4 ohm | 101.1 ohm |
@@ -75,12 +77,12 @@ lane's slow_cold column has no run of its own yet. A dash means not measured.
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
 
-At slow_hot the lane now starts and runs, but two bits, each a one after
-three zeros, leave the pads as zeros: the main and post final-mux outputs
-already carry both errors while the 4:2 streams are right, so the final stage
-misses its timing there. The bias block's replica cascode (`xbias.xqrc`)
-sets the lane's largest Vbc, and a dcc code buffer sets the largest sg13_lv
-voltage at fast_cold.
+The lane now starts and carries data at slow_hot. One earlier run there, with
+ramp corners every 1 ns, gave 2 errors over 127 bits from the final stage's
+timing, so the margin inside the final stage at slow_hot is small (see
+[doc/design_notes.rst](doc/design_notes.rst)). The bias block's replica
+cascode (`xbias.xqrc`) sets the lane's largest Vbc, and a dcc code buffer
+sets the largest sg13_lv voltage at fast_cold.
 
 The PRBS rows compare exactly one PRBS7 period (127 bits) after the pipeline
 has filled. A run of 127 bits proves no low error rate, and ngspice's devices
@@ -146,7 +148,7 @@ run. Every ngspice run is single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 3174 (typ), 1953 (slow_hot), 4261 (fast_cold); slow_cold not finished in a hand run | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| lane | 4 corners | 3174 (typ), 2337 (slow_hot), 4261 (fast_cold); slow_cold over 3300 | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
 | model | 4 corners | 140 to 153 | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 32 to 57 | 7.2 ns |
 | dcd | 4 corners and 8 samples | 22 to 41 | 26 ns |
