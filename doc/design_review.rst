@@ -350,9 +350,11 @@ block benches for the cases below.
        of its own, a ramp with a source corner every 0.5 ns, clocks parked
        until 900 ns, tanh-shaped clocks and trtol=1. The bias start-up was
        made faster.
-     - The lane at every corner in CI. It now starts and runs at slow_hot, where
-       it gives 2 errors over 127 bits from the final stage's timing (row
-       ``prbs_corners``, listed in ``signoff/pending``).
+     - The lane at every corner in CI. It now starts and runs at slow_hot
+       (0 errors over 127 bits and 147 mV in the clean-clone run). An earlier
+       run there with ramp corners every 1 ns and other loop codes gave 2
+       errors from the final stage's timing, which stays open as a case in
+       ``signoff/pending``.
    * - R3
      - The lane cost 3204 CPU s at typ, 43% of it in an operating point with
        2482 nodesets, and 1088 of its 2034 thin-oxide devices were bench
