@@ -38,26 +38,26 @@ been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The lane's slow_hot column and the model, termination, dcd, logic and reset
-figures come from the clean-clone run of `.ci/run` on the tree of this stage. The lane's typ and
-fast_cold columns come from `signoff sim signoff/saptx.toml lane` runs with
-the same data part (at fast_cold with ramp corners every 1 ns, measured from
+The lane's typ, slow_hot and slow_cold columns and the model, termination,
+dcd, logic and reset figures come from the clean-clone run of `.ci/run` on the tree of this stage. The lane's fast_cold
+column comes from a `signoff sim signoff/saptx.toml lane` run with the same
+data part (with ramp corners every 1 ns, measured from
 that run's saved waveforms after a vector-name fault in the bench had stopped
 it). The standby figures come from `signoff sim` runs after the follower's
 supply switch. A dash means not measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | - | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 179 mV | 147 mV | - | 185 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0.80 UI | - | 0.81 UI |
-| On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.9 mV | 45.2 mV | - | 50.3 mV |
-| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.48 V | 1.26 V | - | 1.57 V |
-| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.26 V | 1.20 V | - | 1.327 V (miss) |
-| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.329 V (miss) | 0.281 V | - | 0.418 V (miss) |
-| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.74 mA | - | 16.48 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.45% | 8.5% | - | 4.2% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 20.25 pJ/bit | 17.23 pJ/bit | - | 24.05 pJ/bit |
+| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 179 mV | 147 mV | 169 mV | 185 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0.80 UI | 0.83 UI | 0.81 UI |
+| On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.9 mV | 45.2 mV | 44.9 mV | 50.3 mV |
+| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.38 V | 1.26 V | 1.49 V | 1.57 V |
+| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.26 V | 1.20 V | 1.21 V | 1.327 V (miss) |
+| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.329 V (miss) | 0.281 V | 0.311 V (miss) | 0.418 V (miss) |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.74 mA | 15.42 mA | 16.48 mA |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.44% | 8.5% | 1.8% | 4.2% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 20.25 pJ/bit | 17.23 pJ/bit | 17.27 pJ/bit | 24.05 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 424 mV | 387 mV | 411 mV | 444 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -807 | -612 | -764 | -963 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 98.4 ohm | 101.1 ohm |
@@ -148,7 +148,7 @@ run. Every ngspice run is single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 3174 (typ), 2337 (slow_hot), 4261 (fast_cold); slow_cold over 3300 | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| lane | 4 corners | 3868 (typ), 2337 (slow_hot), 3845 (slow_cold), 4261 (fast_cold, hand run) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
 | model | 4 corners | 140 to 153 | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 32 to 57 | 7.2 ns |
 | dcd | 4 corners and 8 samples | 22 to 41 | 26 ns |
@@ -158,7 +158,7 @@ run. Every ngspice run is single-threaded.
 | logic, reset | 1 each | 61 to 66, and 3 | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | about 200 in all | |
 
-The sum is about 15,000 CPU s, of which the four lanes take about 13,000.
+The sum is about 16,500 CPU s, of which the four lanes take about 14,300.
 On eight cores the specification check lasts about as long as the slowest
 lane, about 75 minutes. On a 2-core machine it would take over two hours, so
 CI does not fit that machine's 120 minutes yet, and the architecture's 400 CPU
