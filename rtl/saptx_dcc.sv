@@ -25,9 +25,6 @@ module saptx_dcc #(
         FINISH
     } phase_t;
 
-    localparam logic [9:0] STEP_END = 10'(STEP_CYCLES - 1);
-    localparam logic [9:0] STROBE_CYCLE = 10'(STROBE_AT);
-
     phase_t            phase;
     logic [5:0]        result;
     logic [5:0]        trial;
@@ -36,52 +33,35 @@ module saptx_dcc #(
     logic signed [5:0] loaded;
     logic signed [6:0] trip_sum;
     logic [7:0]        steps;
-    logic [9:0]        cycle;
     logic              decided;
     logic              decision;
-    logic              answered;
+    logic              at_strobe;
+    logic              at_end;
 
     // Offset binary search word, code = result - 32
     assign trial = result | (6'd1 << bit_index);
     // Each search ends half an LSB low on average, so the mean rounds up
     assign trip_sum = $signed({first_trip[5], first_trip}) + $signed({~result[5], ~result[5], result[4:0]}) + 7'sd1;
 
-    // Step timer, strobe and answer capture
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            cycle <= '0;
-            strobe <= 1'b0;
-            answered <= 1'b0;
-            decided <= 1'b0;
-            decision <= 1'b0;
-        end else begin
-            decided <= 1'b0;
-            if (phase != SEARCH) begin
-                cycle <= '0;
-                strobe <= 1'b0;
-                answered <= 1'b0;
-            end else begin
-                cycle <= (cycle == STEP_END) ? '0 : cycle + 1'b1;
-                if (cycle == STROBE_CYCLE)
-                    strobe <= 1'b1;
-
-                // Undo the chopper's inversion so that 1 always means duty too high
-                if (strobe && cmp_valid && !answered)
-                    answered <= 1'b1;
-                if (answered) begin
-                    decision <= cmp_out ^ chop;
-                    decided <= 1'b1;
-                    answered <= 1'b0;
-                    strobe <= 1'b0;
-                end
-
-                if (cycle == STEP_END) begin
-                    strobe <= 1'b0;
-                    answered <= 1'b0;
-                end
-            end
-        end
-    end
+    // Step timer and strobe
+    // Undo the chopper's inversion so that 1 always means duty too high
+    saptx_strobe #(
+        .STEP_CYCLES(STEP_CYCLES),
+        .STROBE_AT(STROBE_AT),
+        .WIDTH(10)
+    ) timer (
+        .clk(clk),
+        .rst_n(rst_n),
+        .run(phase == SEARCH),
+        .invert(chop),
+        .cmp_valid(cmp_valid),
+        .cmp_out(cmp_out),
+        .strobe(strobe),
+        .decided(decided),
+        .decision(decision),
+        .at_strobe(at_strobe),
+        .at_end(at_end)
+    );
 
     // Trip search in each chopper phase, then the mean of the two
     always_ff @(posedge clk or negedge rst_n) begin
@@ -116,7 +96,7 @@ module saptx_dcc #(
                 end
 
                 SEARCH: begin
-                    if (cycle == STROBE_CYCLE)
+                    if (at_strobe)
                         steps <= steps + 1'b1;
 
                     if (decided) begin
@@ -137,7 +117,7 @@ module saptx_dcc #(
                                 result <= trial;
                             bit_index <= bit_index - 1'b1;
                         end
-                    end else if (steps >= limit && cycle == STEP_END) begin
+                    end else if (steps >= limit && at_end) begin
                         timeout <= 1'b1;
                         loaded <= '0;
                         chop <= 1'b0;

@@ -21,8 +21,6 @@ module saptx_zcal #(
 );
 
     localparam logic [3:0] MID_SCALE = 4'd8;
-    localparam logic [6:0] STEP_END = 7'(STEP_CYCLES - 1);
-    localparam logic [6:0] STROBE_CYCLE = 7'(STROBE_AT);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -38,10 +36,10 @@ module saptx_zcal #(
     logic [3:0]  trial;
     logic [1:0]  bit_index;
     logic [7:0]  steps;
-    logic [6:0]  cycle;
     logic        decided;
     logic        decision;
-    logic        answered;
+    logic        at_strobe;
+    logic        at_end;
     logic        low_decision;
     logic        high_decision;
     logic [3:0]  check_low;
@@ -67,43 +65,24 @@ module saptx_zcal #(
         endcase
     end
 
-    // Step timer, strobe and answer capture
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            cycle <= '0;
-            strobe <= 1'b0;
-            answered <= 1'b0;
-            decided <= 1'b0;
-            decision <= 1'b0;
-        end else begin
-            decided <= 1'b0;
-            if (phase == IDLE || phase == FINISH) begin
-                cycle <= '0;
-                strobe <= 1'b0;
-                answered <= 1'b0;
-            end else begin
-                cycle <= (cycle == STEP_END) ? '0 : cycle + 1'b1;
-                if (cycle == STROBE_CYCLE)
-                    strobe <= 1'b1;
-
-                // Take the decision one cycle after valid to let the data flop settle
-                if (strobe && cmp_valid && !answered)
-                    answered <= 1'b1;
-                if (answered) begin
-                    decision <= cmp_out;
-                    decided <= 1'b1;
-                    answered <= 1'b0;
-                    strobe <= 1'b0;
-                end
-
-                // A step that got no answer is dropped and repeated
-                if (cycle == STEP_END) begin
-                    strobe <= 1'b0;
-                    answered <= 1'b0;
-                end
-            end
-        end
-    end
+    // Step timer and strobe
+    saptx_strobe #(
+        .STEP_CYCLES(STEP_CYCLES),
+        .STROBE_AT(STROBE_AT),
+        .WIDTH(7)
+    ) timer (
+        .clk(clk),
+        .rst_n(rst_n),
+        .run(phase != IDLE && phase != FINISH),
+        .invert(1'b0),
+        .cmp_valid(cmp_valid),
+        .cmp_out(cmp_out),
+        .strobe(strobe),
+        .decided(decided),
+        .decision(decision),
+        .at_strobe(at_strobe),
+        .at_end(at_end)
+    );
 
     // Search, range check and time-out
     always_ff @(posedge clk or negedge rst_n) begin
@@ -139,7 +118,7 @@ module saptx_zcal #(
                 FINISH: phase <= IDLE;
 
                 default: begin
-                    if (cycle == STROBE_CYCLE)
+                    if (at_strobe)
                         steps <= steps + 1'b1;
 
                     if (decided) begin
@@ -186,7 +165,7 @@ module saptx_zcal #(
 
                             default: phase <= FINISH;
                         endcase
-                    end else if (steps >= limit && cycle == STEP_END) begin
+                    end else if (steps >= limit && at_end) begin
                         timeout <= 1'b1;
                         result <= MID_SCALE;
                         phase <= FINISH;
