@@ -1,9 +1,7 @@
 """Duty-cycle loop testbench"""
 
-import os
 import resource
 import sys
-from pathlib import Path
 
 from saptx import loops
 
@@ -16,11 +14,7 @@ def zcal_answer(code):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not header or not netlist:
-        sys.exit("dcd: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    header, netlist, folder = loops.bench_inputs("dcd")
     from saptx import logic
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -40,8 +34,7 @@ def main():
         errors.append(abs(corrected - 50.0))
         print(f"dcd: {duty_in:g}% in: dcc code {result.dcc_code:+d}, {corrected:.3f}% at the final stage", flush=True)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime - start.ru_utime + used.ru_stime - start.ru_stime
+    cpu = loops.child_cpu_s(start)
     print(f"dcd_corrected_pct = {max(errors):.4f}")
     print(f"detector_mv_per_pct = {figures.gain_v_per_pct * figures.ratio * 1e3:.4f}")
     print(f"detector_offset_chop0_mv = {figures.phase_offset_v(0) * 1e3:.4f}")

@@ -267,6 +267,21 @@ class DcdModel:
 
 # transistor runs
 
+def bench_inputs(bench):
+    """Corner header, cell netlist and run folder that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit(f"{bench}: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    return header, netlist, Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def child_cpu_s(start):
+    """CPU seconds of the child processes since the usage record start."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime - start.ru_utime + used.ru_stime - start.ru_stime
+
+
 def kit_spiceinit(folder):
     """A start-up file for a run outside signoff, with the kit's OSDI models and one thread."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

@@ -1,7 +1,6 @@
 """Termination testbench"""
 
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -100,11 +99,7 @@ def output_deck(header, netlist, codes, vdd):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not header or not netlist:
-        sys.exit("termination: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    header, netlist, folder = loops.bench_inputs("termination")
     from saptx import logic
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -132,8 +127,7 @@ def main():
         measured[each] = (impedance_at(frequency, impedance), return_loss_db(frequency, impedance))
         print(f"termination: code {each}: {measured[each][0]:.2f} ohm, {measured[each][1]:.2f} dB", flush=True)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime - start.ru_utime + used.ru_stime - start.ru_stime
+    cpu = loops.child_cpu_s(start)
     print(f"trim_code = {code}")
     print(f"zcal_offset_mv = {figures.offset_v * 1e3:.4f}")
     print(f"zout_diff_ohm = {measured[code][0]:.4f}")
