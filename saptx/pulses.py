@@ -38,6 +38,11 @@ MAX_STEP = 200e-12
 FAR_STEP = 2e-12
 
 
+# common-mode check of the transistor run before the first launch
+TERMINATION_OHM = 50.0
+TAIL_RANGE_MA = (13.0, 19.0)
+
+
 class PulseError(RuntimeError):
     pass
 
@@ -290,6 +295,35 @@ def extract(time, far, stop, tail_limit=TAIL_LIMIT):
     return banks
 
 
+def tail_current_ma(vcc, near_p, near_n):
+    """FFE tail current from the pads' common-mode drop below vcc across the nominal termination.
+
+    The far-end load is differential, so only the terminations carry the
+    common-mode current.
+    """
+    drop = 2 * vcc - float(near_p) - float(near_n)
+    if not np.isfinite(drop):
+        raise PulseError("the pad levels before the first launch are not finite")
+    return drop / TERMINATION_OHM * 1e3
+
+
+def check_operating_point(vcc, time, near_p, near_n):
+    """Raise unless the transistor run carries the bank's 16 mA before the first launch.
+
+    An operating point with the bias block's core in its off state gave pulses
+    a third of their size without any error from ngspice.
+    """
+    before = np.asarray(time) < FIRST_LAUNCH - 2 * CLOCK_PERIOD
+    if np.count_nonzero(before) < 2:
+        raise PulseError("the transistor run holds no samples before the first launch")
+    current = tail_current_ma(vcc, np.mean(np.asarray(near_p)[before]), np.mean(np.asarray(near_n)[before]))
+    low, high = TAIL_RANGE_MA
+    if not low <= current <= high:
+        raise PulseError(f"the pads carry {current:.2f} mA before the first launch, outside {low:g} to {high:g} mA; "
+                         "the transistor run's operating point is wrong")
+    return current
+
+
 def tap_pulses(header, netlist, folder, channel, trim_code=8, corner=""):
     """Far-end pulse of one segment of each bank over one channel, from one transistor transient.
 
@@ -314,6 +348,12 @@ def tap_pulses(header, netlist, folder, channel, trim_code=8, corner=""):
         near = simulate(deck(header, netlist, channel, trim_code, klu=False), folder, name)
     near_cpu = children_cpu() - before
     print(f"pulses: {channel} transistor run, {len(near.time)} points in {near_cpu:.1f} CPU s", flush=True)
+
+    # check the run's operating point
+    from saptx import loops
+
+    current = check_operating_point(loops.header_value(header, "vcc"), near.time, near["v(txp)"], near["v(txn)"])
+    print(f"pulses: {current:.2f} mA in the terminations before the first launch", flush=True)
 
     far = simulate(far_end_deck(channel, near.time, near["v(txp)"], near["v(txn)"], stop_time()),
                    folder, f"{name}_far")

@@ -97,3 +97,23 @@ def test_saved_pulses_read_back(tmp_path):
     assert again.channel == "long" and again.corner == "typ" and again.trim_code == 8
     for bank in pulses.BANKS:
         assert np.array_equal(again.banks[bank], banks[bank])
+
+
+def test_tail_current_from_the_pad_levels():
+    assert pulses.tail_current_ma(2.5, 2.1, 2.1) == pytest.approx(16.0)
+    assert pulses.tail_current_ma(2.5, 2.3, 1.9) == pytest.approx(16.0)
+    with pytest.raises(pulses.PulseError):
+        pulses.tail_current_ma(2.5, float("nan"), 2.1)
+
+
+def test_operating_point_check_passes_the_bank_and_refuses_half_of_it():
+    time = np.linspace(0, pulses.FIRST_LAUNCH, 50)
+    high, low = np.full(50, 2.125), np.full(50, 2.075)
+    assert pulses.check_operating_point(2.5, time, high, low) == pytest.approx(16.0)
+    assert pulses.check_operating_point(2.5, time, low, high) == pytest.approx(16.0)
+    with pytest.raises(pulses.PulseError, match="operating point"):
+        pulses.check_operating_point(2.5, time, np.full(50, 2.3), np.full(50, 2.3))
+    with pytest.raises(pulses.PulseError, match="operating point"):
+        pulses.check_operating_point(2.5, time, np.full(50, 1.7), np.full(50, 1.7))
+    with pytest.raises(pulses.PulseError, match="no samples"):
+        pulses.check_operating_point(2.5, time + pulses.FIRST_LAUNCH, high, low)
