@@ -189,8 +189,13 @@ def fit_ladder(name, length, loss_db, connector_length, delay, count):
     upper = np.linspace(1.1 * TARGET_FREQUENCY, FIT_BAND[1], 10)
     upper_target = trace_loss_db(upper, total) + pads_loss_db(upper)
 
+    # the dielectric has no DC conductance, so the constant shunt term stays at zero
+    free = np.ones(2 * (count + 1), dtype=bool)
+    free[count + 1] = False
+
     def make(x, final=False):
-        values = x * unit
+        values = np.zeros(2 * (count + 1))
+        values[free] = x * unit[free]
         return Channel(name, length, loss_db, connector_length,
                        build_sections(values[:count + 1], values[count + 1:], ladder_delay, final), delay)
 
@@ -203,7 +208,7 @@ def fit_ladder(name, length, loss_db, connector_length, delay, count):
             MATCH_WEIGHT * reflection(model, band, "near"),
             MATCH_WEIGHT * reflection(model, band, "far")])
 
-    solution = least_squares(residual, start, bounds=(0, np.inf), x_scale="jac", max_nfev=100)
+    solution = least_squares(residual, start[free], bounds=(0, np.inf), x_scale="jac", max_nfev=100)
     return make(solution.x, final=True)
 
 

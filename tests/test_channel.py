@@ -114,6 +114,15 @@ def test_skin_branch_and_dielectric_branch():
 
 
 @pytest.mark.parametrize("name", ["long", "short"])
+def test_no_dc_path_to_ground(name):
+    # a board's dielectric conducts no DC, so the pads must not leak through the channel
+    model = ch.channel(name)
+    assert all(section.g == 0.0 for section in model.sections)
+    assert abs(sum(section.shunt(2 * math.pi * 1.0) for section in model.sections).real) < 1e-12
+    assert "Rg_" not in (ROOT / "lane" / f"channel_{name}.sp").read_text()
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
 def test_model_meets_its_target(name):
     model = ch.channel(name)
     loss = float(ch.channel_loss_db(model, ch.TARGET_FREQUENCY))
