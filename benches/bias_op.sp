@@ -1,11 +1,11 @@
 SAPTX bias operating point
 
-* Supplies, ramped so that the run also proves start-up
+* Supplies and enable, timed as in the lane's power-up
 .param envalue={vdd}
-Vvcc vcc 0 pwl(0 0 50n {vcc})
-Vvdd vdd 0 pwl(0 0 50n {vdd})
-Vvccload vccload 0 pwl(0 0 50n {vcc})
-Ven enpin 0 pulse(0 {envalue} 200n 133p 133p 1 2)
+Vvcc vcc 0 pwl(0 0 100n {vcc})
+Vvdd vdd 0 pwl(0 0 100n {vdd})
+Vvccload vccload 0 pwl(0 0 100n {vcc})
+Ven enpin 0 pulse(0 {envalue} 120n 133p 133p 1 2)
 Ren enpin en 100
 
 Xdut en rext bias vcas vcc vdd 0 enh c2cvcas c2cvclamp ffebias pred pred pred pred pred pred bias
@@ -74,7 +74,29 @@ let vcas_droop_mv = (vcas_unloaded - vcas_loaded)*1e3
 * time for bias to come within 1% after en rises
 let settle_error = abs(v(bias) - bias_v)/bias_v - 0.01
 meas tran tsettle when settle_error=0 cross=last
-let bias_settle_ns = (tsettle - 200n)*1e9
+let bias_settle_ns = (tsettle - 120n)*1e9
+
+* FFE unit error at 900 ns, where the lane starts its clocks
+meas tran ffe_unit_at_900ns find ffe_unit at=900n
+let ffe_unit_900ns_error_pct = 100*(ffe_unit_at_900ns - ffe_unit_current_ua_avg)/ffe_unit_current_ua_avg
+let ffe_error = abs(ffe_unit - ffe_unit_current_ua_avg)/ffe_unit_current_ua_avg - 0.01
+meas tran tffe when ffe_error=0 cross=last
+let ffe_settle_ns = (tffe - 120n)*1e9
+
+* HBT stress in the bias block, enabled, with the vcas load step
+let qrc_vbc = v(vcas) - v(xdut.ncr)
+let qrc_vce = v(xdut.ncr) - v(xdut.nrc)
+let qfb_vbc = v(xdut.ncr) - v(xdut.nfc)
+let qfb_vce = v(xdut.nfc) - v(xdut.nfe)
+let replica_vbc = v(pred) - v(xdut.nrc)
+let replica_vce = v(xdut.nrc) - v(xdut.rta)
+meas tran qrc_vbc_max_v max qrc_vbc from=900n to=4u
+meas tran qrc_vce_max_v max qrc_vce from=900n to=4u
+meas tran qfb_vbc_max_v max qfb_vbc from=900n to=4u
+meas tran qfb_vce_max_v max qfb_vce from=900n to=4u
+meas tran qfb_vce_start_max_v max qfb_vce from=120n to=900n
+meas tran replica_vbc_max_v max replica_vbc from=900n to=4u
+meas tran replica_vce_max_v max replica_vce from=900n to=4u
 
 * check every terminal pair of every lv device
 let lv_stress = 0
@@ -125,6 +147,15 @@ echo "rext_v = $&rext_v_avg"
 echo "ffe_bias_v = $&ffe_bias_v_avg"
 echo "ffe_unit_current_ua = $&ffe_unit_current_ua_avg"
 echo "bias_settle_ns = $&bias_settle_ns"
+echo "ffe_settle_ns = $&ffe_settle_ns"
+echo "ffe_unit_900ns_error_pct = $&ffe_unit_900ns_error_pct"
+echo "qrc_vbc_max_v = $&qrc_vbc_max_v"
+echo "qrc_vce_max_v = $&qrc_vce_max_v"
+echo "qfb_vbc_max_v = $&qfb_vbc_max_v"
+echo "qfb_vce_max_v = $&qfb_vce_max_v"
+echo "qfb_vce_start_max_v = $&qfb_vce_start_max_v"
+echo "replica_vbc_max_v = $&replica_vbc_max_v"
+echo "replica_vce_max_v = $&replica_vce_max_v"
 echo "bias_vcc_current_ma = $&bias_vcc_current_ma_avg"
 echo "bias_vdd_current_ma = $&bias_vdd_current_ma_avg"
 echo "lv_stress_v = $&lv_stress_v"
@@ -143,6 +174,12 @@ meas tran bias_off_v_avg avg v(bias) from=1.8u to=1.9u
 meas tran cmos2cml_vcas_off_v_avg avg v(c2cvcas) from=1.8u to=1.9u
 meas tran vcas_off_minus_vcc_v_avg avg vcas_rel from=1.8u to=1.9u
 meas tran bias_vcc_current_off_ma_avg avg vcc_ma from=1.8u to=1.9u
+let qrc_vce_off = v(xdut.ncr) - v(xdut.nrc)
+let qfb_vce_off = v(xdut.nfc) - v(xdut.nfe)
+let replica_vce_off = v(xdut.nrc) - v(xdut.rta)
+let hbt_vce_off = (qrc_vce_off + qfb_vce_off + abs(qrc_vce_off - qfb_vce_off))/2
+let hbt_vce_off = (hbt_vce_off + replica_vce_off + abs(hbt_vce_off - replica_vce_off))/2
+meas tran hbt_vce_off_max_v max hbt_vce_off from=0 to=2u
 let lv_stress = 0
 let lv_stress = max(lv_stress, vecmax(abs(0 - v(en))))
 let lv_stress = max(lv_stress, vecmax(abs(0 - v(xdut.enb))))
@@ -187,6 +224,7 @@ echo "bias_off_v = $&bias_off_v_avg"
 echo "cmos2cml_vcas_off_v = $&cmos2cml_vcas_off_v_avg"
 echo "vcas_off_minus_vcc_v = $&vcas_off_minus_vcc_v_avg"
 echo "bias_vcc_current_off_ma = $&bias_vcc_current_off_ma_avg"
+echo "hbt_vce_off_max_v = $&hbt_vce_off_max_v"
 echo "simulated span: transients of 4 us and 2 us"
 .endc
 .end

@@ -294,11 +294,20 @@ let run_vce = (run_vce + (v(xout.coln) - v(xout.xpredummy12.tail)) + abs(run_vce
 let run_vbc = (run_vbc + (v(pre_p) - v(xout.colp)) + abs(run_vbc - (v(pre_p) - v(xout.colp)))) / 2
 let run_vce = (run_vce + (v(xout.colp) - v(xout.xpredummy12.tail)) + abs(run_vce - (v(xout.colp) - v(xout.xpredummy12.tail)))) / 2
 meas tran vbc_peak max run_vbc from=0.5n to=4900p
+
+* cascode alone, against the lower pad
+let pad_low = (v(txp) + v(txn) - abs(v(txp) - v(txn)))/2
+let cascode_vbc = v(vcas) - pad_low
+meas tran cascode_vbc_peak max cascode_vbc from=0.5n to=4900p
+meas tran pad_low_min min pad_low from=0.5n to=4900p
+let pad_low_below_vcc = vecmax(v(vcc)) - pad_low_min
 meas tran vce_peak max run_vce from=0.5n to=4900p
 let swing_ppd = swing_high - swing_low
 echo "output_swing_ppd_v = $&swing_ppd"
 echo "hbt_vbc_peak_v = $&vbc_peak"
 echo "hbt_vce_peak_v = $&vce_peak"
+echo "cascode_vbc_peak_v = $&cascode_vbc_peak"
+echo "pad_low_below_vcc_v = $&pad_low_below_vcc"
 wrdata output_tran.txt vout
 .endc
 

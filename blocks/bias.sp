@@ -48,11 +48,14 @@ XMnt ntail ntail vss vss sg13_lv_nmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=8.68u 
 XCntail ntail vss cap_cmim w=10u l=10u
 
 * Start-up
-* A weak pull-up holds kick high while na is low, and kick pulls pg down until the core
-* conducts. When disabled, Msd holds kick low against the pull-up. The pull-up gate sits
-* on vss, because on enb its long gate coupled the enable edge into kick (0.46 V below vss).
-XMsw kick vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsk kick na vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.34p ad=0.34p ps=4.34u pd=4.34u
+* A weak pull-up holds kick high until Qsk, a copy of Q1, carries the core's PTAT current,
+* and kick pulls pg down until then. When disabled, Msd holds kick low against the pull-up.
+* The pull-up gate sits on vss, because on enb its long gate coupled the enable edge into
+* kick (0.46 V below vss). Sensing na with an nMOS left a second operating point, with the
+* core's current in R1 alone and both HBTs off (na 0.39 V, vref 0.39 V at typ), because
+* the nMOS held kick low from 0.39 V up.
+XMsw kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; 1.1 to 2.4 uA, under a third of what Qsk sinks once the core is up
+XQsk kick na vss vss npn13G2 Nx=2
 XMsd kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCkick kick vss cap_cmim w=10u l=10u
 XMss pg kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -136,14 +139,16 @@ XMo1 oa rext otail vss sg13_hv_nmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u 
 XMo2 og vref otail vss sg13_hv_nmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
 XMo3 oa oa vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
 XMo4 og oa vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
-XMx rext og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=17p ad=17p ps=97.4u pd=97.4u
+* Mx and its copies are two devices per unit for a low saturation voltage, so the
+* replica copies keep their current with 0.3 V of drain headroom at slow_cold.
+XMx rext og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=2 as=17p ad=17p ps=97.4u pd=97.4u
 XRz og ncz vss rppd w=1u l=3.6u b=0
 XCc ncz rext cap_cmim w=26u l=26u
 XMoffog og enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMofftd ntd enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Three copies of the absolute unit for the replicas
-XMpr ncr og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=3 as=17p ad=17p ps=97.4u pd=97.4u
+XMpr ncr og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=6 as=17p ad=17p ps=97.4u pd=97.4u
 
 * Replica segments
 * Each is a tenth of an FFE segment: one emitter pair on a predriver's outputs over one
@@ -169,16 +174,24 @@ XQrc ncr vcas nrc vss npn13G2 Nx=2
 * FFE gate follower
 * ncr rises when the replicas sink less than three absolute units, and the follower
 * lifts ffe_bias. An HBT follower, because an sg13_hv nMOS there lost 0.3 V to body
-* effect and left the replica mirror without headroom at slow_cold. Its collector sits
-* 0.5 V under vcc to keep its Vce under 1.6 V at fast_cold. The 10 pF on ncr sets the
-* loop's dominant pole.
+* effect and left the replica mirror without headroom at slow_cold. The 10 pF on ncr
+* sets the loop's dominant pole.
 XCcr ncr vss cap_cmim w=82u l=82u
 * Switch the follower's supply off while disabled. With ffe_bias held at vss its Vce
 * reached 1.76 V at slow_cold in standby.
 XMsfc nsfc enhb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u    ; about 20 mV at 100 uA
-XRfc nsfc nfc vss rppd w=1u l=19u b=0
+* Collector about 0.4 V under vcc, between the follower's Vbc at slow_cold and its Vce
+* at fast_cold
+XRfc nsfc nfc vss rppd w=1u l=15u b=0
 XCfc nfc vss cap_cmim w=20u l=20u
-XQfb nfc ncr ffe_bias vss npn13G2 Nx=1
+XQfb nfc ncr nfe vss npn13G2 Nx=1
+* Emitter drop of 0.2 V
+* The follower's one bias unit through 2 kohm lifts ncr, so the replica cascode Qrc,
+* whose base is on vcas, keeps its Vbc near 0.2 V at fast_cold. The unit follows
+* 1/rppd, so the drop holds over the resistor corners. The 5.4 pF bypass keeps the
+* follower's output impedance low inside the loop, which rang without it.
+XRfe nfe ffe_bias vss rppd w=1u l=7.6u b=0
+XCfe nfe ffe_bias cap_cmim w=60u l=60u
 XMfbs ffe_bias bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XCffe ffe_bias vss cap_cmim w=60u l=60u
 XMoffcr ncr enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -79,7 +79,7 @@ XMbp outb out vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMbn outb out vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dcd_shift
 
-* Clocked comparator: StrongARM latch, set-reset hold and drivers
+* Clocked comparator: StrongARM latch, hold and drivers
 .subckt dcd_latch inp inn strobe out valid vdd vss
 XMt tail strobe vss vss sg13_lv_nmos w=4u l=0.13u as=0.68p ad=0.68p ps=8.68u pd=8.68u
 
@@ -96,16 +96,28 @@ XM6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.34p ad=0.34p ps=4.34u pd=4.34u
 XMr1 o1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr2 o2 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* equal loads on o1 and o2
+* buffers, so that o1 and o2 see the same load whatever the held state
 XMb1p o1b o1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb1n o1b o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb2p o2b o2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb2n o2b o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold: q rises when o1 falls
-Xn1 o2b qb q vdd vss dcd_nor
-Xn2 o1b q qb vdd vss dcd_nor
-Xn3 o1b o2b waiting vdd vss dcd_nor
+* A set nMOS pulls one side of a keeper down. Gated stacks here let their middle
+* nodes float, and charge from the switching gates drove them 0.2 V past the rails.
+XMs1 qb o1b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u    ; overrides the keeper pMOS
+XMs2 q o2b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+XMk1p q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMk1n q qb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMk2p qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMk2n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* waiting while o1b and o2b are both low
+* o1b and o2b are never high together, so mid always has a path to a rail.
+XMwa mid o1b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMwb waiting o2b mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMwn1 waiting o1b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMwn2 waiting o2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * drivers
 XMqp qn q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -115,10 +127,3 @@ XMon out qn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMvp valid waiting vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMvn valid waiting vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dcd_latch
-
-.subckt dcd_nor a b y vdd vss
-XMpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends dcd_nor

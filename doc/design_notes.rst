@@ -377,6 +377,22 @@ Amplifier tail node pulled below gnd
    on ``ntail`` fixes it. A slower enable inverter, tried first, left ``enb``
    high-impedance so the level-shift node coupled it to 1.84 V.
 
+Bandgap core held in a second state
+   The model bench's long-channel pulses at typ came out a third of their
+   size, with no error from ngspice. Its operating point (KLU, after dynamic
+   gmin stepping failed) had put the bandgap core in a second state, with
+   both HBTs off and the core's current in R1 alone: na at 0.39 V, vref at
+   0.39 V, vcas at 2.33 V and 8.8 mA in the terminations. The start-up sensed
+   na with an nMOS, which already held ``kick`` low at 0.39 V, so nothing
+   pushed the core out. The sensing device is now Qsk, a copy of Q1 at twice
+   its area, against a 10 um long pull-up of 1.1 to 2.4 uA, so ``kick`` stays
+   high until the core's PTAT current flows. The same deck's operating point
+   now lands on vref 0.98 to 1.04 V at the four corners, within 0.6% of the
+   values of the old core where that found its right state (hand runs of the
+   model bench's long-channel deck, schematic). The pulse bench also checks
+   that the pads carry 13 to 19 mA before the first launch, and fails
+   otherwise.
+
 cmos2cml cascode line stuck when disabled
    ``cmos2cml_vcas`` sat at 0.8 to 1.36 V and drew 0.1 to 0.2 mA with en low,
    because the follower pMOS had its well on the grounded line and its drain
@@ -455,6 +471,34 @@ FFE gate follower at 1.76 V of Vce in standby
    new vcc-level line that is low when enabled (10 uA from vcc). The standby
    bench then gave 1.360 V at slow_cold and 1.483 V at fast_cold, where
    other HBTs set the worst figure (``signoff sim`` of ``standby``).
+
+Replica cascode forward-biased at fast_cold
+   The replica cascode Qrc has its base on vcas, which follows vcc, while its
+   collector ncr sat one Vbe of the follower Qfb above ``ffe_bias``, which is
+   referred to vss. At fast_cold ncr was 0.42 V under vcas, and the lane gave
+   0.329 V (typ) and 0.418 V (fast_cold) of Vbc there. A 2.0 kohm rppd in the
+   follower's emitter, carrying its one bias unit and bypassed by 5.4 pF so
+   that the loop keeps its damping, now lifts ncr by 0.2 V. Without the
+   bypass the loop rang with a period of about 100 ns. The replica mirror then
+   has about 0.28 V of drain headroom at slow_cold, so the absolute-unit
+   devices are twice as wide, and the FFE unit moves by 0.07 to 0.4% over the
+   corners. Qrc's Vbc is 0.118, 0.066, -0.114 and 0.200 V at typ, slow_hot,
+   slow_cold and fast_cold, and the FFE bias settles by 528 ns at slow_hot
+   (hand runs of ``benches/bias_op.sp``, schematic). ncr moves about 0.55 V
+   against vcc between slow_cold and the hot crossings with high vcc, more
+   than the 0.35 V between Qrc's Vbc and the mirror's headroom, so Qrc still
+   reaches 0.35 and 0.41 V at crossings C and D.
+
+Output cascode Vbc from the channel model
+   The lane gave 0.311 V of Vbc in the output cascode at slow_cold. In
+   ``benches/output_tran.sp`` at slow_cold the cascode peaked at 0.269 V with
+   100 ohm at the pads and at 0.390 V with the long channel (hand runs,
+   schematic). Each line of the fitted channel carried six 11.55 kohm shunts
+   to ground, a constant conductance that a board's dielectric does not have,
+   and about 1 mA left each pad through them (55 mV of the difference). The
+   fit now keeps the shunt conductance's constant term at zero. The rest
+   comes from the ladder's near-end impedance above 50 ohm at the bit rate,
+   which lets the transition bits swing further at the pad.
 
 Decap Q
    A 6.3 ohm damping resistor per unit gave a Q of 1.55 with 100 pF of device
@@ -687,18 +731,24 @@ dcd_detector limiter Vce reached 1.62 V at slow_cold
    0.04% at typ and at most 1.26% over 8 samples (dcd bench, schematic).
 
 Latch hold stage over the sg13_lv limit with the strobe running (open)
-   In both latches the NOR set-reset stage leaves its series pMOS node
-   floating at vdd when both pMOS are off, and the upper device's turn-off
-   lifts it by about 0.2 V. The lower pMOS then has 1.40 V from source to
-   drain at typ and 1.48 V at fast_cold (zcal and dcd stress decks with the
-   strobe running, schematic). The strobe's rising edge also lifts o1 and o2
-   to 1.33 V (zcal) and 1.36 V (dcd_detector) at fast_cold. A 37 fF load on
-   each stack node, with 24 fF on o1, o2 and ``waiting``, held every sg13_lv
-   device of the dcd_detector to 1.30 V at fast_cold. With all of these loads
-   the dcd_detector comparator did not decide within the bench's 0.6 ns
-   strobe at slow_cold, and with the stack-node loads alone its offset came
-   out at 43 mV there (dcd bench). The loads were taken out again, and this
-   limit is still missed.
+   In both latches the NOR set-reset stage left its series pMOS node
+   floating at vdd when both pMOS were off, and the upper device's turn-off
+   lifted it by about 0.2 V, to 1.40 V from source to drain at typ and 1.48 V
+   at fast_cold. Loads on the stack nodes held it to 1.30 V but slowed the
+   dcd_detector comparator past its 0.6 ns strobe at slow_cold. Cross-coupled
+   NAND2 gates failed the same way in mirror (1.50 V at fast_cold). The hold
+   stage is now a cross-coupled keeper (pMOS 0.5u, nMOS 0.3u) set by two nMOS
+   from the buffered latch outputs, with no series devices, and ``waiting``
+   is a flat NOR whose middle node always has a path to a rail. A set pMOS
+   driven straight from o1 and o2 made the comparator remember its last
+   state at slow_cold, and a weaker keeper pMOS stalled the rising side. The
+   worst sg13_lv figure is now 1.29 V at typ, 1.35 V at fast_cold, 1.28 V at
+   slow_cold and 1.24 V at slow_hot, and both comparators decide 28 to 58 ps
+   sooner (a hand stress deck that strobes each comparator six times,
+   schematic). What is left is the strobe edge lifting o1 and o2 to 1.33 V
+   inside the StrongARM and 40 to 90 mV Miller bumps past the rails at
+   fast_cold. A 150 ps strobe edge gave 1.29 to 1.30 V, so a slower buffered
+   strobe inside the comparator is the next step. The limit is still missed.
 
 Crossed corners
 ---------------
