@@ -131,6 +131,22 @@ Two bit errors at slow_hot
    of millivolts inside the final stage, which stays open as a case in
    ``signoff/pending``. A run with PULSE clocks at slow_hot was not made.
 
+Final hand-over sampled late
+   clk5 passes through the dcc, whose slowed edges put it 21 to 33 ps behind
+   clk2 at the stage pins, while clk2 and clk1 each pass through one plain
+   clk_buffer. The final latches therefore sampled the 4:2 streams 16 to 25 ps
+   late, with 75 to 84 ps left on the hold side, and the 4:2 latches sampled
+   the 8:4 streams 16 to 26 ps early. The 2.5 GHz buffer now carries 108 fF
+   per side on its loads, which delays clk2 by 20 to 29 ps with the same rppd
+   and MIM corners as the dcc's own edge shaping. Both hand-overs now sample
+   within 6 ps of their bit middle at every corner, with 94 to 104 ps on each
+   side of the final hand-over and 194 to 205 ps on each side of the 4:2
+   hand-over (hand runs of ``benches/serialiser_tran.sp`` with the 100 uA
+   bench unit and self-heating off, schematic). At slow_hot a skew sweep of
+   ck5g gave 0 errors from -92 to +95 ps. The bench never reproduced the two
+   errors of the slow_hot lane run, and its streams carried 215 to 253 mV at
+   the final latches' sampling edges.
+
 Bench flip-flops were half the lane's sg13_lv devices
    The 32 kit flip-flops (sg13g2_dfrbp_1) that launch d[31:0] held 1088 of the
    2034 sg13_lv devices. Each is now the flop's own two output inverters,
