@@ -7,6 +7,16 @@ Vvccload vccload 0 dc {vcc}
 Vvccdcc vccdcc 0 dc {vcc}
 Ven en 0 dc {vdd}
 
+* Corrector rails with the lane's bounce
+* The lane's vdd-to-vss bounce is about 50 mV peak to peak at the 312.5 MHz phase rate
+* and its harmonics. It is split between the corrector's vdd and vss, and held at zero
+* for the duty sweep.
+.param bounce=0
+Vbdd1 vdddcc bdd dc 0 sin(0 {0.15*bounce} 312.5meg)
+Vbdd4 bdd vdd dc 0 sin(0 {0.1*bounce} 1.25g)
+Vbss1 vssdcc bss dc 0 sin(0 {-0.15*bounce} 312.5meg)
+Vbss4 bss 0 dc 0 sin(0 {-0.1*bounce} 1.25g)
+
 Xbias en rext bias vcas vcc vdd 0 enh c2cvcas c2cvclamp ffebias pred pred pred pred pred pred bias
 
 * external precision resistor of the absolute unit
@@ -25,16 +35,16 @@ Vckn ckn 0 pulse({vcc} {vcc-0.25} 0 {edge} {edge} {dutyin*period-edge} {period})
 Rckp ckp inp 50
 Rckn ckn inn 50
 
-* Code at vdd levels
+* Code tied to the corrector's rails, as in the lane
 .param bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
-Vc5 c5 0 dc {bit5*vdd}
-Vc4 c4 0 dc {bit4*vdd}
-Vc3 c3 0 dc {bit3*vdd}
-Vc2 c2 0 dc {bit2*vdd}
-Vc1 c1 0 dc {bit1*vdd}
-Vc0 c0 0 dc {bit0*vdd}
+Ec5 c5 vssdcc vdddcc vssdcc {bit5}
+Ec4 c4 vssdcc vdddcc vssdcc {bit4}
+Ec3 c3 vssdcc vdddcc vssdcc {bit3}
+Ec2 c2 vssdcc vdddcc vssdcc {bit2}
+Ec1 c1 vssdcc vdddcc vssdcc {bit1}
+Ec0 c0 vssdcc vdddcc vssdcc {bit0}
 
-Xdut inp inn dccp dccn c5 c4 c3 c2 c1 c0 bias vccdcc vdd 0 dcc
+Xdut inp inn dccp dccn c5 c4 c3 c2 c1 c0 bias vccdcc vdddcc vssdcc dcc
 
 * Next stage, the 5 GHz clock buffer
 * wire load estimate of 50 um each on the corrector outputs, 300 um on the clock trunk
@@ -139,6 +149,49 @@ echo "dcc_vcc_current_ma = $&dcc_vcc_current_ma"
 echo "dcc_monotonic = $monotonic"
 echo "dcc_vbc_max_v = $vbcmax"
 echo "dcc_vce_max_v = $vcemax"
-echo "simulated span: 15 transient runs of 1.6 ns"
+
+* bounce the rails at codes -32 and 31, so every gate line is seen in both states
+alterparam dutyin = 0.5
+alterparam bounce = 0.05
+set lvmax = 0
+foreach code -32 31
+  let word = $code
+  if word < 0
+    let word = word + 64
+  end
+  let k = 0
+  while k < 6
+    let bitval = floor(word/2^k) - 2*floor(word/2^(k+1))
+    set bitvalue = "$&bitval"
+    set bitindex = "$&k"
+    alterparam bit$bitindex = $bitvalue
+    let k = k + 1
+  end
+  reset
+  tran 0.5p 3.2n
+
+  * every terminal pair of the code buffers' sg13_lv devices
+  let top = v(vdddcc)
+  let bottom = v(vssdcc)
+  foreach b 0 1 2 3 4 5
+    let code_in = v(c{$b})
+    let line = v(xdut.c{$b})
+    let lineb = v(xdut.cb{$b})
+    let lv = vecmax(abs(top - code_in))
+    let lv = max(lv, vecmax(abs(code_in - bottom)))
+    let lv = max(lv, vecmax(abs(lineb - code_in)))
+    let lv = max(lv, vecmax(abs(top - lineb)))
+    let lv = max(lv, vecmax(abs(lineb - bottom)))
+    let lv = max(lv, vecmax(abs(line - lineb)))
+    let lv = max(lv, vecmax(abs(top - line)))
+    let lv = max(lv, vecmax(abs(line - bottom)))
+    let rails = vecmax(top - bottom)
+    echo "bounced code $code bit $b: lv_vmax $&lv rails_vmax $&rails"
+    let lvworst = max($lvmax, lv)
+    set lvmax = "$&lvworst"
+  end
+end
+echo "dcc_lv_vmax_v = $lvmax"
+echo "simulated span: 15 transient runs of 1.6 ns and 2 of 3.2 ns"
 .endc
 .end

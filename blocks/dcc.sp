@@ -40,12 +40,17 @@ XMcb cbase bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u
 XCcb cbase vcc cap_cmim w=20u l=20u
 
 * Code buffers
-XIb0 code0 c0 cb0 vdd vss dcc_inv_pair
-XIb1 code1 c1 cb1 vdd vss dcc_inv_pair
-XIb2 code2 c2 cb2 vdd vss dcc_inv_pair
-XIb3 code3 c3 cb3 vdd vss dcc_inv_pair
-XIb4 code4 c4 cb4 vdd vss dcc_inv_pair
-XIb5 code5 c5 cb5 vdd vss dcc_inv_pair
+* The steering switches' gate-drain capacitance carries the 5 GHz swing onto the gate
+* lines. Minimum inverters on every bit let bit 5's lines overshoot the rails by 40 mV,
+* and the inverters saw 1.34 V at fast_cold. Each buffer therefore has two inverter units
+* per DAC unit, which holds every line within 3 mV of its rail. The DAC's step and code
+* 0 stay within 0.02% of the period, and the swing grows by 2%.
+XIb0 code0 c0 cb0 vdd vss dcc_inv_pair units=2
+XIb1 code1 c1 cb1 vdd vss dcc_inv_pair units=4
+XIb2 code2 c2 cb2 vdd vss dcc_inv_pair units=8
+XIb3 code3 c3 cb3 vdd vss dcc_inv_pair units=16
+XIb4 code4 c4 cb4 vdd vss dcc_inv_pair units=32
+XIb5 code5 c5 cb5 vdd vss dcc_inv_pair units=64
 
 * DAC reference
 * The DAC units are 1u/2u, so they take their gate from 18 of their own kind carrying one
@@ -75,11 +80,11 @@ XMcentre outn dacbias vss vss sg13_hv_nmos w={iunitw} l={iunitl} ng=1 m=8 as=0.5
 .ends dcc
 
 * Complementary code pair on vdd
-.subckt dcc_inv_pair in out outb vdd vss
-XMpb outb in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnb outb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp out outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn out outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.subckt dcc_inv_pair in out outb vdd vss units=1
+XMpb outb in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={units} as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnb outb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp out outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={units} as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn out outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dcc_inv_pair
 
 * One DAC unit: sink and steering pair, thick oxide because the drains sit near vcc

@@ -516,6 +516,22 @@ Output cascode Vbc from the channel model
    comes from the ladder's near-end impedance above 50 ohm at the bit rate,
    which lets the transition bits swing further at the pad.
 
+Corrector code lines kicked past the rails
+   The lane gave 1.327 V on a dcc code buffer pMOS at fast_cold. The steering
+   switches' gate-drain capacitance couples the corrector's 5 GHz output swing
+   onto the code lines, and one minimum inverter drove each line, although
+   bit 5 carries 32 switches. Its high line rose 42 mV above vdd and its low
+   line fell 33 mV below vss, in phase with the output, so the output
+   inverter's pMOS saw 1.339 V with 48 mV of rail bounce
+   (``benches/dcc_tran.sp`` at fast_cold, hand run, schematic). Each buffer
+   now has two inverter units per DAC unit of its bit, which holds every line
+   within 3 mV of its rail, and the largest sg13_lv voltage in the corrector
+   is 1.286 V, 2.4 mV above the bounced rails. A series rppd of 1.4 to
+   1.9 kohm ahead of each line protected the devices as well, but slowed the
+   code steps, so that the dcd bench's 0.4 ns segments read a 2.3% larger
+   step per code. The corrector's duty, step and range moved by less than
+   0.02% of the period at typ.
+
 Decap Q
    A 6.3 ohm damping resistor per unit gave a Q of 1.55 with 100 pF of device
    capacitance. It is 7 ohm per unit now.
