@@ -32,6 +32,10 @@ LANDING = (200e-9, 50e-9, 12e-9, 3e-9, 1e-9, 0.3e-9)
 GRID = 4e-12
 OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=1"
 
+# Options loosened once the clocks have run for a word, each at its time after T0. trtol=1 must
+# hold through the clock start, and trtol=7 met NaN in the self-heating model later in the data.
+RELAXED = ((3.2e-9, "trtol=3"),)
+
 PARENTS = ["lane/ser32to8.sp", "lane/ser8to4.sp", "lane/ser4to2.sp", "lane/final_stage.sp",
            "lane/clocks.sp", "lane/tx_output.sp", "lane/lane_top.sp"]
 
@@ -381,8 +385,23 @@ def deck(setup, header, netlist, saved, timing):
     parts += [neighbour_load(index, seed, stop, setup) for index, seed in enumerate(setup.neighbour_seeds)]
     parts += [landing(), "", f".options {OPTIONS}", f".save {' '.join(saved)}",
               f".tran {GRID:.3e} {stop:.6e} {T0:.6e} {MAX_STEP:.3e} uic",
-              ".control", "set filetype=binary", "run", "rusage all", "linearize", "write lane.raw", ".endc", ".end"]
+              ".control", "set filetype=binary", *relaxed_run(), "rusage all", "linearize", "write lane.raw",
+              ".endc", ".end"]
     return "\n".join(parts) + "\n"
+
+
+def relaxed_run():
+    """Control lines that run the transient and loosen its options at each RELAXED time after T0.
+
+    ngspice applies an option changed while a run is paused from the next
+    step on. A paused stop condition stays true, so it is deleted before the
+    run resumes.
+    """
+    lines = []
+    for after, options in RELAXED:
+        lines += [f"stop when time > {T0 + after:.6e}", "run" if not lines else "resume", "delete all",
+                  f"option {options}"]
+    return lines + ["resume" if lines else "run"]
 
 
 def kit_spiceinit(folder):
@@ -476,7 +495,8 @@ def simulate(setup, folder, header, netlist):
     result, seconds = run_ngspice(folder, "lane")
     log = (folder / "lane.log").read_text(errors="replace")
     print(f"lane: transient took {seconds:.0f} CPU s", flush=True)
-    if result.returncode != 0 or not (folder / "lane.raw").is_file() or "simulation(s) aborted" in log:
+    aborted = re.search(r"simulation(\(s\))? aborted", log)
+    if result.returncode != 0 or not (folder / "lane.raw").is_file() or aborted:
         raise RuntimeError(f"ngspice failed on the lane deck (exit {result.returncode}); see {folder / 'lane.log'}")
     plot = raw.read_raw(folder / "lane.raw", plot="Transient Analysis (linearized)")
     if plot.time[-1] < 0.999 * setup.stop:
