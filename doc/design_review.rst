@@ -294,9 +294,13 @@ said so.
        at 16.5 mA the output cascode's base-collector bias reaches 0.30 to
        0.33 V in the error state, where the driver stays enabled.
      - medium
-     - Open. Make the safe code the low-impedance end, or hold ``ffe_bias``
-       off in the error state.
-     - Not covered yet. Listed in ``signoff/pending``.
+     - The FFE segments are enabled only in the ready state, or at any time
+       with the trim override, so the bank carries no current in the error
+       state at the safe code.
+     - The logic bench's calibration cases: an open, shorted or out-of-range
+       reference and a comparator that never answers end in the error state
+       with no segment on, and an open reference with the trim override
+       keeps the long profile's 16 segments.
    * - N4
      - The lane's transient alone costs far more than its 400 CPU s target,
        so the CPU plan no longer holds on a 2-core machine.

@@ -76,7 +76,8 @@ Bits not listed read as 0. The fields behave as follows:
 * The override bits send the override codes to ``trim_code`` and ``dcc_code`` in
   place of the loops' codes. The loops still run.
 * A post count above 6 is stored as 6. The main tap takes the segments that pre
-  and post leave, so exactly 16 segments are enabled at any time.
+  and post leave, so exactly 16 segments are enabled once the lane is ready
+  (or at any time with the trim override), and none before.
 * The found codes are live. During a search they show the code under test.
 
 The reset profiles are long pre 0, post 5 and short pre 0, post 2. They are the
@@ -98,14 +99,18 @@ State  Name             Action                                        Leaves whe
 3      dcc              duty-cycle correction                         the search ends or times out
 4      profile          loads the selected profile into the enables   at once
 5      ready            ready in status                               start, or enable cleared
-6      error            driver and bias stay on, ready stays low      start, or enable cleared
+6      error            bias stays on, every segment off              start, or enable cleared
 =====  ===============  ============================================  ===========================================
 
 A range error lets the bring-up go on through the duty loop and the profile
 load, and then ends in the error state. A zcal time-out skips the duty loop. In
 the error state every code that was not found is at its safe value (trim 8, dcc
-0), and a code that a loop did find is kept. The driver stays enabled with the
-selected profile, so the link can still run at nominal settings.
+0), and a code that a loop did find is kept. The FFE segments are enabled only
+in the ready state, so in the error state the pads rest at vcc. The safe trim
+code gives about 119 ohm at slow_hot, where the bank's current would
+forward-bias the output cascode. To run the link without a calibrated
+termination, set the trim override: the segments then follow the selected
+profile in every state, at the override code.
 
 Every wait for a comparator has a time-out counted in loop steps. A step that
 gets no valid within its length is repeated with a new strobe, and the loop

@@ -141,7 +141,7 @@ module saptx_logic (
     assign dcc_code = dcc_override ? dcc_register : dcc_found;
 
     saptx_ffe ffe (
-        .clk(ph0), .rst_n(reset_n), .load(load_profile),
+        .clk(ph0), .rst_n(reset_n), .load(load_profile), .active(ready || zcal_override),
         .pre(long_profile ? long_pre : short_pre),
         .post(long_profile ? long_post : short_post),
         .en_pre(en_pre), .en_post(en_post), .en_main(en_main)

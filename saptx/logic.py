@@ -77,6 +77,7 @@ class LoopResult:
     dcc_code: int
     pre: int
     post: int
+    main: int
     zcal_done: bool
     dcc_done: bool
     zcal_timeout: bool
@@ -200,7 +201,8 @@ async def loops_session(dut):
     zcal_limit, dcc_limit = settings["zcal_limit"], settings["dcc_limit"]
     await write_register(dut, TIMEOUTS, zcal_limit | dcc_limit << 8)
     long_profile = 1 if settings["profile"] == "long" else 0
-    await write_register(dut, CONTROL, _control(start=1, long_profile=long_profile))
+    await write_register(dut, CONTROL, _control(start=1, long_profile=long_profile,
+                                                zcal_override=settings["trim_override"]))
 
     def zcal_code():
         extend = int(dut.zcal_extend.value)
@@ -276,12 +278,28 @@ async def datapath_session(dut):
     for address, value in settings["restore"]:
         await write_register(dut, address, value)
 
-    # Profiles as the FFE enables show them after a bring-up
+    # Comparators that trip at trim code 8 and dcc code 0
+    def zcal_code():
+        return (int(dut.trim_code.value),)
+
+    def dcd_code():
+        return (int(dut.dcd_chop.value), dut.dcc_code.value.to_signed())
+
+    cocotb.start_soon(_comparator(dut, dut.zcal_strobe, dut.zcal_out, dut.zcal_valid, zcal_code,
+                                  lambda code: int(code > 8), lambda: 500))
+    cocotb.start_soon(_comparator(dut, dut.dcd_strobe, dut.dcd_out, dut.dcd_valid, dcd_code,
+                                  lambda chop, code: int(code > 0) ^ chop, lambda: 500))
+
+    # Profiles as the FFE enables show them once the lane is ready
     profiles = {}
+    limit = BIAS_CYCLES + ZCAL_STEP_CYCLES * 16 + DCC_STEP_CYCLES * 16 + 256
     for name, long_profile in (("short", 0), ("long", 1)):
-        await write_register(dut, CONTROL, _control(start=1, long_profile=long_profile, zcal_override=1,
-                                                    dcc_override=1))
-        await _cycles(BIAS_CYCLES + 64 * ZCAL_STEP_CYCLES)
+        await write_register(dut, CONTROL, _control(start=1, long_profile=long_profile))
+        await _cycles(16)
+        cycles = 16
+        while cycles < limit and not int(dut.status.value) >> 8 & 1:
+            await _cycles(16)
+            cycles += 16
         profiles[name] = [int(dut.en_pre.value), int(dut.en_post.value), int(dut.en_main.value)]
     record["profiles"] = profiles
 
@@ -452,7 +470,8 @@ def _answer(answer, kind, arguments):
     return int(value)
 
 
-def run_loops(zcal_decide, dcd_decide, *, zcal_timeout=None, dcc_timeout=None, profile="long", seed=1):
+def run_loops(zcal_decide, dcd_decide, *, zcal_timeout=None, dcc_timeout=None, profile="long", seed=1,
+              trim_override=False):
     """Bring the lane logic up in Icarus with its comparators answered by Python callables.
 
     zcal_decide(code) -> 1 when the replica leg reads above the reference at that trim code, 0 below,
@@ -462,6 +481,7 @@ def run_loops(zcal_decide, dcd_decide, *, zcal_timeout=None, dcc_timeout=None, p
     signed dcc code -32..31, or None. In phase 0 a 1 means the corrected duty reads above 50%; the
     chopper swaps the detector's inputs in phase 1, so there a 1 means it reads below.
     zcal_timeout and dcc_timeout are the limits in loop steps (None keeps the reset values).
+    trim_override sends the register's trim code in place of the search's.
     """
     if profile not in PROFILES:
         raise ValueError(f"profile {profile!r} is not one of {sorted(PROFILES)}")
@@ -473,6 +493,7 @@ def run_loops(zcal_decide, dcd_decide, *, zcal_timeout=None, dcc_timeout=None, p
         "profile": profile,
         "zcal_limit": ZCAL_LIMIT if zcal_timeout is None else zcal_timeout,
         "dcc_limit": DCC_LIMIT if dcc_timeout is None else dcc_timeout,
+        "trim_override": int(bool(trim_override)),
     }
 
     def answer(kind, *arguments):

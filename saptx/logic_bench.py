@@ -113,20 +113,30 @@ def check_calibration(checks):
              ("600 ohm, fast_cold", CORNER_CODES["fast_cold"], 600.0)]
     for label, code_at_500, rref in cases:
         result = logic.run_loops(zcal_model(code_at_500, rref).decide, duty.decide)
-        passed = result.range_error and not result.zcal_done and result.trim_code == 8 and not result.ready
+        passed = (result.range_error and not result.zcal_done and result.trim_code == 8 and not result.ready
+                  and sum(segments(result)) == 0)
         checks.check(f"zcal rref {label}", passed,
                      f"range error {result.range_error}, done {result.zcal_done}, trim {result.trim_code}, "
-                     f"state {result.state}")
+                     f"state {result.state}, {sum(segments(result))} segments on")
+
+    # an open reference with the trim override keeps the driver running at the override code
+    result = logic.run_loops(zcal_model(CORNER_CODES["typ"], None).decide, duty.decide, trim_override=True)
+    pre, post = logic.PROFILES["long"]
+    passed = (result.range_error and result.state == "error" and result.trim_code == 8
+              and segments(result) == (pre, post, 16 - pre - post))
+    checks.check("zcal rref open, trim override", passed,
+                 f"range error {result.range_error}, state {result.state}, trim {result.trim_code}, "
+                 f"segments {segments(result)}")
 
     # comparator that never answers
     result = logic.run_loops(never, duty.decide, zcal_timeout=ZCAL_LIMIT)
     bound = logic.BIAS_CYCLES + (ZCAL_LIMIT + 1) * logic.ZCAL_STEP_CYCLES + 32
     passed = (result.zcal_timeout and result.trim_code == 8 and result.dcc_code == 0 and result.state == "error"
-              and result.cycles <= bound and (result.pre, result.post) == logic.PROFILES["long"])
+              and result.cycles <= bound and sum(segments(result)) == 0)
     checks.check("zcal comparator never answers", passed,
                  f"time-out {result.zcal_timeout} after {result.cycles} cycles (limit {bound}), trim "
-                 f"{result.trim_code}, dcc {result.dcc_code}, state {result.state}, profile pre {result.pre} "
-                 f"post {result.post}")
+                 f"{result.trim_code}, dcc {result.dcc_code}, state {result.state}, "
+                 f"{sum(segments(result))} segments on")
 
     # noise at the final code must not set the range error (S3)
     false_errors = 0
@@ -141,14 +151,22 @@ def check_calibration(checks):
                  f"{false_errors} range errors in {NOISY_RUNS} runs, codes {sorted(codes)}")
 
 
+def segments(result):
+    """Segments on in each bank at the end of a bring-up."""
+    return result.pre, result.post, result.main
+
+
 def check_duty(checks):
     zcal = zcal_model(CORNER_CODES["typ"])
+    pre, post = logic.PROFILES["long"]
+    long_segments = (pre, post, 16 - pre - post)
     for input_duty in (45.0, 55.0):
         for offset_mv in (0.0, 10.0, -10.0, 20.0, -20.0):
             model = dcd_model(input_duty, offset_mv)
             result = logic.run_loops(zcal.decide, model.decide)
             corrected = model.duty_pct(result.dcc_code)
-            passed = result.dcc_done and abs(corrected - 50.0) <= DUTY_LIMIT_PCT and result.ready
+            passed = (result.dcc_done and abs(corrected - 50.0) <= DUTY_LIMIT_PCT and result.ready
+                      and segments(result) == long_segments)
             checks.check(f"dcc {input_duty:.0f}% input, offset {offset_mv:+.0f} mV", passed,
                          f"code {result.dcc_code}, corrected {corrected:.2f}% (limit 50 +- {DUTY_LIMIT_PCT}), "
                          f"done {result.dcc_done}")
@@ -156,10 +174,10 @@ def check_duty(checks):
     result = logic.run_loops(zcal.decide, never, dcc_timeout=DCC_LIMIT)
     passed = (result.dcc_timeout and result.dcc_code == 0 and result.zcal_done and result.state == "error"
               and result.cycles <= logic.BIAS_CYCLES + 16 * logic.ZCAL_STEP_CYCLES
-              + (DCC_LIMIT + 1) * logic.DCC_STEP_CYCLES)
+              + (DCC_LIMIT + 1) * logic.DCC_STEP_CYCLES and sum(segments(result)) == 0)
     checks.check("dcc detector never answers", passed,
                  f"time-out {result.dcc_timeout} after {result.cycles} cycles, dcc {result.dcc_code}, "
-                 f"trim {result.trim_code}, state {result.state}")
+                 f"trim {result.trim_code}, state {result.state}, {sum(segments(result))} segments on")
 
 
 def thermometer(count, width):
