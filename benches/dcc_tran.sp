@@ -50,7 +50,7 @@ Xdut inp inn dccp dccn c5 c4 c3 c2 c1 c0 bias vccdcc vdddcc vssdcc dcc
 * wire load estimate of 50 um each on the corrector outputs, 300 um on the clock trunk
 Cwp dccp 0 8f
 Cwn dccn 0 8f
-Xbuf dccp dccn clkp clkn bias vccload 0 clk_buffer size=5
+Xbuf dccp dccn clkp clkn bufloadp bufloadn bias vccload 0 clk_buffer size=5
 Cwclkp clkp 0 45f
 Cwclkn clkn 0 45f
 

@@ -1,15 +1,11 @@
 * CML clock buffer
-.subckt clk_buffer inp inn outp outn bias vcc vss size=2 edge=0
+
+* The load nodes are ports, so that a parent can slow the edges with a cap on them.
+.subckt clk_buffer inp inn outp outn loadp loadn bias vcc vss size=2
 
 * loads, width scaled with the tail for a constant swing
 XRp vcc loadp vss rppd w={size*1u} l=2.0u b=0
 XRn vcc loadn vss rppd w={size*1u} l=2.0u b=0
-
-* edge shaping, {edge} units per side
-.if (edge > 0)
-XCp loadp vss cap_cmim w=6u l=6u m={edge}    ; 54 fF, about 12 ps of delay a unit at size 2
-XCn loadn vss cap_cmim w=6u l=6u m={edge}
-.endif
 
 * input pair on CML data levels
 * The inputs must sit at CML data levels (high at vcc). Driven at the clock

@@ -9,14 +9,16 @@
 Xdcc ck5gp ck5gn dccp dccn code5 code4 code3 code2 code1 code0 bias vcc vdd vss dcc
 
 * 5 GHz buffer, 5 mA for the final stage and the duty detector
-Xbuf5 dccp dccn clk5p clk5n bias vcc vss clk_buffer size=5
+Xbuf5 dccp dccn clk5p clk5n buf5_loadp buf5_loadn bias vcc vss clk_buffer size=5
 
 * 2.5 and 1.25 GHz buffers, 2 mA each
 * The 2.5 GHz buffer's edges are slowed by 20 to 29 ps, about the delay that the
 * corrector adds to clk5. Without it the 4:2 latches sampled their inputs 16 to 26 ps
 * early and the final latches theirs 16 to 25 ps late.
-Xbuf2 ck2g5p ck2g5n clk2p clk2n bias vcc vss clk_buffer size=2 edge=2
-Xbuf1 ck1g25p ck1g25n clk1p clk1n bias vcc vss clk_buffer size=2
+Xbuf2 ck2g5p ck2g5n clk2p clk2n buf2_loadp buf2_loadn bias vcc vss clk_buffer size=2
+XCbuf2p buf2_loadp vss cap_cmim w=6u l=6u m=2    ; 108 fF on the 260 ohm load
+XCbuf2n buf2_loadn vss cap_cmim w=6u l=6u m=2
+Xbuf1 ck1g25p ck1g25n clk1p clk1n buf1_loadp buf1_loadn bias vcc vss clk_buffer size=2
 
 * corrector to buffer, wire load estimate of 50 um each
 Cw_dccp dccp vss 8f
