@@ -137,7 +137,7 @@ Final hand-over sampled late
    clk_buffer. The final latches therefore sampled the 4:2 streams 16 to 25 ps
    late, with 75 to 84 ps left on the hold side, and the 4:2 latches sampled
    the 8:4 streams 16 to 26 ps early. The 2.5 GHz buffer now carries 108 fF
-   per side on its loads, which delays clk2 by 20 to 29 ps with the same rppd
+   per side on its load nodes, which delays clk2 by 20 to 29 ps with the same rppd
    and MIM corners as the dcc's own edge shaping. Both hand-overs now sample
    within 6 ps of their bit middle at every corner, with 94 to 104 ps on each
    side of the final hand-over and 194 to 205 ps on each side of the 4:2
@@ -146,6 +146,15 @@ Final hand-over sampled late
    ck5g gave 0 errors from -92 to +95 ps. The bench never reproduced the two
    errors of the slow_hot lane run, and its streams carried 215 to 253 mV at
    the final latches' sampling edges.
+
+Clock-buffer caps behind an .if
+   The 2.5 GHz buffer's shaping caps were first written inside the buffer
+   behind ``.if (edge > 0)``, with a zero multiplier on the other two
+   buffers. ngspice alone honoured the condition, but the cell netlist that
+   ``signoff`` writes moves every dot line of a subcircuit ahead of its
+   devices, so the caps stood in every buffer, at m=0 in two of them, and
+   every lane's operating point met a singular matrix at their node. The
+   buffer's load nodes are now ports, and the clocks parent places the caps.
 
 Bench flip-flops were half the lane's sg13_lv devices
    The 32 kit flip-flops (sg13g2_dfrbp_1) that launch d[31:0] held 1088 of the
