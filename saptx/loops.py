@@ -562,7 +562,7 @@ def without_self_heating(netlist, folder):
     return path
 
 
-def dcd_clock_deck(header, netlist, segments=DCD_SEGMENTS):
+def dcd_clock_deck(header, netlist, segments=DCD_SEGMENTS, shunt_ohm=1e12):
     """The 5 GHz path as in the lane (dcc, buffer, final stage and detector), in segments."""
     vdd = header_value(header, "vdd")
     stop = segment_starts(segments)[-1]
@@ -586,8 +586,8 @@ def dcd_clock_deck(header, netlist, segments=DCD_SEGMENTS):
               "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc 0 final_stage",
               "Xdet clk5p clk5n chop strobe out valid bias vcc vdd 0 dcd_detector",
               "Cout out 0 10f", "Cvalid valid 0 10f",
-              # a 1 Tohm shunt on every node lets the operating point converge at fast_cold
-              ".options rshunt=1e12",
+              # a shunt on every node lets the operating point converge at fast_cold
+              f".options rshunt={shunt_ohm:g}",
               ".save v(clk5p) v(clk5n) v(xdet.lp) v(xdet.ln) v(xdet.ap) v(xdet.an)",
               ".control", "op", "let ratio_p = v(xdet.ap) / v(xdet.lp)", "let ratio_n = v(xdet.an) / v(xdet.ln)",
               "print ratio_p ratio_n", f"tran 5p {stop + 20e-12:.4e}", "set filetype=binary", "write dcd_clock.raw",
@@ -623,7 +623,13 @@ def characterise_dcd(header, netlist, folder):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     stop = segment_starts()[-1]
     cells = without_self_heating(netlist, folder)
-    log, cpu = run_ngspice(folder, "dcd_clock", dcd_clock_deck(header, cells))
+    # With the corrector's code buffers sized up, the operating point at fast_cold
+    # needs 1 Gohm shunts (a few nA, alike on both sides of the detector).
+    try:
+        log, cpu = run_ngspice(folder, "dcd_clock", dcd_clock_deck(header, cells))
+    except CharacterisationError as error:
+        print(f"dcd: {error}; repeating with 1 Gohm shunts", flush=True)
+        log, cpu = run_ngspice(folder, "dcd_clock", dcd_clock_deck(header, cells, shunt_ohm=1e9))
     simulated = stop
     values = read_values(log, ["ratio_p", "ratio_n"])
     plot = raw.read_raw(folder / "dcd_clock.raw")
