@@ -173,3 +173,48 @@ Model
    of the channel driven by the transistor run's near-end voltages. The
    budget's crosstalk term is 4 mV peak, 1% of the launch swing, because no
    bench simulates crosstalk.
+
+Corner closure
+--------------
+
+Closing the lane at every corner changed the plan in the places below. The
+figures come from hand runs of the design benches named beside them, on
+schematics.
+
+Bias start-up
+   The bandgap's start-up senses the core's PTAT current with Qsk, a copy of
+   Q1 at twice its area, against a pull-up of 1.1 to 2.4 uA. The earlier
+   nMOS on ``na`` left a second operating point with both core HBTs off and
+   ``vref`` at 0.39 V. The FFE follower carries a 2.0 kohm emitter drop
+   (bypassed by 5.4 pF), so the replica cascode's collector sits 0.2 V
+   higher, and the absolute unit's mirror is twice as wide for headroom at
+   slow_cold (``benches/bias_op.sp``).
+
+Clock alignment
+   The dcc slows the 5 GHz clock's edges, so clk5 reached the stages 21 to
+   33 ps after clk2. The 2.5 GHz buffer's load nodes now carry 108 fF per side
+   (placed in the clocks parent, because ``clk_buffer`` brings its load nodes
+   out as ports), which delays clk2 by 20 to 29 ps with the same rppd and MIM
+   corners. The 4:2 and final hand-overs sample within 6 ps of their bit
+   middle at every corner (``benches/serialiser_tran.sp``).
+
+Comparators and corrector
+   The zcal and dcd_detector comparators hold their decision in a
+   cross-coupled keeper set by two nMOS, in place of a NOR set-reset pair.
+   The dcc's code buffers have two inverter units per DAC unit of their bit.
+
+Logic
+   The FFE segments are enabled only in the ready state, or in every state
+   while the trim override is set. In the error state the pads rest at vcc,
+   because the safe trim code can forward-bias the output cascode at
+   slow_hot with the bank's current flowing.
+
+Channels
+   The fitted channels carry no DC conductance. Their dielectric branches are
+   RC shunts only, so no current leaves the pads through the channel.
+
+Lane bench
+   The lane keeps trtol=1 until one word after the clocks start and then
+   runs at trtol=3. ngspice takes the changed option from the next step
+   after a paused run resumes. A looser tolerance met NaN in the self-heating
+   model of the dcd_detector's limiter HBT.
