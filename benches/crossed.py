@@ -106,7 +106,8 @@ BENCHES = {
         (("tail_headroom_v", "min", TAIL_MIN),), stress_from=1e-9),
     "dcc_tran": Bench(
         "benches/dcc_tran.sp", ("dcc",), ("e_cold", "f_hot"),
-        (("dcc_monotonic", "min", 1), ("dcc_vbc_max_v", "max", HBT_VBC_MAX)), stress_from=0.4e-9),
+        (("dcc_monotonic", "min", 1), ("dcc_vbc_max_v", "max", HBT_VBC_MAX), ("dcc_lv_vmax_v", "max", LV_MOS_MAX)),
+        stress_from=0.4e-9),
     "front_tran": Bench(
         "benches/front_tran.sp", ("sel4", "cmos2cml", "phase_buffer"), ("e_cold", "f_hot"),
         (("bit_order_errors", "max", 0), ("front_delay_min_ns", "min", 0.2), ("front_delay_max_ns", "max", 0.6),
