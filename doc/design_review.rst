@@ -323,6 +323,94 @@ said so.
        from the flow report.
      - The lane's ``energy_pj_per_bit`` at typ (stretch row).
 
+Review of the corner-closure changes
+------------------------------------
+
+The section "Corner closure" of ``doc/plan_changes.rst`` was read against the
+specification alone, with hand analysis and no simulation. The project's
+answers name the runs behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Qsk shares base and emitter with Q1 but its pull-up passes only 1.1
+       to 2.4 uA, so it sits in saturation with its base-collector junction
+       forward-biased, and the reverse base current drawn from ``na`` could
+       move ``vref`` by about 20 mV.
+     - high
+     - No change. Against the old core in its right state, ``vref`` moved
+       by 1.5, 5.7, 0.8 and 0.4 mV at typ, slow_hot, slow_cold and fast_cold
+       (0.04 to 0.6%), inside the FFE current's 5% row. Any sense device that
+       out-sinks the pull-up saturates, and a cascode does not change that.
+     - Hand runs of the model bench's long-channel deck (operating point),
+       schematic; the lane's ``ffe_current_ma`` at every corner.
+   * - M2
+     - With the trim override set after a failed calibration, the segments
+       run at any code, including one that forward-biases the output cascode
+       at slow_hot.
+     - medium
+     - Open. The logic does not limit the override code. The register map
+       states that the segments follow the profile at the override code.
+     - Not covered. The logic bench runs an open reference with the override
+       at code 8 only.
+   * - M3
+     - A keeper set by two nMOS is cleared if both set gates are high at
+       once, and a ratioed keeper is weakest at a skewed process corner.
+     - medium
+     - No change. The set nMOS take the buffered outputs, which are both low
+       while the StrongARM precharges. The skewed process corners were not
+       run.
+     - The comparator stress deck at the four corners (6 strobes each at
+       +-20 and +-4 mV), the termination and dcd benches.
+   * - M4
+     - The margin between trtol=3 and the setting that meets NaN is unknown,
+       and a failing run fails the lane's rows with no design fault.
+     - medium
+     - No change. trtol=5 stopped 0.2 ns after the switch at typ, and
+       trtol=3 ran at every corner. The lane runs no mismatch samples. A run
+       that meets the NaN aborts and fails loudly.
+     - The lane at every corner in CI.
+   * - M5
+     - If the cascode bases were fed through the follower's 2.0 kohm, their
+       base current would move the drop by 30 mV, and the 16 mA that turns on
+       at once at the entry to ready rings the vcc decoupling.
+     - medium
+     - The first part does not apply: the 2.0 kohm carries only the
+       follower's own sink unit, and the cascode bases sit on ``vcas``. The
+       ready step is open. All 16 segments turn on in one ph0 cycle.
+     - Not covered. No bench simulates the entry to ready on transistors.
+   * - M6
+     - With rppd and MIM at one corner and the devices at another, and the
+       corrector at its end codes, up to 23 ps of skew remains against a
+       50 ps window.
+     - low
+     - No change.
+     - ``benches/serialiser_tran.sp`` at the four corners (a skew sweep of
+       ck5g at slow_hot gave 0 errors from -92 to +95 ps). The corrector's
+       end codes were not run in it.
+   * - M7
+     - A code step through mid-scale reaches the MSB buffer about 220 ps
+       after the LSB, so one output bit could come out 0.14 UI short.
+     - low
+     - No change. The duty loop steps the code only during bring-up, while
+       every FFE segment is off, and the code is static once the lane is
+       ready.
+     - The logic bench (segments off outside the ready state).
+   * - M8
+     - The channels with RC-only dielectric shunts keep the pads' common
+       mode on the terminations alone.
+     - low
+     - No change. The refitted channels lose 14.02 and 4.98 dB at 5 GHz, and
+       the model bench takes its pulses afresh on every run.
+     - ``tests/test_channel.py`` (loss, no DC path, ngspice AC and pulse).
+
 Findings of the review of the first lane
 ----------------------------------------
 
