@@ -409,13 +409,16 @@ Bandgap core held in a second state
    both HBTs off and the core's current in R1 alone: na at 0.39 V, vref at
    0.39 V, vcas at 2.33 V and 8.8 mA in the terminations. The start-up sensed
    na with an nMOS, which already held ``kick`` low at 0.39 V, so nothing
-   pushed the core out. The sensing device is now Qsk, a copy of Q1 at twice
-   its area, against a 10 um long pull-up of 1.1 to 2.4 uA, so ``kick`` stays
-   high until the core's PTAT current flows. The same deck's operating point
-   now lands on vref 0.98 to 1.04 V at the four corners, within 0.6% of the
-   values of the old core where that found its right state (hand runs of the
-   model bench's long-channel deck, schematic). The pulse bench also checks
-   that the pads carry 13 to 19 mA before the first launch, and fails
+   pushed the core out. The sensing device is now Qsk, a copy of Q1 at
+   twice its area, whose current reaches ``kick`` through two mirrors against
+   a 10 um long pull-up of 1.1 to 2.4 uA, so ``kick`` stays high until the
+   core's PTAT current flows. Qsk first pulled ``kick`` down directly, which
+   left it in saturation at 0.59 V of Vbc in the slow_hot lane run, over the
+   0.3 V row. The same deck's operating point now lands on vref 0.98 to
+   1.04 V at the four corners, within 2 mV of the old core where that found
+   its right state, with Qsk's Vbc at most 0.19 V at slow_cold (hand runs of
+   the model bench's long-channel deck, schematic). The pulse bench also
+   checks that the pads carry 13 to 19 mA before the first launch, and fails
    otherwise.
 
 cmos2cml cascode line stuck when disabled

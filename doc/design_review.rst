@@ -345,12 +345,13 @@ answers name the runs behind them.
        forward-biased, and the reverse base current drawn from ``na`` could
        move ``vref`` by about 20 mV.
      - high
-     - No change. Against the old core in its right state, ``vref`` moved
-       by 1.5, 5.7, 0.8 and 0.4 mV at typ, slow_hot, slow_cold and fast_cold
-       (0.04 to 0.6%), inside the FFE current's 5% row. Any sense device that
-       out-sinks the pull-up saturates, and a cascode does not change that.
+     - Fixed. The slow_hot lane run confirmed it (0.59 V of Vbc in Qsk).
+       Qsk's current now reaches ``kick`` through a pMOS and an nMOS mirror,
+       so Qsk stays forward-active with at most 0.19 V of Vbc, and ``vref``
+       is within 2 mV of the old core in its right state at the four corners.
      - Hand runs of the model bench's long-channel deck (operating point),
-       schematic; the lane's ``ffe_current_ma`` at every corner.
+       schematic; the lane's ``hbt_vbc_max_v`` and ``ffe_current_ma`` at
+       every corner.
    * - M2
      - With the trim override set after a failed calibration, the segments
        run at any code, including one that forward-biases the output cascode

@@ -183,7 +183,7 @@ schematics.
 
 Bias start-up
    The bandgap's start-up senses the core's PTAT current with Qsk, a copy of
-   Q1 at twice its area, against a pull-up of 1.1 to 2.4 uA. The earlier
+   Q1 at twice its area, mirrored onto ``kick`` against a pull-up of 1.1 to 2.4 uA. The earlier
    nMOS on ``na`` left a second operating point with both core HBTs off and
    ``vref`` at 0.39 V. The FFE follower carries a 2.0 kohm emitter drop
    (bypassed by 5.4 pF), so the replica cascode's collector sits 0.2 V
