@@ -50,17 +50,8 @@ module saptx_dcc #(
         .STROBE_AT(STROBE_AT),
         .WIDTH(10)
     ) timer (
-        .clk(clk),
-        .rst_n(rst_n),
-        .run(phase == SEARCH),
-        .invert(chop),
-        .cmp_valid(cmp_valid),
-        .cmp_out(cmp_out),
-        .strobe(strobe),
-        .decided(decided),
-        .decision(decision),
-        .at_strobe(at_strobe),
-        .at_end(at_end)
+        .clk, .rst_n, .run(phase == SEARCH), .invert(chop), .cmp_valid, .cmp_out,
+        .strobe, .decided, .decision, .at_strobe, .at_end
     );
 
     // Trip search in each chopper phase, then the mean of the two

@@ -71,17 +71,8 @@ module saptx_zcal #(
         .STROBE_AT(STROBE_AT),
         .WIDTH(7)
     ) timer (
-        .clk(clk),
-        .rst_n(rst_n),
-        .run(phase != IDLE && phase != FINISH),
-        .invert(1'b0),
-        .cmp_valid(cmp_valid),
-        .cmp_out(cmp_out),
-        .strobe(strobe),
-        .decided(decided),
-        .decision(decision),
-        .at_strobe(at_strobe),
-        .at_end(at_end)
+        .clk, .rst_n, .run(phase != IDLE && phase != FINISH), .invert(1'b0), .cmp_valid, .cmp_out,
+        .strobe, .decided, .decision, .at_strobe, .at_end
     );
 
     // Search, range check and time-out
