@@ -34,7 +34,10 @@ OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=1"
 
 # Options loosened once the clocks have run for a word, each at its time after T0. trtol=1 must
 # hold through the clock start, and trtol=7 met NaN in the self-heating model later in the data.
+# At typ trtol=3 met the same NaN in the dcd_detector's limiter 0.9 ns after the switch, so typ
+# keeps trtol=1 throughout, and a relaxed run that aborts is repeated without relaxing.
 RELAXED = ((3.2e-9, "trtol=3"),)
+STRICT_CORNERS = ("typ",)
 
 PARENTS = ["lane/ser32to8.sp", "lane/ser8to4.sp", "lane/ser4to2.sp", "lane/final_stage.sp",
            "lane/clocks.sp", "lane/tx_output.sp", "lane/lane_top.sp"]
@@ -65,6 +68,7 @@ class LaneSetup:
     words: int = 0
     logic_power_w: float = 4e-3
     stop: float = 0.0
+    relaxed: tuple = ()
     notes: list = field(default_factory=list)
 
 
@@ -385,20 +389,20 @@ def deck(setup, header, netlist, saved, timing):
     parts += [neighbour_load(index, seed, stop, setup) for index, seed in enumerate(setup.neighbour_seeds)]
     parts += [landing(), "", f".options {OPTIONS}", f".save {' '.join(saved)}",
               f".tran {GRID:.3e} {stop:.6e} {T0:.6e} {MAX_STEP:.3e} uic",
-              ".control", "set filetype=binary", *relaxed_run(), "rusage all", "linearize", "write lane.raw",
+              ".control", "set filetype=binary", *relaxed_run(setup.relaxed), "rusage all", "linearize", "write lane.raw",
               ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
 
-def relaxed_run():
-    """Control lines that run the transient and loosen its options at each RELAXED time after T0.
+def relaxed_run(relaxed):
+    """Control lines that run the transient and loosen its options at each given time after T0.
 
     ngspice applies an option changed while a run is paused from the next
     step on. A paused stop condition stays true, so it is deleted before the
     run resumes.
     """
     lines = []
-    for after, options in RELAXED:
+    for after, options in relaxed:
         lines += [f"stop when time > {T0 + after:.6e}", "run" if not lines else "resume", "delete all",
                   f"option {options}"]
     return lines + ["resume" if lines else "run"]
@@ -496,6 +500,20 @@ def simulate(setup, folder, header, netlist):
     log = (folder / "lane.log").read_text(errors="replace")
     print(f"lane: transient took {seconds:.0f} CPU s", flush=True)
     aborted = re.search(r"simulation(\(s\))? aborted", log)
+
+    # repeat an aborted relaxed run with trtol=1 throughout
+    if aborted and setup.relaxed:
+        os.replace(folder / "lane.log", folder / "lane_relaxed.log")
+        print(f"lane: the relaxed run aborted (kept as lane_relaxed.log); repeating it with trtol=1 throughout",
+              flush=True)
+        setup.relaxed = ()
+        (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
+        (folder / "lane.raw").unlink(missing_ok=True)
+        result, again = run_ngspice(folder, "lane")
+        seconds += again
+        log = (folder / "lane.log").read_text(errors="replace")
+        print(f"lane: the repeated transient took {again:.0f} CPU s", flush=True)
+        aborted = re.search(r"simulation(\(s\))? aborted", log)
     if result.returncode != 0 or not (folder / "lane.raw").is_file() or aborted:
         raise RuntimeError(f"ngspice failed on the lane deck (exit {result.returncode}); see {folder / 'lane.log'}")
     plot = raw.read_raw(folder / "lane.raw", plot="Transient Analysis (linearized)")
@@ -603,6 +621,7 @@ def main(argv=None):
     loop_setup(setup, args.channel, corner, header, netlist, folder)
     setup.words = args.words
     setup.stop = T0 + args.words * WORD_PERIOD
+    setup.relaxed = () if corner in STRICT_CORNERS else RELAXED
     plot, devices, emitters, seconds = simulate(setup, folder, header, netlist)
     check, values = figures(setup, plot, devices, emitters)
     for name, value in values.items():
