@@ -288,7 +288,10 @@ said so.
      - Open. Move the chopper ahead of the limiter (swap ckp and ckn at the
        input), so that the limiter, the divider and the first filter sit
        inside the chop.
-     - The dcd bench over 8 mismatch samples (worst 1.26% against 1.5%).
+     - The dcd bench over 8 mismatch samples. The draw of this stage's
+       netlist gives a worst of 2.04% against 1.5% (the earlier draw gave
+       1.26%), so the row ``duty_cycle_error_mismatch`` stands in
+       ``signoff/pending``.
    * - N3
      - At slow_hot the safe trim code 8 gives about 119 ohm, and with the FFE
        at 16.5 mA the output cascode's base-collector bias reaches 0.30 to
