@@ -116,6 +116,21 @@ Lane run as one transient
    cost is in the data: at typ 16,500 accepted and 7,800 rejected steps over
    the 22.4 ns, about 37 ms per Newton iteration.
 
+Tolerance loosened after the clock start
+   ngspice takes an option changed while a paused run waits (``stop when``,
+   ``option``, ``resume``) from the next step on, so the lane now keeps
+   trtol=1 through the first word after the clocks start and then runs at
+   trtol=3. On the tree before this stage's bias changes that cut typ from
+   3868 to 2640 CPU s and slow_hot from 2337 to 1471 s, with the eye within
+   1.2 mV and every stress figure within 1 mV (hand runs of the lane deck,
+   schematic). trtol=5 stopped 0.2 ns after the switch at typ, in the
+   self-heating model of the dcd_detector's limiter HBT. Device load takes
+   67% of the transient's CPU time, factoring 26%. In the clean-clone run of
+   this stage the typ lane also stopped at trtol=3, 0.9 ns after the switch
+   and in the same HBT, while slow_hot, slow_cold and fast_cold ran through
+   (1555, 2843 and 3673 CPU s). typ therefore keeps trtol=1 throughout, and a
+   relaxed run that aborts is repeated without relaxing.
+
 Two bit errors at slow_hot
    The first lane run to reach the data at slow_hot gave 2 errors over 127
    bits and a closed eye (-23 mV). Bits 93 and 139, each a one after three
