@@ -446,11 +446,11 @@ block benches for the cases below.
        of its own, a ramp with a source corner every 0.5 ns, clocks parked
        until 900 ns, tanh-shaped clocks and trtol=1. The bias start-up was
        made faster.
-     - The lane at every corner in CI. It now starts and runs at slow_hot
-       (0 errors over 127 bits and 147 mV in the clean-clone run). An earlier
-       run there with ramp corners every 1 ns and other loop codes gave 2
-       errors from the final stage's timing, which stays open as a case in
-       ``signoff/pending``.
+     - The lane at every corner in CI: 0 errors over 127 bits at all four
+       corners, 148 mV at slow_hot (clean-clone run). An earlier run there
+       gave 2 errors in the final stage. The hand-overs are now centred
+       within 6 ps, but the cause of those errors was not shown, so the case
+       stays in ``signoff/pending``.
    * - R3
      - The lane cost 3204 CPU s at typ, 43% of it in an operating point with
        2482 nodesets, and 1088 of its 2034 thin-oxide devices were bench
@@ -459,16 +459,19 @@ block benches for the cases below.
      - No operating point, and each bench flip-flop is the kit flop's own two
        output inverters driven at the clock-to-Q of a kit flop characterised
        at the run's corner (128 devices for 32 flops).
-     - The README's CPU time per corner. The lane's transient still costs
-       about 3100 CPU s at typ because trtol=1 holds the step short while
-       the clocks run, so the CPU plan is not met (review N4).
+     - The README's CPU time per corner. The lane costs 1555 to 3673 CPU s
+       a corner with trtol relaxed to 3 after the first word of data, and
+       3394 s at typ, which keeps trtol=1, so the CPU plan is not met (review
+       N4).
    * - R4
      - The FFE current followed 1/rppd (13.1 to 18.6 mA), and the output
        cascode's Vbc reached 0.33 to 0.37 V where it was high.
      - high
      - The absolute ``ffe_bias`` line from ``rext``, as in C1 and C2.
      - Project rows ``ffe_current`` and ``hbt_vbc`` on the lane at every
-       corner: 15.60 to 16.48 mA.
+       corner: 15.32 to 16.58 mA. The largest Vbc is now 0.318 V at fast_cold
+       in the 1.25 GHz clock buffer's input pair, listed in
+       ``signoff/pending``.
    * - R5
      - Wire loads were counted twice between parent and child, so the lane
        cancelled most of the final mux's peaking.
@@ -501,7 +504,7 @@ block benches for the cases below.
      - The energy figure left out dcd_detector and zcal (about 0.3 pJ/bit).
      - low
      - Both cells are now in the lane top, so the lane's meters count them.
-     - The lane's ``energy_pj_per_bit`` (20.25 pJ/bit at typ, stretch row).
+     - The lane's ``energy_pj_per_bit`` (19.75 pJ/bit at typ, stretch row).
    * - R10
      - The channel models read about 123 ohm at the long channel's near end
        at 5 GHz, and the loss with pads dips above 5.8 GHz.
