@@ -62,6 +62,24 @@ Attempts at the device stress rows
    of the notes under Front end are the fixes, with the block figures given
    there. No lane run with them has finished yet.
 
+   Recorded attempts on the two rows still missed (lane runs, schematic):
+
+   ============================================  ===========================================  ===========================================
+   Attempt                                       ``lv_mos_stress`` at fast_cold               ``hbt_vbc``, largest over the corners
+   ============================================  ===========================================  ===========================================
+   1. clamps, sel4 loads, dcc cascodes           1.327 V, a dcc code buffer pMOS              0.418 V, bias replica cascode (fast_cold)
+   2. replica emitter drop, channel without      1.3213 V, a sel4 mux nMOS source to gate     0.586 V, start-up sense HBT in saturation
+      DC conductance, dcc code buffers sized                                                  (slow_hot)
+   3. start-up sense mirrored onto kick          1.3213 V, the same device                    0.318 V, 1.25 GHz clock buffer input pair
+                                                                                              (fast_cold)
+   ============================================  ===========================================  ===========================================
+
+   The sel4 figure is the rail itself (1.26 V) with 50 mV of bounce and a
+   few millivolts of coupling, so it moves with rail_bounce. The clock
+   buffer's input pair takes the CML clock at vcc on its base while its
+   collector swings 0.25 V below vcc, so its Vbc is the buffer's own swing
+   plus the clock's overshoot.
+
 Rail bounced by 100 mV with 400 pF of decoupling
    The first typical lane run showed the on-chip 1.2 V rail moving between
    1.12 and 1.22 V, with a dip of about 80 mV at every ph0 edge. The logic's
