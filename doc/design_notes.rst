@@ -68,10 +68,8 @@ Attempts at the device stress rows
    Attempt                                       ``lv_mos_stress`` at fast_cold               ``hbt_vbc``, largest over the corners
    ============================================  ===========================================  ===========================================
    1. clamps, sel4 loads, dcc cascodes           1.327 V, a dcc code buffer pMOS              0.418 V, bias replica cascode (fast_cold)
-   2. replica emitter drop, channel without      1.3213 V, a sel4 mux nMOS source to gate     0.586 V, start-up sense HBT in saturation
-      DC conductance, dcc code buffers sized                                                  (slow_hot)
-   3. start-up sense mirrored onto kick          1.3213 V, the same device                    0.318 V, 1.25 GHz clock buffer input pair
-                                                                                              (fast_cold)
+   2. replica drop, channel, code buffers        1.3213 V, a sel4 mux nMOS source to gate     0.586 V, start-up sense HBT (slow_hot)
+   3. start-up sense mirrored onto kick          1.3213 V, the same device                    0.318 V, clock buffer input (fast_cold)
    ============================================  ===========================================  ===========================================
 
    The sel4 figure is the rail itself (1.26 V) with 50 mV of bounce and a
