@@ -212,13 +212,13 @@ are unknown while reset is held and eight cycles after its release.
 =======  ===============  =====================================  ========
 Bench    Figure           Result                                 CPU time
 =======  ===============  =====================================  ========
-logic    failures         0 of 47 checks                         66 s
+logic    failures         0 of 48 checks                         50 s
 reset    unknown_outputs  0 of 105 bits, in reset and after it   3 s
 =======  ===============  =====================================  ========
 
-These results are from ``signoff sim`` runs of the RTL in Icarus 13 with
-cocotb 2.1, around the loop models of ``saptx.loops``. With the planted bug
+These results are from the clean-clone run of ``.ci/run``, with the RTL in
+Icarus 13 and cocotb 2.1, around the loop models of ``saptx.loops``. With the planted bug
 ``tests/faults/logic_dcc_one_phase.patch``, which loads the first phase's trip
 code in place of the mean, the logic bench reports six failures, all of them
 duty cases with a detector offset. Yosys (``read_slang``, then ``synth``) maps
-the flattened logic to 1508 generic cells, of which 276 are flip-flops.
+the flattened logic to 1518 generic cells, of which 276 are flip-flops.
