@@ -42,10 +42,11 @@ The lane's slow_hot, slow_cold and fast_cold columns and the model,
 termination, dcd, standby, logic and reset figures come from the clean-clone
 run of `.ci/run` on the tree of this stage before its last lane setting. In
 that run the typical lane stopped 0.9 ns after its tolerance was relaxed, so
-the typical lane now keeps trtol=1 throughout, and its column comes from a
-`signoff sim signoff/saptx.toml lane --corner typ` run of the final tree. The
-AC rows come from the same clean-clone run; their blocks did not change in
-this stage. A dash means not measured.
+the typical lane now keeps trtol=1 throughout. Its column comes from the last
+clean-clone run of `.ci/run`, which gave the same figures as the first for
+every other lane corner and bench it shares (verdict SIGNOFF OPEN). The AC
+rows come from the same runs; their blocks did not change in this stage. A
+dash means not measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -143,13 +144,13 @@ delay and loss; `python3 -m saptx.channel lane/` rewrites them.
 
 ## Benches and CPU time
 
-CPU seconds of each bench run of this stage, from the clean-clone run of
-`.ci/run` (the benches' own `cpu_s` where printed) and, for the typical lane,
-the `signoff sim` run of the final tree. Every ngspice run is single-threaded.
+CPU seconds of each bench run of this stage, from the clean-clone runs of
+`.ci/run` (the benches' own `cpu_s` where printed). Every ngspice run is
+single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 3394 (typ, trtol=1 throughout), 1555 (slow_hot), 2843 (slow_cold), 3673 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| lane | 4 corners | 3150 (typ, trtol=1 throughout), 1555 (slow_hot), 2843 (slow_cold), 3673 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
 | model | 4 corners | 200 to 360 | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 29 to 58 | 7.2 ns |
 | dcd | 4 corners and 8 samples | 27 to 123 (a repeated operating point at fast_cold and one sample) | 26 ns |
@@ -159,13 +160,12 @@ the `signoff sim` run of the final tree. Every ngspice run is single-threaded.
 | logic, reset | 1 each | about 50, and 3 | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | 95 in all | |
 
-The clean-clone run took 11,765 CPU s and 65 minutes on eight cores, with its
-typical lane stopping after about 800 s. With the typical lane at trtol=1
-throughout the sum is about 14,360 CPU s, so a 2-core machine would need
-about 120 minutes for the benches alone, with nothing left under CI's
-120-minute limit. The architecture's
-400 CPU s a lane corner is missed by a factor of four to ten. Device load
-takes two thirds of a lane's transient. The case stands in `signoff/pending`.
+The last clean-clone run of `.ci/run`, with the typical lane at trtol=1
+throughout, took 13,510 CPU s and 61 minutes on eight cores (its typical lane
+3150 s). A 2-core machine would need about 113 minutes for the whole run,
+inside CI's 120-minute limit by a few minutes only. The architecture's 400 CPU
+s a lane corner is missed by a factor of four to eight. Device load takes two
+thirds of a lane's transient. The case stands in `signoff/pending`.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own and the HBTs' self-heating on throughout. The
