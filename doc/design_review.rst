@@ -461,7 +461,7 @@ block benches for the cases below.
        at the run's corner (128 devices for 32 flops).
      - The README's CPU time per corner. The lane costs 1555 to 3673 CPU s
        a corner with trtol relaxed to 3 after the first word of data, and
-       3394 s at typ, which keeps trtol=1, so the CPU plan is not met (review
+       3150 s at typ, which keeps trtol=1, so the CPU plan is not met (review
        N4).
    * - R4
      - The FFE current followed 1/rppd (13.1 to 18.6 mA), and the output
