@@ -58,9 +58,9 @@ XCntail ntail vss cap_cmim w=10u l=10u
 XMsw kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; 1.1 to 2.4 uA, under a third of Mk4's
 XQsk nsk na vss vss npn13G2 Nx=2
 XMk1 nsk nsk vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=1.36p ad=1.36p ps=16.68u pd=16.68u    ; wide for a low Vsg, Qsk's Vbc at most 0.19 V
-XMk2 nsm nsk vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=1.36p ad=1.36p ps=16.68u pd=16.68u
+XMk2 nsm nsk vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=1.36p ad=1.36p ps=16.68u pd=16.68u    ; one to one, 6 to 11 uA
 XMk3 nsm nsm vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk4 kick nsm vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMk4 kick nsm vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 3.3 to 10 times the pull-up
 XMsd kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCkick kick vss cap_cmim w=10u l=10u
 XMss pg kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -187,6 +187,14 @@ Clock-buffer caps behind an .if
    every lane's operating point met a singular matrix at their node. The
    buffer's load nodes are now ports, and the clocks parent places the caps.
 
+Lane stopped at 301 ns after the follower's supply switch
+   With the FFE follower's supply switch in the bias block, the typical lane
+   stopped at 301 ns, before the clocks started, with a time step too small
+   in the dcd_detector's limiter HBT (hand run of the lane deck at the
+   committed settings). The same tree's model bench found the bandgap core
+   in its second state at typ. With the start-up that senses the core's
+   current, the typical lane runs to its last bit (clean-clone run).
+
 Bench flip-flops were half the lane's sg13_lv devices
    The 32 kit flip-flops (sg13g2_dfrbp_1) that launch d[31:0] held 1088 of the
    2034 sg13_lv devices. Each is now the flop's own two output inverters,
@@ -645,6 +653,13 @@ Duty loop landed half an LSB low
    offset the first RTL loaded code 19 (49.75%) where 20 was right. Adding one
    to the sum before halving gives code 20 (run_loops, RTL in Icarus).
 
+FFE enable check read an unfinished bring-up
+   Once the segments were enabled only in the ready state, the logic bench's
+   profile check failed for both profiles. It read the enables after a fixed
+   wait with the overrides set, while no comparator answered, so the
+   bring-up ended in the error state with every segment off. The check now
+   answers both comparators, waits for ready, and reads the enables there.
+
 Harness hung on a failing comparator
    When a Python comparator raised, run_loops stopped answering while the
    simulation still waited for its answer. Closing the link on any error now
@@ -762,6 +777,16 @@ Clock-run operating point failed at fast_cold
    input follower. Starting both clock lines half-way between their levels
    was not enough on its own. With a 1 Tohm shunt on every node as well
    (``rshunt``, 2.5 pA at vcc), the operating point converges at every corner.
+
+Clock run failed again at fast_cold after the code buffers grew
+   With the corrector's code buffers sized per bit, the duty
+   characterisation's clock run lost its operating point at fast_cold, in
+   every gmin and source stepping method with 1 Tohm shunts, and the lane's
+   loop codes could not be found there. The run is now repeated with 1 Gohm
+   shunts on every node when the first try fails. They carry a few nA, alike
+   on both sides of the detector, and the repeated run gave 0.11% of duty
+   error at fast_cold (``signoff sim`` of ``dcd``). This is a numerical
+   workaround in the bench, not a change to the circuit.
 
 Bisection struck the latch's balance point
    A perfectly matched latch strobed at exactly zero input had not decided
