@@ -2,56 +2,77 @@
 
 .subckt dcd_detector ckp ckn chop strobe out valid bias vcc vdd vss
 
-* Chop level shifter
+* Chop to vcc levels
 Xshift chop chv chvb vcc vdd vss dcd_shift
 
-* Limiter, 0.4 mA
+* Limiter input pair, 0.4 mA
 * The detector averages a limited copy of the clock, so that its reading follows the
 * crossings that the final stage sees. Averaging the clock lines themselves read the
 * dcc's DC balance as well, which left 0.5 to 1% of duty error at the ends of its range.
-XQ1 ln ckp le vss npn13G2 Nx=1
-XQ2 lp ckn le vss npn13G2 Nx=1
-XRlp lt lp vss rppd w=2u l=4.55u b=0    ; 625 ohm, 250 mV swing
-XRln lt ln vss rppd w=2u l=4.55u b=0
-XRshift vcc lt vss rppd w=4u l=13.58u b=0    ; 900 ohm, keeps Vce under 1.5 V
+* Each side is four Nx=1 devices in parallel, because the pair's own offset is not
+* chopped and one pair of single devices moved the reading by up to 2% of duty.
+XQ1a cp ckp le vss npn13G2 Nx=1
+XQ1b cp ckp le vss npn13G2 Nx=1
+XQ1c cp ckp le vss npn13G2 Nx=1
+XQ1d cp ckp le vss npn13G2 Nx=1
+XQ2a cn ckn le vss npn13G2 Nx=1
+XQ2b cn ckn le vss npn13G2 Nx=1
+XQ2c cn ckn le vss npn13G2 Nx=1
+XQ2d cn ckn le vss npn13G2 Nx=1
 XMt le bias vss vss sg13_hv_nmos w=16u l=1u ng=2 m=4 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+
+* Chopper
+* A cascode quad steers the pair's currents into the loads, straight with chop low
+* and crossed with chop high. The loads, dividers, filters and comparator then all
+* sit behind the chopper, and the mean of the two phases cancels their offsets.
+XQ3 ln qa cp vss npn13G2 Nx=1
+XQ4 lp qa cn vss npn13G2 Nx=1
+XQ5 lp qb cp vss npn13G2 Nx=1
+XQ6 ln qb cn vss npn13G2 Nx=1
+
+* quad bases at vcc (on) or 0.8 vcc (off)
+* The off level stays well above the quad's emitters, so that its base-emitter
+* junctions never see reverse bias near breakdown.
+XRqa1 vcc qa vss rppd w=0.5u l=38u b=0    ; 20 kohm
+XRqa2 qa chvb vss rppd w=0.5u l=155u b=0    ; 80 kohm
+XRqb1 vcc qb vss rppd w=0.5u l=38u b=0
+XRqb2 qb chv vss rppd w=0.5u l=155u b=0
+XCqa qa vss cap_cmim w=8.2u l=8.2u    ; 0.1 pF, holds the base at 5 GHz
+XCqb qb vss cap_cmim w=8.2u l=8.2u
+
+* Loads, 200 mV swing
+* The quad's bases sit at vcc, so a 200 mV swing keeps its base-collector bias
+* under 0.3 V with margin.
+XRlp vcc lp vss rppd w=2u l=3.6u b=0    ; 500 ohm
+XRln vcc ln vss rppd w=2u l=3.6u b=0
 
 * limiter to filter, wire load estimate of 30 um each
 Cw_lp lp vss 5f
 Cw_ln ln vss 5f
 
 * Pre-filter and divider
-* Each limiter output is scaled by 0.477 and filtered ahead of the chopper, so the
-* switches pass a DC level and carry no DC current. The divider keeps the sg13_lv
-* comparator inputs near 0.96 V, and under 1.26 V when the bias is off and the
-* limiter's collectors sit at vcc.
-XR1p lp ap vss rppd w=2u l=403.2u b=0    ; 52.3 kohm, wide for matching
-XR2p ap vss vss rppd w=2u l=367.7u b=0    ; 47.7 kohm
-XR1n ln an vss rppd w=2u l=403.2u b=0
-XR2n an vss vss rppd w=2u l=367.7u b=0
+* Each load is scaled by 0.41 and filtered, which keeps the sg13_lv comparator inputs
+* near 0.98 V, and under 1.08 V when the bias is off and the loads sit at vcc.
+XR1p lp ap vss rppd w=2u l=454.6u b=0    ; 59 kohm
+XR2p ap vss vss rppd w=2u l=315.8u b=0    ; 41 kohm
+XR1n ln an vss rppd w=2u l=454.6u b=0
+XR2n an vss vss rppd w=2u l=315.8u b=0
 XCap ap vss cap_cmim w=11.5u l=11.5u    ; 0.2 pF, tau 5 ns
 XCan an vss cap_cmim w=11.5u l=11.5u
 
-* Chopper
-* chop low passes the ckp side to fp and chop high swaps the two sides, so the
-* filtered difference changes sign with chop while the comparator's own offset
-* keeps its sign. sg13_hv pMOS, because the divided level follows vcc in standby.
-XMsa swp chv ap vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsb swn chv an vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsc swn chvb ap vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsd swp chvb an vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Filter after the chopper, tau 12 ns
-XR3p swp fp vss rppd w=1u l=96u b=0    ; 25 kohm
-XR3n swn fn vss rppd w=1u l=96u b=0
+* Filter, tau 12 ns
+XR3p ap fp vss rppd w=1u l=96u b=0    ; 25 kohm
+XR3n an fn vss rppd w=1u l=96u b=0
 XCp fp vss cap_cmim w=17.9u l=17.9u    ; 0.48 pF
 XCn fn vss cap_cmim w=17.9u l=17.9u
 
 * Preamp, gain about 12
 * It keeps the latch's kickback off the filter and divides the latch's offset, which
-* alone spread the trip by 7 mV (sigma at the filter) over mismatch samples.
-XMa pa fp ptail vss sg13_lv_nmos w=20u l=2u ng=2 as=1.7p ad=1.7p ps=22u pd=22u
-XMb pb fn ptail vss sg13_lv_nmos w=20u l=2u ng=2 as=1.7p ad=1.7p ps=22u pd=22u
+* alone spread the trip by 7 mV (sigma at the filter) over mismatch samples. The pair
+* is sized for matching although its offset is chopped, because an offset that moves
+* one phase's trip past the end of the dcc range is not cancelled.
+XMa pa fp ptail vss sg13_lv_nmos w=40u l=2u ng=4 as=3.4p ad=3.4p ps=44u pd=44u
+XMb pb fn ptail vss sg13_lv_nmos w=40u l=2u ng=4 as=3.4p ad=3.4p ps=44u pd=44u
 XMpt ptail bias vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; 50 uA
 XRpa vdd pa vss rppd w=1u l=61.6u b=0    ; 16 kohm, 0.4 V drop
 XRpb vdd pb vss rppd w=1u l=61.6u b=0

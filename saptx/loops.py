@@ -55,14 +55,16 @@ class ZcalFigures:
 
 @dataclass
 class DcdFigures:
-    """dcd_detector and the corrector at one corner, in volts of the limiter's mean difference.
+    """dcd_detector and the corrector at one corner, in volts of the limiter's mean difference in chop 0.
 
     With the 5 GHz clock at the final stage at a duty (its crossings), the detector's limiter
-    gives a mean difference of clock_offset_v + gain_v_per_pct * (duty - 50) + code_v * code.
-    The comparator reads 1 in chop 0 when that difference is above trip_v[0], and in chop 1
-    when it is below trip_v[1], as rising (True, False) records for a working chopper. The
-    filter holds ratio times the difference. The corrected duty is duty_at_zero_pct + input_gain * x +
-    pct_per_code * code + cross_pct * x * code, with x the input duty less 50.
+    gives a mean difference of clock_offset_v + gain_v_per_pct * (duty - 50) + code_v * code
+    in chop 0. The comparator reads 1 in chop 0 when that difference is above trip_v[0], and in
+    chop 1 when it is below trip_v[1], as rising (True, False) records for a working chopper.
+    With the chopper ahead of the limiter's outputs, the chop 1 trip is carried over to this
+    difference through a clock run in chop 1. The filter holds ratio times the difference.
+    The corrected duty is duty_at_zero_pct + input_gain * x + pct_per_code * code
+    + cross_pct * x * code, with x the input duty less 50.
     """
     corner: str
     gain_v_per_pct: float
@@ -442,6 +444,18 @@ def trip_from_steps(points, undecided):
     return trip
 
 
+def rises_through(points, trip):
+    """Whether decisions go from 0 to 1 as the level rises through the trip, by a vote of the decided steps.
+
+    The steps of a bisection can all land on one side of the trip when the latch stays
+    undecided close to it, so the lowest step alone cannot tell the sense.
+    """
+    rising = sum(1 for level, decision in points if (level > trip) == (decision == 1))
+    if not points or 2 * rising == len(points):
+        raise ValueError("the decided steps do not tell which way the comparator turns")
+    return 2 * rising > len(points)
+
+
 def zcal_strobe_deck(header, netlist, code, centre, span):
     """zcal at one code, its comparator bisected by a DC current into rref."""
     vdd = header_value(header, "vdd")
@@ -563,7 +577,7 @@ def without_self_heating(netlist, folder):
 
 
 def dcd_clock_deck(header, netlist, segments=DCD_SEGMENTS, shunt_ohm=1e12):
-    """The 5 GHz path as in the lane (dcc, buffer, final stage and detector), in segments."""
+    """The 5 GHz path as in the lane (dcc, buffer, final stage and detector), in segments, in chop 0 then chop 1."""
     vdd = header_value(header, "vdd")
     stop = segment_starts(segments)[-1]
     lines = ["* 5 GHz clock at the detector", f".include {header}", f".include {netlist}",
@@ -591,6 +605,8 @@ def dcd_clock_deck(header, netlist, segments=DCD_SEGMENTS, shunt_ohm=1e12):
               ".save v(clk5p) v(clk5n) v(xdet.lp) v(xdet.ln) v(xdet.ap) v(xdet.an)",
               ".control", "op", "let ratio_p = v(xdet.ap) / v(xdet.lp)", "let ratio_n = v(xdet.an) / v(xdet.ln)",
               "print ratio_p ratio_n", f"tran 5p {stop + 20e-12:.4e}", "set filetype=binary", "write dcd_clock.raw",
+              # repeat in chop 1, for a chopper that sits ahead of the limiter's outputs
+              f"alter vchop dc = {vdd}", f"tran 5p {stop + 20e-12:.4e}", "write dcd_clock_chop1.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -630,22 +646,26 @@ def characterise_dcd(header, netlist, folder):
     except CharacterisationError as error:
         print(f"dcd: {error}; repeating with 1 Gohm shunts", flush=True)
         log, cpu = run_ngspice(folder, "dcd_clock", dcd_clock_deck(header, cells, shunt_ohm=1e9))
-    simulated = stop
+    simulated = 2 * stop
     values = read_values(log, ["ratio_p", "ratio_n"])
-    plot = raw.read_raw(folder / "dcd_clock.raw")
-    time, positive, negative = plot.time, plot["v(clk5p)"], plot["v(clk5n)"]
-    limited = plot["v(xdet.lp)"] - plot["v(xdet.ln)"]
     differences, corrector, levels = [], [], []
-    for (duty_in, code, _), (start, end) in zip(DCD_SEGMENTS, segment_windows()):
-        duty = duty_pct(time, positive - negative, start, end)
-        difference = window_mean(time, limited, start, end)
-        differences.append((duty, code, difference))
-        corrector.append((duty_in, code, duty))
-        levels.append(window_mean(time, (positive + negative) / 2, start, end))
-        print(f"dcd: {corner}: {duty_in:g}% in, code {code:+d}: {duty:.3f}% at the final stage, "
-              f"{difference * 1e3:.3f} mV from the limiter", flush=True)
+    for chop, name in ((0, "dcd_clock.raw"), (1, "dcd_clock_chop1.raw")):
+        plot = raw.read_raw(folder / name)
+        time, positive, negative = plot.time, plot["v(clk5p)"], plot["v(clk5n)"]
+        limited = plot["v(xdet.lp)"] - plot["v(xdet.ln)"]
+        differences.append([])
+        for (duty_in, code, _), (start, end) in zip(DCD_SEGMENTS, segment_windows()):
+            duty = duty_pct(time, positive - negative, start, end)
+            difference = window_mean(time, limited, start, end)
+            differences[chop].append((duty, code, difference))
+            if chop == 0:
+                corrector.append((duty_in, code, duty))
+                levels.append(window_mean(time, (positive + negative) / 2, start, end))
+            print(f"dcd: {corner}: chop {chop}, {duty_in:g}% in, code {code:+d}: {duty:.3f}% at the final stage, "
+                  f"{difference * 1e3:.3f} mV from the limiter", flush=True)
     ratios = [values["ratio_p"], values["ratio_n"]]
-    clock_offset, gain, code_v = fit_clock(differences)
+    clock_offset, gain, code_v = fit_clock(differences[0])
+    chop1_offset, chop1_gain, chop1_code_v = fit_clock(differences[1])
     centre, input_gain, per_code, cross = fit_corrector(corrector)
     if gain <= 0:
         raise CharacterisationError(f"the clock's mean difference fell with duty ({gain * 1e3:.3f} mV per %)")
@@ -662,10 +682,21 @@ def characterise_dcd(header, netlist, folder):
         points, undecided = read_trip_steps(log.replace(f"trip_step{chop} ", "trip_step "), vdd)
         try:
             trip = trip_from_steps(points, undecided)
+            trips.append(trip)
+            rising.append(rises_through(points, trip))
         except ValueError as error:
             raise CharacterisationError(f"dcd_detector comparator in chop {chop}: {error}") from None
-        trips.append(trip)
-        rising.append(points[0][1] == 0)
+
+    # express the chop 1 trip in the chop 0 difference, through the chop 1 clock run
+    swing = chop1_gain / gain
+    if abs(swing) < 0.2:
+        raise CharacterisationError(f"the limiter's reading per % duty in chop 1 is {swing:.3f} of that in chop 0")
+    trips[1] = clock_offset + (trips[1] - chop1_offset) / swing
+    if swing < 0:
+        rising[1] = not rising[1]
+    print(f"dcd: chop 1 clock {chop1_gain * 1e3:.3f} mV per % and {chop1_code_v * 1e3:.3f} mV per code "
+          f"({swing:.3f} and {chop1_code_v / code_v if code_v else math.nan:.3f} of chop 0), "
+          f"offset {chop1_offset * 1e3:.3f} mV", flush=True)
     if rising != [True, False]:
         print(f"dcd: the comparator's sense in chop 0 and 1 is {rising}, where a working chopper gives "
               f"[True, False]", flush=True)

@@ -216,3 +216,13 @@ def test_dcd_model_follows_a_measured_sense():
     model = loops.DcdModel(figures, input_duty_pct=55.0)
     for code in (-32, -20, 0, 31):
         assert model.decide(0, code) == model.decide(1, code)
+
+
+def test_comparator_sense_from_steps_on_one_side():
+    print("comparator sense when every decided step lies above the trip")
+    points = [(0.0033, 1), (0.0067, 1), (0.0137, 1), (0.0547, 1), (0.102, 1)]
+    assert loops.rises_through(points, 0.0007)
+    assert not loops.rises_through([(level, 1 - decision) for level, decision in points], 0.0007)
+    assert loops.rises_through([(-0.1, 0), (-0.01, 0), (0.02, 1)], 0.0)
+    with pytest.raises(ValueError):
+        loops.rises_through([(-0.1, 1), (0.1, 0), (0.2, 1), (-0.2, 0)], 0.0)
