@@ -50,11 +50,14 @@ module saptx_logic (
     logic [2:0]  long_post;
     logic [3:0]  zcal_register;
     logic [5:0]  dcc_register;
+    logic        trim_clamped;
     logic [7:0]  zcal_limit;
     logic [7:0]  dcc_limit;
 
     logic [2:0]  state;
     logic        ready;
+    logic        drive;
+    logic        ramp_done;
     logic        zcal_go;
     logic        dcc_go;
     logic        load_profile;
@@ -101,7 +104,7 @@ module saptx_logic (
         .zcal_override(zcal_override), .dcc_override(dcc_override),
         .short_pre(short_pre), .short_post(short_post),
         .long_pre(long_pre), .long_post(long_post),
-        .zcal_code(zcal_register), .dcc_code(dcc_register),
+        .zcal_code(zcal_register), .dcc_code(dcc_register), .trim_clamped(trim_clamped),
         .zcal_limit(zcal_limit), .dcc_limit(dcc_limit)
     );
 
@@ -109,9 +112,9 @@ module saptx_logic (
         .clk(ph0), .rst_n(reset_n),
         .enable(enable), .start(start),
         .zcal_busy(zcal_busy), .zcal_timeout(zcal_timeout), .range_error(range_error),
-        .dcc_busy(dcc_busy), .dcc_timeout(dcc_timeout),
+        .dcc_busy(dcc_busy), .dcc_timeout(dcc_timeout), .ramp_done(ramp_done),
         .zcal_go(zcal_go), .dcc_go(dcc_go), .load_profile(load_profile),
-        .bias_en(bias_en), .ready(ready), .state(state)
+        .bias_en(bias_en), .drive(drive), .ready(ready), .state(state)
     );
 
     assign abort = (state == SEQ_RESET);
@@ -140,11 +143,13 @@ module saptx_logic (
     assign trim_code = zcal_override ? zcal_register : zcal_code;
     assign dcc_code = dcc_override ? dcc_register : dcc_found;
 
+    // The trim override runs the segments in every state while enabled
     saptx_ffe ffe (
-        .clk(ph0), .rst_n(reset_n), .load(load_profile), .active(ready || zcal_override),
+        .clk(ph0), .rst_n(reset_n), .load(load_profile), .active(drive || (zcal_override && enable)),
         .pre(long_profile ? long_pre : short_pre),
         .post(long_profile ? long_post : short_post),
-        .en_pre(en_pre), .en_post(en_post), .en_main(en_main)
+        .en_pre(en_pre), .en_post(en_post), .en_main(en_main),
+        .full(ramp_done)
     );
 
     // Restart the PRBS when the mode changes
@@ -169,6 +174,6 @@ module saptx_logic (
         .clk(ph0), .rst_n(reset_n), .word_en(word_en), .word(word), .d(d)
     );
 
-    assign status = {7'd0, ready, range_error, dcc_timeout, zcal_timeout, dcc_done, zcal_done, state};
+    assign status = {6'd0, trim_clamped, ready, range_error, dcc_timeout, zcal_timeout, dcc_done, zcal_done, state};
 
 endmodule

@@ -6,7 +6,8 @@ module saptx_registers #(
     parameter int SHORT_PRE = 0,
     parameter int SHORT_POST = 2,
     parameter int ZCAL_LIMIT = 16,
-    parameter int DCC_LIMIT = 32
+    parameter int DCC_LIMIT = 32,
+    parameter int TRIM_OVERRIDE_MAX = 9
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,6 +39,7 @@ module saptx_registers #(
     output logic [2:0]  long_post,
     output logic [3:0]  zcal_code,
     output logic [5:0]  dcc_code,
+    output logic        trim_clamped,
     output logic [7:0]  zcal_limit,
     output logic [7:0]  dcc_limit
 );
@@ -55,6 +57,8 @@ module saptx_registers #(
         post_count = (value > 3'd6) ? 3'd6 : value;
     endfunction
 
+    localparam logic [3:0] TRIM_CEILING = 4'(TRIM_OVERRIDE_MAX);
+
     // Writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,6 +73,7 @@ module saptx_registers #(
             long_pre <= 2'(LONG_PRE);
             long_post <= 3'(LONG_POST);
             zcal_code <= 4'd8;
+            trim_clamped <= 1'b0;
             dcc_code <= 6'd0;
             zcal_limit <= 8'(ZCAL_LIMIT);
             dcc_limit <= 8'(DCC_LIMIT);
@@ -92,7 +97,13 @@ module saptx_registers #(
                         long_pre <= write_data[1:0];
                         long_post <= post_count(write_data[6:4]);
                     end
-                    ZCAL: zcal_code <= write_data[11:8];
+                    // Clamp the override code
+                    // A higher code leaves too little base-collector margin in the output
+                    // cascode at slow_hot, and the override runs the segments in every state.
+                    ZCAL: begin
+                        zcal_code <= (write_data[11:8] > TRIM_CEILING) ? TRIM_CEILING : write_data[11:8];
+                        trim_clamped <= (write_data[11:8] > TRIM_CEILING);
+                    end
                     DCC: dcc_code <= write_data[13:8];
                     TIMEOUTS: begin
                         zcal_limit <= write_data[7:0];
@@ -111,7 +122,7 @@ module saptx_registers #(
         end else begin
             case (address)
                 CONTROL:       read_data <= {9'd0, dcc_override, zcal_override, long_profile, mode, 1'b0, enable};
-                STATUS:        read_data <= {7'd0, ready, range_error, dcc_timeout, zcal_timeout,
+                STATUS:        read_data <= {6'd0, trim_clamped, ready, range_error, dcc_timeout, zcal_timeout,
                                              dcc_done, zcal_done, state};
                 PROFILE_SHORT: read_data <= {9'd0, short_post, 2'd0, short_pre};
                 PROFILE_LONG:  read_data <= {9'd0, long_post, 2'd0, long_pre};

@@ -12,10 +12,12 @@ module saptx_sequencer #(
     input  logic       range_error,
     input  logic       dcc_busy,
     input  logic       dcc_timeout,
+    input  logic       ramp_done,
     output logic       zcal_go,
     output logic       dcc_go,
     output logic       load_profile,
     output logic       bias_en,
+    output logic       drive,
     output logic       ready,
     output logic [2:0] state
 );
@@ -88,7 +90,13 @@ module saptx_sequencer #(
                         end
                     end
 
-                    PROFILE: state <= failed ? ERROR : READY;
+                    // Hold here while the segments turn on one at a time
+                    PROFILE: begin
+                        if (failed)
+                            state <= ERROR;
+                        else if (ramp_done)
+                            state <= READY;
+                    end
 
                     READY, ERROR: ;
 
@@ -101,5 +109,8 @@ module saptx_sequencer #(
     // The driver and its bias stay on in the error state
     assign bias_en = (state != RESET);
     assign ready = (state == READY);
+
+    // Segments turn on after a good profile load, never in the error state
+    assign drive = (state == PROFILE && !failed) || (state == READY);
 
 endmodule

@@ -68,6 +68,8 @@ ZCAL_STEP_CYCLES = rtl_parameter("saptx_zcal", "STEP_CYCLES")
 DCC_STEP_CYCLES = rtl_parameter("saptx_dcc", "STEP_CYCLES")
 ZCAL_LIMIT = rtl_parameter("saptx_registers", "ZCAL_LIMIT")
 DCC_LIMIT = rtl_parameter("saptx_registers", "DCC_LIMIT")
+TRIM_OVERRIDE_MAX = rtl_parameter("saptx_registers", "TRIM_OVERRIDE_MAX")
+STAGGER_CYCLES = rtl_parameter("saptx_ffe", "STAGGER_CYCLES")
 
 
 @dataclass
@@ -326,6 +328,93 @@ async def datapath_session(dut):
     link.finish(record)
 
 
+async def override_session(dut):
+    """Write every override code, highest first, with the trim override on, and read back the register,
+    the status and the trim code."""
+    link = _Link()
+    await _start(dut)
+    await write_register(dut, CONTROL, _control(enable=0, zcal_override=1))
+    record = {"codes": []}
+    for code in range(15, -1, -1):
+        await write_register(dut, ZCAL, code << 8)
+        stored = await read_register(dut, ZCAL)
+        status = await read_register(dut, STATUS)
+        record["codes"].append({"written": code, "stored": stored >> 8 & 15, "clamped": bool(status >> 9 & 1),
+                                "trim_code": int(dut.trim_code.value)})
+    link.finish(record)
+
+
+async def _watch(dut, clock, log):
+    """Log the cycle, the FFE enables and the status on every ph0 edge where one of them changes."""
+    last = None
+    while True:
+        await RisingEdge(dut.ph0)
+        await ReadOnly()
+        clock["cycle"] += 1
+        values = [dut.en_pre.value, dut.en_post.value, dut.en_main.value, dut.status.value]
+        now = [int(value) if value.is_resolvable else -1 for value in values]
+        if now != last:
+            log.append([clock["cycle"], *now])
+            last = now
+
+
+async def _wait_for_state(dut, states, limit):
+    cycles = 0
+    while cycles < limit:
+        await _cycles(16)
+        cycles += 16
+        if int(dut.status.value) & 7 in states:
+            return True
+    return False
+
+
+async def ramp_session(dut):
+    """Turn the segments on and off through bring-up, disable, start, a failed bring-up and the override."""
+    link = _Link()
+    settings = link.settings
+    await _start(dut)
+    log, marks, clock = [], {}, {"cycle": 0}
+    cocotb.start_soon(_watch(dut, clock, log))
+    answers = {"zcal": lambda code: int(code > 8)}
+
+    def zcal_code():
+        return (int(dut.trim_code.value),)
+
+    def dcd_code():
+        return (int(dut.dcd_chop.value), dut.dcc_code.value.to_signed())
+
+    cocotb.start_soon(_comparator(dut, dut.zcal_strobe, dut.zcal_out, dut.zcal_valid, zcal_code,
+                                  lambda code: answers["zcal"](code), lambda: 500))
+    cocotb.start_soon(_comparator(dut, dut.dcd_strobe, dut.dcd_out, dut.dcd_valid, dcd_code,
+                                  lambda chop, code: int(code > 0) ^ chop, lambda: 500))
+    limit = BIAS_CYCLES + ZCAL_STEP_CYCLES * 16 + DCC_STEP_CYCLES * 16 + 16 * STAGGER_CYCLES + 256
+
+    async def step(name, address, value, states=None, settle=32):
+        marks[name] = clock["cycle"]
+        await write_register(dut, address, value)
+        if states is not None and not await _wait_for_state(dut, states, limit):
+            raise SimulationError(f"the lane did not reach state {states} after {name}")
+        if settle:
+            await _cycles(settle)
+
+    # Bring up with a profile that uses every bank, then disable, enable and restart
+    pre, post = settings["profile"]
+    await step("profile", PROFILE_LONG, post << 4 | pre, settle=0)
+    await step("bring_up", CONTROL, _control(start=1), (READY,))
+    await step("disable", CONTROL, _control(enable=0))
+    await step("enable", CONTROL, _control(), (READY,))
+    await step("start", CONTROL, _control(start=1), settle=8)
+
+    # A reference that reads open ends the bring-up in the error state
+    answers["zcal"] = lambda code: 0
+    await step("failed", CONTROL, _control(start=1), (ERROR,))
+
+    # The trim override runs the segments in the error state
+    await step("override_on", CONTROL, _control(zcal_override=1), settle=24 * STAGGER_CYCLES)
+    await step("override_off", CONTROL, _control())
+    link.finish({"log": log, "marks": marks})
+
+
 async def reset_session(dut):
     """Count unknown output bits during reset and after its release."""
     link = _Link()
@@ -346,7 +435,7 @@ async def reset_session(dut):
 
 # Register the sessions as tests only inside a simulation that this module started
 if os.environ.get("SAPTX_LOGIC_LINK"):
-    for _session in (loops_session, datapath_session, reset_session):
+    for _session in (loops_session, datapath_session, override_session, ramp_session, reset_session):
         globals()[_session.__name__] = cocotb.test()(_session)
 
 

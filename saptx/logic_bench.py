@@ -21,6 +21,11 @@ VCC = 2.5
 DETECTOR_V_PER_PCT = 6e-3
 DCC_STEP_PCT = 0.25
 
+# lowest resonance of the vcc decoupling, and the periods each segment's step must be left to ring down
+RESONANCE_MHZ = 227.0
+PERIODS_PER_STEP = 5
+RAMP_PROFILE = (2, 3)
+
 DUTY_LIMIT_PCT = 1.5
 NOISE_LSB = 0.3
 NOISY_RUNS = 16
@@ -196,12 +201,12 @@ def check_datapath(checks):
     writes = [
         (logic.PROFILE_SHORT, 0x0073, 0x0073, 0x0063),
         (logic.PROFILE_LONG, 0x0041, 0x0073, 0x0041),
-        (logic.ZCAL, 0x0F05, 0x0F00, 0x0F00),
+        (logic.ZCAL, 0x0F05, 0x0F00, logic.TRIM_OVERRIDE_MAX << 8),
         (logic.DCC, 0x3F00, 0x3F00, 0x3F00),
         (logic.TIMEOUTS, 0xA55A, 0xFFFF, 0xA55A),
         (logic.CONTROL, 0x0017, 0x007F, 0x0015),
         (logic.CONTROL, 0x006D, 0x007F, 0x0061),
-        (logic.STATUS, 0xFFFF, 0xFE00, 0x0000),
+        (logic.STATUS, 0xFFFF, 0xFE00, 0x0200),
     ]
     settings = {
         "writes": [[address, value] for address, value, _, _ in writes],
@@ -247,6 +252,101 @@ def check_datapath(checks):
     checks.check("datapath outputs known", record["unknown_bits"] == 0, f"{record['unknown_bits']} unknown bits")
 
 
+def check_override(checks):
+    codes = logic.simulate("override", {})["codes"]
+    top = logic.TRIM_OVERRIDE_MAX
+    above = [c for c in codes if c["written"] > top]
+    passed = len(above) == 15 - top and all(c["stored"] == top and c["trim_code"] == top and c["clamped"]
+                                             for c in above)
+    detail = ", ".join(f"{c['written']} to {c['stored']}{' flagged' if c['clamped'] else ''}" for c in above)
+    checks.check(f"trim override above code {top}", passed, f"{detail or 'no code'}, expected {top} and the flag")
+
+    # Codes are written highest first, so the first code inside must also clear the flag
+    inside = [c for c in codes if c["written"] <= top]
+    changed = [c["written"] for c in inside if c["stored"] != c["written"] or c["trim_code"] != c["written"]]
+    flagged = [c["written"] for c in inside if c["clamped"]]
+    checks.check(f"trim override codes 0 to {top}", len(inside) == top + 1 and not changed and not flagged,
+                 f"{len(inside)} codes, changed {changed}, flagged {flagged}")
+
+
+def lit(entry):
+    """Segments on in a log entry of the ramp session: (pre, post, main)."""
+    return tuple(bin(value).count("1") for value in entry[1:4])
+
+
+def ramp_expected(pre, post):
+    """Enables after each turn-on step: main bank first, then post, then pre."""
+    main = 16 - pre - post
+    order = [(0, 0, 1 << k) for k in range(main)] + [(0, 1 << k, 0) for k in range(post)]
+    order += [(1 << k, 0, 0) for k in range(pre)]
+    states, enables = [], [0, 0, 0]
+    for step in order:
+        enables = [a | b for a, b in zip(enables, step)]
+        states.append(tuple(enables))
+    return states
+
+
+def between(log, start, stop):
+    return [entry for entry in log if start < entry[0] <= stop]
+
+
+def segment_changes(entries, before):
+    """Enable changes in a stretch of the log, after the enables given as before."""
+    changes, last = [], before
+    for entry in entries:
+        if tuple(entry[1:4]) != last:
+            changes.append(entry)
+            last = tuple(entry[1:4])
+    return changes
+
+
+def check_ramp(checks):
+    pre, post = RAMP_PROFILE
+    record = logic.simulate("ramp", {"profile": [pre, post]})
+    log, marks = record["log"], record["marks"]
+    expected = ramp_expected(pre, post)
+    names = ["bring_up", "disable", "enable", "start", "failed", "override_on", "override_off"]
+    ends = [marks[name] for name in names[1:]] + [log[-1][0]]
+    spans = {name: between(log, marks[name], end) for name, end in zip(names, ends)}
+
+    # Turn-on order, timing and ready after the last segment, on bring-up and on the override
+    for name, label in (("bring_up", "bring-up"), ("enable", "enable after disable"), ("override_on", "trim override")):
+        changes = segment_changes(spans[name], (0, 0, 0))
+        states = [tuple(entry[1:4]) for entry in changes]
+        gaps = sorted({b[0] - a[0] for a, b in zip(changes, changes[1:])})
+        checks.check(f"FFE turn-on order, {label}", states == expected,
+                     f"{len(states)} steps of {len(expected)}, first {lit(changes[0]) if changes else None}, "
+                     f"last {lit(changes[-1]) if changes else None} (pre, post, main)")
+        step_ns = logic.STAGGER_CYCLES * logic.PERIOD_PS * 1e-3
+        ring_ns = PERIODS_PER_STEP * 1e3 / RESONANCE_MHZ
+        checks.check(f"FFE turn-on timing, {label}",
+                     gaps == [logic.STAGGER_CYCLES] and step_ns >= ring_ns,
+                     f"steps {gaps} cycles apart ({step_ns:.1f} ns, at least {ring_ns:.1f} ns), "
+                     f"first to last {(changes[-1][0] - changes[0][0]) * logic.PERIOD_PS * 1e-3:.0f} ns"
+                     if changes else "no step")
+        if name != "override_on":
+            ready = [entry[0] for entry in spans[name] if entry[4] >> 8 & 1]
+            full = [entry[0] for entry in changes if tuple(entry[1:4]) == expected[-1]]
+            passed = bool(ready and full) and ready[0] == full[0] + 1
+            checks.check(f"ready after the last segment, {label}", passed,
+                         f"last segment at cycle {full[:1]}, ready at {ready[:1]}")
+
+    # Every segment off in one cycle on disable, start and override cleared
+    for name, label in (("disable", "disable"), ("start", "start"), ("override_off", "trim override cleared")):
+        changes = segment_changes(spans[name], expected[-1])
+        off = changes[0][0] - marks[name] if changes else None
+        passed = len(changes) >= 1 and changes[0][1:4] == [0, 0, 0] and off <= 3
+        checks.check(f"FFE off at once, {label}", passed,
+                     f"first change to {lit(changes[0]) if changes else None}, {off} ph0 edge{'' if off == 1 else 's'} after the write")
+
+    # A bring-up that ends in the error state turns no segment on
+    entries = spans["failed"]
+    on = max((sum(lit(entry)) for entry in entries), default=-1)
+    error = any(entry[4] & 7 == logic.ERROR for entry in entries)
+    checks.check("FFE off through a failed bring-up", error and on == 0,
+                 f"error state {'reached' if error else 'not reached'}, at most {on} segments on")
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -260,6 +360,10 @@ def main(argv=None):
 
     print("logic: serialiser, PRBS, registers and FFE enables", flush=True)
     check_datapath(checks)
+    print("logic: trim override window", flush=True)
+    check_override(checks)
+    print("logic: FFE turn-on and turn-off", flush=True)
+    check_ramp(checks)
     print("logic: impedance calibration", flush=True)
     check_calibration(checks)
     print("logic: duty-cycle loop", flush=True)

@@ -118,3 +118,15 @@ class Outputs:
 def test_unknown_bits_counts_x_and_z():
     assert logic.unknown_bits(Outputs({})) == 0
     assert logic.unknown_bits(Outputs({"d": "01xz" + "0" * 28, "bias_en": "X", "status": "Z" + "1" * 15})) == 4
+
+
+def test_trim_override_limit_of_the_rtl():
+    assert logic.TRIM_OVERRIDE_MAX == 9
+
+
+def test_override_code_clamped():
+    codes = logic.simulate("override", {})["codes"]
+    assert [code["written"] for code in codes] == list(range(15, -1, -1))
+    assert [code["stored"] for code in codes] == [min(code, 9) for code in range(15, -1, -1)]
+    assert [code["clamped"] for code in codes] == [code > 9 for code in range(15, -1, -1)]
+    assert [code["trim_code"] for code in codes] == [code["stored"] for code in codes]

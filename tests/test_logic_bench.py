@@ -40,3 +40,25 @@ def test_noisy_comparator_is_repeatable_and_noisy():
     answers = [runs[0].decide(9) for _ in range(400)]
     assert 0.02 < answers.count(0) / len(answers) < 0.12
     assert all(runs[0].decide(12) == 1 for _ in range(100))
+
+
+def test_ramp_expected_fills_main_then_post_then_pre():
+    states = logic_bench.ramp_expected(2, 3)
+    assert len(states) == 16
+    assert states[0] == (0, 0, 0b1) and states[10] == (0, 0, 0x7FF)
+    assert states[11] == (0, 0b1, 0x7FF) and states[13] == (0, 0b111, 0x7FF)
+    assert states[-1] == (0b11, 0b111, 0x7FF)
+
+
+def test_ramp_expected_long_profile_has_no_pre_step():
+    states = logic_bench.ramp_expected(0, 5)
+    assert states[-1] == (0, 0b11111, 0x7FF)
+    assert all(state[0] == 0 for state in states)
+
+
+def test_segment_changes_skip_status_only_entries():
+    log = [[10, 0, 0, 1, 5], [11, 0, 0, 1, 261], [19, 0, 0, 3, 261], [27, 0, 0, 0, 0]]
+    changes = logic_bench.segment_changes(log, (0, 0, 0))
+    assert [entry[0] for entry in changes] == [10, 19, 27]
+    assert logic_bench.lit(changes[1]) == (0, 0, 2)
+    assert logic_bench.between(log, 10, 19) == log[1:3]
