@@ -665,6 +665,23 @@ Harness hung on a failing comparator
    simulation still waited for its answer. Closing the link on any error now
    ends the simulation, and the error reaches the caller.
 
+Trim override could forward-bias the output cascode
+   The override register went to ``trim_code`` unchanged, and the override
+   runs the FFE segments in every state. At slow_hot the cascode's Vbc with
+   the whole bank on one pad rises from 0.145 V at code 0 to 0.359 V at code
+   15 (0.302 V at code 12), while at fast_cold no code passes 0.275 V (hand
+   runs of the output stage's operating point over every code, schematic). An
+   override code above 9 is now stored as 9 and flagged in status bit 9,
+   which keeps 0.045 V for the 0.03 V that switching adds at the pads.
+
+Segment turn-on stepped vcc by 16 mA
+   All 16 FFE segments switched on in one ph0 cycle at the entry to ready,
+   which rang the vcc decoupling at 227 to 252 MHz. The segments now turn on
+   one every 8 ph0 cycles (25.6 ns), main bank first, then post, then pre, and
+   ready rises on the edge after the last one. They all turn off in one cycle
+   when the lane leaves ready, when enable is cleared and when the trim
+   override is cleared. No transistor bench has run the turn-on.
+
 Yosys read_verilog rejected the register block
    The post-count clamp used ``return`` inside a function, which ``read_verilog
    -sv`` does not parse. Assigning to the function's name lets both it and
@@ -793,6 +810,46 @@ Bisection struck the latch's balance point
    when the strobe fell. The bisection starts a quarter of its last step off
    centre, and a step that is still undecided is taken as the trip, provided
    the decided steps change sign there.
+
+Limiter pair's offset left outside the chopper
+   With the chopper behind the limiter and the dividers, the worst of 8
+   mismatch samples gave 2.04% of duty error against 1.5% (dcd bench, typ).
+   Hand runs of that sample's clock deck with mismatch turned off one group
+   at a time gave a clock offset of +10.3 mV as drawn, -2.0 mV with the
+   limiter pair matched, +9.4 mV with the loads matched and +10.3 mV with the
+   dividers matched. The kit draws each npn13G2 instance's area with a 10%
+   sigma whatever its Nx, and this sample drew 0.678 for one side of the pair.
+   A cascode HBT quad between the pair and its loads now steers the pair's
+   currents straight or crossed with chop, so that the loads, dividers,
+   filters and comparator sit inside the chopper, and each side of the pair
+   is four Nx=1 devices in parallel, which halves its area sigma. Swapping the
+   5 GHz clock ahead of the pair was not used, because a transmission gate of
+   4 um hv devices measured 2.9 kohm at typ and 4.7 kohm at slow_cold. The
+   worst sample then gave 1.00%, and 0.12 to 0.15% at the four corners (dcd
+   bench, schematic).
+
+Chopper switches barely conducted at slow_cold
+   The hv pMOS switches of the first chopper had their sources near 0.96 V,
+   so at slow_cold the comparator saw about 13 mV where typ gave 158 mV, and
+   below about 14 mV at the limiter it could not decide within its strobe.
+   The quad chopper switches currents at every corner, and the detector now
+   gives 4.30 mV per % at slow_cold against 4.04 mV per % at typ.
+
+Characterisation misread the comparator's sense at slow_cold
+   With the quad chopper the slow_cold comparator stayed undecided within
+   1.5 mV of its trip in one phase, so every decided step lay on one side and
+   the rule that took the sense from the lowest decided step reported it
+   inverted. The loop ended at 8.65% of duty error. The sense is now a vote of
+   every decided step about the trip (``rises_through`` in
+   ``saptx.loops``, with a test). The old rule was in the first detector's
+   characterisation too.
+
+Corrector range holds the worst sample
+   In the worst mismatch sample the corrector itself gives 53.6% at code 0
+   for a 50% clock, so at 55% in the loop needs about code -36 and stops at
+   -32, which leaves 1.00%. The detector's own error is under 0.5% in every
+   sample. The margin of ``duty_cycle_error_mismatch`` is therefore the
+   corrector's range and matching, which were not changed.
 
 Output-stage AC run near its CPU budget
    Each code's AC analysis of the output stage needs its own operating point,

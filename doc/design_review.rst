@@ -285,21 +285,28 @@ said so.
      - The 0.45 divider sits ahead of the chopper, so its ratio mismatch is
        never cancelled. A 0.28% mismatch gives 3 mV, 1.5% of duty.
      - medium
-     - Open. Move the chopper ahead of the limiter (swap ckp and ckn at the
-       input), so that the limiter, the divider and the first filter sit
-       inside the chop.
-     - The dcd bench over 8 mismatch samples. The draw of this stage's
-       netlist gives a worst of 2.04% against 1.5% (the earlier draw gave
-       1.26%), so the row ``duty_cycle_error_mismatch`` stands in
-       ``signoff/pending``.
+     - Fixed. A cascode HBT quad between the limiter pair and its loads
+       steers the pair's currents straight or crossed with chop, so the
+       loads, dividers, filters and comparator sit inside the chopper. The
+       limiter pair's own offset cannot be chopped (swapping the 5 GHz clock
+       ahead of it needs switches of 2.9 to 4.7 kohm), so each side is four
+       devices in parallel. In the worst sample the pair's area draw had set
+       2.05% of the 2.04%.
+     - The dcd bench over 8 mismatch samples at typ: worst 1.00% (sample 6,
+       now held by the dcc's range), and 0.12 to 0.15% at the four corners
+       (hand runs of ``signoff sim``, schematic; the clean-clone figures are
+       in the README).
    * - N3
      - At slow_hot the safe trim code 8 gives about 119 ohm, and with the FFE
        at 16.5 mA the output cascode's base-collector bias reaches 0.30 to
        0.33 V in the error state, where the driver stays enabled.
      - medium
-     - The FFE segments are enabled only in the ready state, or at any time
-       with the trim override, so the bank carries no current in the error
-       state at the safe code.
+     - The FFE segments are enabled only in the profile and ready states, or
+       with the trim override while enable is set, so the bank carries no
+       current in the error state at the safe code. A hand sweep of the
+       output stage's operating point over the codes at slow_hot gave 114 ohm
+       and 0.240 V at code 8 with 15.6 mA, below the figures of this finding,
+       and 0.302 V from code 12 (M2).
      - The logic bench's calibration cases: an open, shorted or out-of-range
        reference and a comparator that never answers end in the error state
        with no segment on, and an open reference with the trim override
@@ -360,10 +367,15 @@ answers name the runs behind them.
        run at any code, including one that forward-biases the output cascode
        at slow_hot.
      - medium
-     - Open. The logic does not limit the override code. The register map
-       states that the segments follow the profile at the override code.
-     - Not covered. The logic bench runs an open reference with the override
-       at code 8 only.
+     - Fixed. An override code above 9 is stored as 9 and flagged in status
+       bit 9. At slow_hot the cascode's Vbc with the whole bank on one pad
+       rises from 0.145 V at code 0 to 0.255 V at code 9 and 0.359 V at
+       code 15, and no code passes 0.275 V at fast_cold (hand runs of the
+       output stage's operating point over every code, schematic). Code 9
+       keeps 0.045 V for switching, against the 0.03 V that the slow_cold
+       output transient adds. typ and slow_cold were not swept.
+     - The logic bench: every override code from 15 down to 0 written and
+       read back, with the flag.
    * - M3
      - A keeper set by two nMOS is cleared if both set gates are high at
        once, and a ratioed keeper is weakest at a skewed process corner.
@@ -388,8 +400,11 @@ answers name the runs behind them.
      - medium
      - The first part does not apply: the 2.0 kohm carries only the
        follower's own sink unit, and the cascode bases sit on ``vcas``. The
-       ready step is open. All 16 segments turn on in one ph0 cycle.
-     - Not covered. No bench simulates the entry to ready on transistors.
+       segments now turn on one every 8 ph0 cycles (25.6 ns, more than five
+       periods of the decoupling's resonance), and ready rises after the
+       last one.
+     - The logic bench (order and spacing of the turn-on, all off at once).
+       No bench simulates the turn-on on transistors.
    * - M6
      - With rppd and MIM at one corner and the devices at another, and the
        corrector at its end codes, up to 23 ps of skew remains against a

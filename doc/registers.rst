@@ -56,7 +56,7 @@ Address  Register           Access  Fields                                      
                                     zcal override [5], dcc override [6]
 1        status             ro      state [2:0], zcal done [3], dcc done [4],               0x0000
                                     zcal time-out [5], dcc time-out [6], range error [7],
-                                    ready [8]
+                                    ready [8], trim clamped [9]
 2        profile_short      rw      pre [1:0], post [6:4]                                   0x0020
 3        profile_long       rw      pre [1:0], post [6:4]                                   0x0050
 4        zcal               rw      found code [3:0] (ro), override code [11:8]             0x0808
@@ -75,9 +75,14 @@ Bits not listed read as 0. The fields behave as follows:
   load.
 * The override bits send the override codes to ``trim_code`` and ``dcc_code`` in
   place of the loops' codes. The loops still run.
+* A trim override code above 9 is stored as 9 and sets trim clamped in status.
+  A write of a code from 0 to 9 stores it as written and clears the flag. At
+  slow_hot code 12 and above put the output cascode's base-collector junction
+  past 0.3 V with the whole bank on one pad, and code 9 keeps 0.045 V in hand
+  for switching (``TRIM_OVERRIDE_MAX`` of ``saptx_registers``).
 * A post count above 6 is stored as 6. The main tap takes the segments that pre
   and post leave, so exactly 16 segments are enabled once the lane is ready
-  (or at any time with the trim override), and none before.
+  (or, with the trim override, whenever enable is set), and none before.
 * The found codes are live. During a search they show the code under test.
 
 The reset profiles are long pre 0, post 5 and short pre 0, post 2. They are the
@@ -97,8 +102,9 @@ State  Name             Action                                        Leaves whe
 1      bias             bias on, waits 512 cycles (1.64 us)           the count ends
 2      zcal             impedance calibration                         the search ends, with or without an error
 3      dcc              duty-cycle correction                         the search ends or times out
-4      profile          loads the selected profile into the enables   at once
-5      ready            ready in status                               start, or enable cleared
+4      profile          loads the selected profile and turns the      the last segment is on (121 cycles), or at
+                        segments on one every 8 cycles                once to error after a failed loop
+5      ready            ready in status, all 16 segments on           start, or enable cleared
 6      error            bias stays on, every segment off              start, or enable cleared
 =====  ===============  ============================================  ===========================================
 
@@ -106,11 +112,17 @@ A range error lets the bring-up go on through the duty loop and the profile
 load, and then ends in the error state. A zcal time-out skips the duty loop. In
 the error state every code that was not found is at its safe value (trim 8, dcc
 0), and a code that a loop did find is kept. The FFE segments are enabled only
-in the ready state, so in the error state the pads rest at vcc. The safe trim
-code gives about 119 ohm at slow_hot, where the bank's current would
-forward-bias the output cascode. To run the link without a calibrated
-termination, set the trim override: the segments then follow the selected
-profile in every state, at the override code.
+in the profile and ready states, so in the error state the pads rest at vcc.
+To run the link without a calibrated termination, set the trim override. While
+enable is set, the segments then follow the selected profile in every state, at
+the override code.
+
+The segments turn on one at a time, every 8 ph0 cycles (25.6 ns, more than five
+periods of the vcc decoupling's 227 to 252 MHz resonance), main bank first,
+then post, then pre, so that the bank's 16 mA does not step the rail at once.
+They turn off together in one cycle when the lane leaves ready, when enable is
+cleared and when the trim override is cleared outside profile and ready. A
+bring-up whose loop failed turns no segment on.
 
 Every wait for a comparator has a time-out counted in loop steps. A step that
 gets no valid within its length is repeated with a new strobe, and the loop
@@ -204,15 +216,17 @@ Two command benches check the logic:
 
 The logic bench prints one line for each check and ends with ``failures``. It
 checks the serialiser's bit order, PRBS7 and PRBS31 against ``saptx.prbs``, the
-register port's reset values and read-back, and the FFE enables of both
-profiles. It then closes both loops around the models of ``saptx.loops`` with
+register port's reset values and read-back, the FFE enables of both
+profiles, the clamp of every trim override code, and the order and spacing of
+the segment turn-on through a bring-up, an enable and the trim override, with
+every segment off at once on disable, start and a cleared override. It then closes both loops around the models of ``saptx.loops`` with
 figures chosen to span the corners. The reset test counts the output bits that
 are unknown while reset is held and eight cycles after its release.
 
 =======  ===============  =====================================  ========
 Bench    Figure           Result                                 CPU time
 =======  ===============  =====================================  ========
-logic    failures         0 of 48 checks                         50 s
+logic    failures         0 of 62 checks                         57 s
 reset    unknown_outputs  0 of 105 bits, in reset and after it   3 s
 =======  ===============  =====================================  ========
 
@@ -221,4 +235,6 @@ Icarus 13 and cocotb 2.1, around the loop models of ``saptx.loops``. With the pl
 ``tests/faults/logic_dcc_one_phase.patch``, which loads the first phase's trip
 code in place of the mean, the logic bench reports six failures, all of them
 duty cases with a detector offset. Yosys (``read_slang``, then ``synth``) maps
-the flattened logic to 1518 generic cells, of which 276 are flip-flops.
+the flattened logic to 1700 generic cells, of which 286 are flip-flops.
+The logic bench's figure and these counts come from runs of the bench and of
+Yosys on this tree (``signoff sim``, typ), made before the clean-clone run.
