@@ -95,6 +95,10 @@ XMretime3_outn retime3_nb retime3_b vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.72p
 * select by phase
 * ph0 and ph180 choose between windows 0 and 3 and between 1 and 2, then ph90
 * and ph270 choose the pair. Every mux node is driven through a gate that is on.
+* Equal n and p keep each gate's injection balanced. The pair gates are kept
+* small because their charge is only cancelled when ph90 and ph270 switch
+* together. At the first ph90 rise after the phases start from low, 1 um pair
+* gates kicked a high mux node 83 mV over vdd at fast_cold.
 XMymux0n slave0_nb ph0 ymux03 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
 XMymux0p slave0_nb ph180 ymux03 vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
 XMymux3n retime3_b ph180 ymux03 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
@@ -103,10 +107,10 @@ XMymux1n slave1_nb ph0 ymux12 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2
 XMymux1p slave1_nb ph180 ymux12 vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
 XMymux2n retime2_b ph180 ymux12 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
 XMymux2p retime2_b ph0 ymux12 vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMymux03n ymux03 ph270 ymux vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMymux03p ymux03 ph90 ymux vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMymux12n ymux12 ph90 ymux vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMymux12p ymux12 ph270 ymux vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
+XMymux03n ymux03 ph270 ymux vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
+XMymux03p ymux03 ph90 ymux vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
+XMymux12n ymux12 ph90 ymux vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
+XMymux12p ymux12 ph270 ymux vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
 XMymux_prep ymux_b ymux vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ light load on the mux
 XMymux_pren ymux_b ymux vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u $ light load on the mux
 XMymux_outp y ymux_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ 32 um cmos2cml input gate
@@ -120,10 +124,10 @@ XMbmux1n slave1_b ph0 bmux12 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.
 XMbmux1p slave1_b ph180 bmux12 vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
 XMbmux2n retime2_nb ph180 bmux12 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
 XMbmux2p retime2_nb ph0 bmux12 vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMbmux03n bmux03 ph270 bmux vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMbmux03p bmux03 ph90 bmux vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMbmux12n bmux12 ph90 bmux vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
-XMbmux12p bmux12 ph270 bmux vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ equal n and p, injections cancel
+XMbmux03n bmux03 ph270 bmux vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
+XMbmux03p bmux03 ph90 bmux vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
+XMbmux12n bmux12 ph90 bmux vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
+XMbmux12p bmux12 ph270 bmux vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, less charge on a lone ph90 edge
 XMbmux_prep bmux_b bmux vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ light load on the mux
 XMbmux_pren bmux_b bmux vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u $ light load on the mux
 XMbmux_outp yb bmux_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u $ 32 um cmos2cml input gate

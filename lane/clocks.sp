@@ -20,6 +20,12 @@ XCbuf2p buf2_loadp vss cap_cmim w=6u l=6u m=2    ; 108 fF on the 260 ohm load
 XCbuf2n buf2_loadn vss cap_cmim w=6u l=6u m=2
 Xbuf1 ck1g25p ck1g25n clk1p clk1n buf1_loadp buf1_loadn bias vcc vss clk_buffer size=2
 
+* 1.25 GHz buffer loads, 20% lower swing
+* The input pair's Vbc is this buffer's swing plus the on-chip vcc droop against the
+* clock's high level, so the pair reached 0.32 V at fast_cold with the plain load.
+XRbuf1p vcc buf1_loadp vss rppd w=1u l=4.3u b=0    ; 1.18 kohm, four times the buffer's own load
+XRbuf1n vcc buf1_loadn vss rppd w=1u l=4.3u b=0
+
 * corrector to buffer, wire load estimate of 50 um each
 Cw_dccp dccp vss 8f
 Cw_dccn dccn vss 8f
