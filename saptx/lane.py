@@ -34,10 +34,10 @@ OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=1"
 
 # Options loosened once the clocks have run for a word, each at its time after T0. trtol=1 must
 # hold through the clock start, and trtol=7 met NaN in the self-heating model later in the data.
-# At typ trtol=3 met the same NaN in the dcd_detector's limiter 0.9 ns after the switch, so typ
-# keeps trtol=1 throughout, and a relaxed run that aborts is repeated without relaxing.
-RELAXED = ((3.2e-9, "trtol=3"),)
-STRICT_CORNERS = ("typ",)
+# At typ trtol=3 met the same NaN 0.9 ns after the switch, so typ goes to trtol=2 only, and a
+# relaxed run that aborts is repeated without relaxing.
+RELAXED = {"typ": ((3.2e-9, "trtol=2"),)}
+RELAXED_DEFAULT = ((3.2e-9, "trtol=3"),)
 
 PARENTS = ["lane/ser32to8.sp", "lane/ser8to4.sp", "lane/ser4to2.sp", "lane/final_stage.sp",
            "lane/clocks.sp", "lane/tx_output.sp", "lane/lane_top.sp"]
@@ -621,7 +621,7 @@ def main(argv=None):
     loop_setup(setup, args.channel, corner, header, netlist, folder)
     setup.words = args.words
     setup.stop = T0 + args.words * WORD_PERIOD
-    setup.relaxed = () if corner in STRICT_CORNERS else RELAXED
+    setup.relaxed = RELAXED.get(corner, RELAXED_DEFAULT)
     plot, devices, emitters, seconds = simulate(setup, folder, header, netlist)
     check, values = figures(setup, plot, devices, emitters)
     for name, value in values.items():
