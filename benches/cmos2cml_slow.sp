@@ -9,10 +9,11 @@ Vvccl vccl 0 {vcc}
 Ibias vccl bias 100u
 XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
-* cascode base line, 0.67 vcc from an rppd divider
-* This divider stands in for the bias block's line. It must stay up when the
-* bias is disabled, so it is passive and not switched by the enable.
-XRvcas1 vccl vcas 0 rppd w=0.5u l=32u b=0
+* cascode base line, 0.76 vcc from an rppd divider
+* This divider stands in for the bias block's line, which sits 0.60 to 0.63 V below
+* vcc. It must stay up when the bias is disabled, so it is passive and not switched
+* by the enable.
+XRvcas1 vccl vcas 0 rppd w=0.5u l=20u b=0
 XRvcas2 vcas 0 0 rppd w=0.5u l=64u b=0
 XCvcas vcas 0 cap_cmim w=20u l=20u
 

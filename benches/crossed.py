@@ -63,6 +63,7 @@ HBT_VCE_MAX = 1.6
 HBT_VBC_MAX = 0.3
 LV_MOS_MAX = 1.32
 TAIL_MIN = 0.2
+SINK_ON = 0.3  # gate level below which a bias-unit sink counts as off
 
 
 @dataclass(frozen=True)
@@ -75,6 +76,7 @@ class Bench:
     stress_from: float = 0.0  # seconds of each transient left out of the device limits
     stress: bool = True
     loop: str = ""           # a characterisation of saptx.loops in place of a deck
+    sweeps: bool = True      # DC sweeps count towards the device limits
 
 
 BENCHES = {
@@ -91,7 +93,8 @@ BENCHES = {
         (("p_total_ff", "max", 350), ("n_total_ff", "max", 350), ("p_termination_ff", "max", 60),
          ("n_termination_ff", "max", 60), ("p_cascode_ff", "max", 40), ("n_cascode_ff", "max", 40))),
     "serialiser_tran": Bench(
-        "benches/serialiser_tran.sp", ("cml_latch", "cml_mux", "clk_buffer", "final_mux"), ("e_cold", "f_hot"),
+        "benches/serialiser_tran.sp", ("cml_latch", "cml_mux", "clk_buffer", "final_mux"),
+        ("e_cold", "e_hot", "f_cold", "f_hot"),
         (("main_bit_errors", "max", 0), ("pre_bit_errors", "max", 0), ("post_bit_errors", "max", 0)),
         stress_from=1e-9),
     "rail_z": Bench(
@@ -118,7 +121,9 @@ BENCHES = {
         "benches/output_op.sp", ("ffe_segment", "output_cascode", "tx_output"), ("e_cold", "e_hot", "f_cold", "f_hot"),
         (("zout108_ohm", "min", 108), ("zout92_ohm", "max", 92), ("zout108_vbc_max_v", "max", HBT_VBC_MAX),
          ("zout92_vbc_max_v", "max", HBT_VBC_MAX), ("zout108_vce_max_v", "max", HBT_VCE_MAX),
-         ("zout92_vce_max_v", "max", HBT_VCE_MAX))),
+         ("zout92_vce_max_v", "max", HBT_VCE_MAX)),
+        # The vcas window sweep takes the cascodes past their limits on purpose.
+        sweeps=False),
     "zcal": Bench(
         "", ("zcal",), ("e_cold", "e_hot", "f_cold", "f_hot"),
         (("zcal_trip_code", "min", 1), ("zcal_trip_code", "max", 14)), loop="zcal"),
@@ -187,10 +192,10 @@ def tails(devices):
             and (device.nets["g"] == "bias" or device.nets["g"].endswith(".gate"))]
 
 
-def with_writes(lines, vectors):
+def with_writes(lines, vectors, sweeps=True):
     """Save the stressed nodes after every analysis, appending to limits.raw."""
     write = "write limits.raw " + " ".join(vectors)
-    analysis = re.compile(r"^\s*(tran|op|run|dc)\b", re.IGNORECASE)
+    analysis = re.compile(r"^\s*(tran|op|run|dc)\b" if sweeps else r"^\s*(tran|op|run)\b", re.IGNORECASE)
     small_signal = re.compile(r"^\s*ac\b", re.IGNORECASE)
     result, in_control, has_control, written = [], False, False, False
     for line in lines:
@@ -206,7 +211,8 @@ def with_writes(lines, vectors):
             result += ["op", write]
             written = True
         if keyword == ".end" and not has_control:
-            result += [".control", "set appendwrite", "set filetype=binary", "run", write, ".endc"]
+            # Quit before batch mode runs the netlist's analyses a second time.
+            result += [".control", "set appendwrite", "set filetype=binary", "run", write, "quit", ".endc"]
         result.append(line)
         if in_control and analysis.match(line):
             result.append(write)
@@ -328,7 +334,10 @@ def device_limits(plots, devices, owner, stress_from):
                              for other in terminals[index + 1:])
                 keep(device, "lv_mos_vmax_v", across, True)
             elif device.name in sinks:
-                keep(device, "tail_min_v", voltage(device.nets["d"]).mean(), False)
+                # Skip a sink while its gate line is off, as in standby, because it carries no current.
+                on = voltage(device.nets["g"]) > SINK_ON
+                if on.any():
+                    keep(device, "tail_min_v", voltage(device.nets["d"])[on].mean(), False)
     return worst, where
 
 
@@ -477,7 +486,7 @@ def run(bench_name, crossing_name, out, keep_raw=False, self_heating=True):
     devices = stress_devices(folder / "circuit.sp") if bench.stress else []
     if devices:
         vectors = netlist.saved_vectors(devices)
-        body = with_writes(body, vectors)
+        body = with_writes(body, vectors, bench.sweeps)
     title = (ROOT / bench.deck).read_text().splitlines()[0].lstrip("* ")
     deck = [f"* {title}, crossing {crossing_name}", *header(crossing), *body]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")

@@ -106,17 +106,17 @@ foreach din $duties
     let vbc = max(vbc, vecmax(v(xdut.cbase) - v(dccp)))
     let vbc = max(vbc, vecmax(v(inp) - v(vccdcc)))
     let vbc = max(vbc, vecmax(v(inn) - v(vccdcc)))
-    let vbc = max(vbc, vecmax(v(dccp) - v(xbuf.loadn)))
-    let vbc = max(vbc, vecmax(v(dccn) - v(xbuf.loadp)))
-    let vbc = max(vbc, vecmax(v(xbuf.loadp) - v(vccload)))
+    let vbc = max(vbc, vecmax(v(dccp) - v(bufloadn)))
+    let vbc = max(vbc, vecmax(v(dccn) - v(bufloadp)))
+    let vbc = max(vbc, vecmax(v(bufloadp) - v(vccload)))
     let vce = vecmax(v(vccdcc) - v(xdut.basep))
     let vce = max(vce, vecmax(v(vccdcc) - v(xdut.basen)))
     let vce = max(vce, vecmax(v(xdut.cascn) - v(xdut.tail)))
     let vce = max(vce, vecmax(v(xdut.cascp) - v(xdut.tail)))
     let vce = max(vce, vecmax(v(dccn) - v(xdut.cascn)))
     let vce = max(vce, vecmax(v(dccp) - v(xdut.cascp)))
-    let vce = max(vce, vecmax(v(xbuf.loadn) - v(xbuf.tail)))
-    let vce = max(vce, vecmax(v(xbuf.loadp) - v(xbuf.tail)))
+    let vce = max(vce, vecmax(v(bufloadn) - v(xbuf.tail)))
+    let vce = max(vce, vecmax(v(bufloadp) - v(xbuf.tail)))
     let vce = max(vce, vecmax(v(vccload) - v(clkp)))
     let vce = max(vce, vecmax(v(vccload) - v(clkn)))
     echo "duty_in $din code $code: dcc_duty_pct $&duty clk_buffer_duty_pct $&clkduty swing $&swing vbc $&vbc vce $&vce"
