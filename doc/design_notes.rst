@@ -144,8 +144,35 @@ Tolerance loosened after the clock start
    67% of the transient's CPU time, factoring 26%. In the clean-clone run of
    this stage the typ lane also stopped at trtol=3, 0.9 ns after the switch
    and in the same HBT, while slow_hot, slow_cold and fast_cold ran through
-   (1555, 2843 and 3673 CPU s). typ therefore keeps trtol=1 throughout, and a
+   (1555, 2843 and 3673 CPU s). typ therefore kept trtol=1 throughout, and a
    relaxed run that aborts is repeated without relaxing.
+
+   typ now relaxes to trtol=2 after the first word. On the same deck it
+   passed with 0 errors, an eye 0.4 mV lower and every stress figure within
+   0.7 mV, in 2665 CPU s against 3150 s (``signoff sim`` of ``lane`` at typ,
+   schematic). method=trap after the first word cut fast_cold by a quarter
+   but moved its Vbc by 6.4 mV, and stopped at slow_hot on the NaN, so it is
+   not used.
+
+   The device that every stop names, ``xlane.xdcd.xq2``, is only the first
+   to read the NaN. ngspice loads npn13G2 instances in reverse netlist order,
+   and it is the last one in the deck. An idle npn13G2 on ``vss_chip`` placed
+   after it was named instead at the same instant, and the same device on
+   node 0 alone was not reached (hand probes at slow_hot with trap). The NaN
+   therefore fills the lane's solution from a source not yet found, and the
+   earlier notes that blame the detector's limiter or the output cascode
+   should be read this way.
+
+Lane slowest at fast_cold
+   At the same trtol fast_cold takes 2.6 times as many steps in the data as
+   slow_hot (median step 1.5 against 3.7 ps), at the same 36 to 38 ms per
+   Newton iteration. The extra steps follow each 5 GHz edge, where the dcc
+   cascode rings for 15 to 25 mV at about 40 GHz and the chip's rails ring
+   together on the 1 nH package pins near 35 GHz (6.9 mV rms above 20 GHz at
+   fast_cold against 1.2 mV at slow_hot). A probe with 50 ohm across each pin
+   took 17% fewer steps, so the package accounts for part of the cost only.
+   The bench's package has 0.1 ohm a pin and no other loss. No transient
+   setting found brings the lane near 900 CPU s a corner.
 
 Two bit errors at slow_hot
    The first lane run to reach the data at slow_hot gave 2 errors over 127
@@ -992,15 +1019,19 @@ supplies high at every locked corner.
 Results
 ~~~~~~~
 
-Each row is one run. Vbc, Vce and tail are the worst over the blocks in the
-deck, and for ``serialiser_tran`` the Vbc of each CML block is given and Vce
-leaves out the dcc. The serialiser rows were run with HBT self-heating off, as
-a note below explains. The predriver's bandwidth stays between 6.70 and
-8.87 GHz, inside the 6.16 to 10.07 GHz of the locked corners, and its 8 GHz
-row is a stretch. The benches of bias, cmos2cml, dcc, sel4, the output stage
-and the loop blocks ran last and only where the table lists them:
-``front_tran`` at C, ``dcc_tran`` at C and D, ``dcd`` at C and D, and
-``output_op`` at none.
+Each row is one run of ``benches/crossed.py`` on the tree of this stage
+before its sel4, clock-buffer and duty-detector changes, schematic. Vbc, Vce,
+tail and sg13_lv are the worst over the blocks in the deck. For ``bias_op``
+the replica cascode's Vbc is given enabled and with en low, and the
+follower's Vce after en rises is given too, although no check judges it. The
+serialiser rows were run with HBT self-heating off, because their operating
+point fails with it, except E at -40 C, which converged with it on.
+``dcc_tran`` gives its LSB and code-0 duty for a 55% input, and its sg13_lv
+figure is the code buffers' worst with 50 mV of rail bounce. ``output_op``
+ran at A to D and at E and F at 125 C. The bench ``dcd`` ran at C and D on
+the new detector (below the table). The script, its
+``.control`` handling and two bench decks were corrected during these runs,
+as the notes below say.
 
 .. list-table::
    :header-rows: 1
@@ -1052,123 +1083,83 @@ and the loop blocks ran last and only where the table lists them:
      - pass
    * - final_mux_ac
      - A
-     - peaking 0.014 dB, 22.2 GHz; Vbc 0.221 V, Vce 1.23 V, tail 0.48 V
+     - peaking 0.014 dB, 22.22 GHz; Vbc 0.221 V, Vce 1.23 V, tail 0.48 V
      - pass
    * - final_mux_ac
      - B
-     - peaking 0.013 dB, 37.8 GHz; Vbc 0.109 V, Vce 1.08 V, tail 0.60 V
+     - peaking 0.013 dB, 37.76 GHz; Vbc 0.109 V, Vce 1.08 V, tail 0.60 V
      - pass
    * - final_mux_ac
      - C
-     - peaking 0.011 dB, 27.2 GHz; Vbc 0.121 V, Vce 1.08 V, tail 0.80 V
+     - peaking 0.011 dB, 27.16 GHz; Vbc 0.121 V, Vce 1.08 V, tail 0.80 V
      - pass
    * - final_mux_ac
      - D
-     - peaking 0.013 dB, 37.5 GHz; Vbc 0.111 V, Vce 1.08 V, tail 0.85 V
+     - peaking 0.013 dB, 37.48 GHz; Vbc 0.111 V, Vce 1.08 V, tail 0.85 V
      - pass
    * - final_mux_ac
      - E
-     - peaking 0.013 dB, 30.7 GHz; Vbc 0.171 V, Vce 1.14 V, tail 0.51 V
+     - peaking 0.013 dB, 30.73 GHz; Vbc 0.171 V, Vce 1.14 V, tail 0.51 V
      - pass
    * - final_mux_ac
      - E, -40 C
-     - peaking 0.015 dB, 31.6 GHz; Vbc 0.221 V, Vce 1.18 V, tail 0.41 V
+     - peaking 0.015 dB, 31.59 GHz; Vbc 0.221 V, Vce 1.18 V, tail 0.41 V
      - pass
    * - final_mux_ac
      - E, 125 C
-     - peaking 0.010 dB, 29.5 GHz; Vbc 0.109 V, Vce 1.08 V, tail 0.67 V
+     - peaking 0.010 dB, 29.49 GHz; Vbc 0.109 V, Vce 1.08 V, tail 0.67 V
      - pass
    * - final_mux_ac
      - F
-     - peaking 0.016 dB, 25.4 GHz; Vbc 0.146 V, Vce 1.16 V, tail 0.51 V
+     - peaking 0.016 dB, 25.39 GHz; Vbc 0.146 V, Vce 1.16 V, tail 0.51 V
      - pass
    * - final_mux_ac
      - F, -40 C
-     - peaking 0.019 dB, 24.7 GHz; Vbc 0.198 V, Vce 1.21 V, tail 0.40 V
+     - peaking 0.019 dB, 24.75 GHz; Vbc 0.198 V, Vce 1.21 V, tail 0.40 V
      - pass
    * - final_mux_ac
      - F, 125 C
-     - peaking 0.012 dB, 25.7 GHz; Vbc 0.131 V, Vce 1.08 V, tail 0.68 V
+     - peaking 0.012 dB, 25.73 GHz; Vbc 0.131 V, Vce 1.08 V, tail 0.68 V
      - pass
    * - output_cap
      - A
-     - code 8 at 108.6 ohm, nearest 100 ohm 100.1 ohm, return loss 11.8 dB, 327 fF a side; Vbc 0.265 V, sg13_lv 1.26 V
+     - code 8 at 108.6 ohm, nearest 100 ohm 100.1 ohm, return loss 11.8 dB, 327 fF a side; Vbc 0.265 V, Vce 1.02 V, tail 0.59 V, sg13_lv 1.26 V
      - pass
    * - output_cap
      - B
-     - code 14 at 111.2 ohm, nearest 100 ohm 101.4 ohm, return loss 11.1 dB, 352 fF a side; Vbc 0.265 V, sg13_lv 1.14 V
-     - pass, but 352 fF against the 350 fF allocation
+     - code 14 at 111.2 ohm, nearest 100 ohm 101.4 ohm, return loss 11.1 dB, 352 fF a side; Vbc 0.265 V, Vce 0.86 V, tail 0.66 V, sg13_lv 1.14 V
+     - pass, 352 fF against the 350 fF allocation
    * - output_cap
      - C
-     - code 10 at 108.5 ohm, nearest 100 ohm 99.8 ohm, return loss 11.3 dB, 345 fF a side; Vbc 0.261 V, sg13_lv 1.26 V
+     - code 10 at 108.5 ohm, nearest 100 ohm 99.8 ohm, return loss 11.3 dB, 345 fF a side; Vbc 0.261 V, Vce 0.87 V, tail 0.87 V, sg13_lv 1.26 V
      - pass
    * - output_cap
      - D
-     - code 14 at 111.1 ohm, nearest 100 ohm 101.0 ohm, return loss 11.1 dB, 351 fF a side; Vbc 0.265 V, sg13_lv 1.26 V
-     - pass, but 351 fF against the 350 fF allocation
+     - code 14 at 111.1 ohm, nearest 100 ohm 101.0 ohm, return loss 11.1 dB, 351 fF a side; Vbc 0.265 V, Vce 0.86 V, tail 0.90 V, sg13_lv 1.26 V
+     - pass, 351 fF against the 350 fF allocation
    * - output_cap
      - E
-     - code 14 at 109.8 ohm, nearest 100 ohm 100.6 ohm, return loss 11.2 dB, 353 fF a side; Vbc 0.261 V, sg13_lv 1.20 V
-     - pass, but 353 fF against the 350 fF allocation
+     - code 14 at 109.8 ohm, nearest 100 ohm 100.6 ohm, return loss 11.2 dB, 353 fF a side; Vbc 0.261 V, Vce 0.97 V, tail 0.56 V, sg13_lv 1.20 V
+     - pass, 353 fF against the 350 fF allocation
    * - output_cap
      - E, -40 C
-     - code 14 at 109.0 ohm, nearest 100 ohm 99.5 ohm, return loss 11.3 dB, 346 fF a side; Vbc 0.266 V, sg13_lv 1.20 V
+     - code 14 at 109.0 ohm, nearest 100 ohm 99.5 ohm, return loss 11.3 dB, 346 fF a side; Vbc 0.266 V, Vce 1.02 V, tail 0.47 V, sg13_lv 1.20 V
      - pass
    * - output_cap
      - E, 125 C
-     - code 13 at 108.5 ohm, nearest 100 ohm 99.9 ohm, return loss 11.0 dB, 360 fF a side; Vbc 0.255 V, sg13_lv 1.20 V
-     - pass, but 360 fF against the 350 fF allocation
+     - code 13 at 108.5 ohm, nearest 100 ohm 99.9 ohm, return loss 11.0 dB, 360 fF a side; Vbc 0.255 V, Vce 0.89 V, tail 0.71 V, sg13_lv 1.20 V
+     - pass, 360 fF against the 350 fF allocation
    * - output_cap
      - F
-     - code 9 at 111.4 ohm, nearest 100 ohm 99.0 ohm, return loss 11.6 dB, 328 fF a side; Vbc 0.267 V, sg13_lv 1.20 V
+     - code 9 at 111.4 ohm, nearest 100 ohm 99.0 ohm, return loss 11.6 dB, 328 fF a side; Vbc 0.267 V, Vce 0.94 V, tail 0.62 V, sg13_lv 1.20 V
      - pass
    * - output_cap
      - F, -40 C
-     - code 9 at 110.0 ohm, nearest 100 ohm 100.2 ohm, return loss 11.9 dB, 321 fF a side; Vbc 0.269 V, sg13_lv 1.20 V
+     - code 9 at 110.0 ohm, nearest 100 ohm 100.2 ohm, return loss 11.9 dB, 321 fF a side; Vbc 0.269 V, Vce 0.99 V, tail 0.52 V, sg13_lv 1.20 V
      - pass
    * - output_cap
      - F, 125 C
-     - code 8 at 110.6 ohm, nearest 100 ohm 99.1 ohm, return loss 11.5 dB, 333 fF a side; Vbc 0.265 V, sg13_lv 1.20 V
-     - pass
-   * - serialiser_tran
-     - A
-     - errors 0, 0, 0 of 96; eye 548 mV; Vbc cml_latch 0.293, cml_mux 0.296, clk_buffer 0.289, final_mux 0.296 V; Vce 1.37 V; tail 0.59 V
-     - pass
-   * - serialiser_tran
-     - B
-     - errors 0, 0, 0 of 96; eye 430 mV; Vbc cml_latch 0.241, cml_mux 0.244, clk_buffer 0.246, final_mux 0.240 V; Vce 1.15 V; tail 0.68 V
-     - pass
-   * - serialiser_tran
-     - C
-     - errors 0, 0, 0 of 96; eye 484 mV; Vbc cml_latch 0.271, cml_mux 0.274, clk_buffer 0.268, final_mux 0.269 V; Vce 1.20 V; tail 0.88 V
-     - pass
-   * - serialiser_tran
-     - D
-     - errors 0, 0, 0 of 96; eye 441 mV; Vbc cml_latch 0.246, cml_mux 0.249, clk_buffer 0.249, final_mux 0.247 V; Vce 1.15 V; tail 0.93 V
-     - pass
-   * - serialiser_tran
-     - E
-     - errors 0, 0, 0 of 96; eye 429 mV; Vbc cml_latch 0.240, cml_mux 0.244, clk_buffer 0.245, final_mux 0.236 V; Vce 1.25 V; tail 0.59 V
-     - pass
-   * - serialiser_tran
-     - E, -40 C
-     - errors 0, 0, 0 of 96; eye 439 mV; Vbc cml_latch 0.241, cml_mux 0.244, clk_buffer 0.247, final_mux 0.239 V; Vce 1.30 V; tail 0.49 V
-     - pass
-   * - serialiser_tran
-     - E, 125 C
-     - errors 17, 0, 18 of 96; main eye closed; Vbc cml_latch 0.237, cml_mux 0.241, clk_buffer 0.243, final_mux 0.230 V; Vce 1.18 V; tail 0.73 V
-     - fail: 17 errors on the main tap, 18 errors on the post tap
-   * - serialiser_tran
-     - F
-     - errors 0, 0, 0 of 96; eye 555 mV; Vbc cml_latch 0.297, cml_mux 0.298, clk_buffer 0.290, final_mux 0.300 V; Vce 1.30 V; tail 0.63 V
-     - fail: final_mux Vbc 0.3004 V against 0.3 V
-   * - serialiser_tran
-     - F, -40 C
-     - errors 0, 0, 0 of 96; eye 556 mV; Vbc cml_latch 0.294, cml_mux 0.295, clk_buffer 0.291, final_mux 0.298 V; Vce 1.35 V; tail 0.54 V
-     - pass
-   * - serialiser_tran
-     - F, 125 C
-     - errors 0, 0, 0 of 96; eye 549 mV; Vbc cml_latch 0.298, cml_mux 0.300, clk_buffer 0.290, final_mux 0.299 V; Vce 1.22 V; tail 0.79 V
+     - code 8 at 110.6 ohm, nearest 100 ohm 99.1 ohm, return loss 11.5 dB, 333 fF a side; Vbc 0.265 V, Vce 0.86 V, tail 0.78 V, sg13_lv 1.20 V
      - pass
    * - rail_z
      - A
@@ -1204,88 +1195,44 @@ and the loop blocks ran last and only where the table lists them:
      - pass
    * - bias_op
      - A
-     - unit 93.0 uA, vcas -0.413 V and cmos2cml_vcas -0.625 V from vcc, settles in 336 ns; sg13_lv 1.29 V on, 1.26 V off; Vbc 0.967 V
-     - fail: bias Vbc 0.9673 V against 0.3 V
+     - unit 93.0 uA, FFE unit 97.5 uA, vcas -0.413 V and cmos2cml_vcas -0.624 V from vcc, settles in 382 ns (FFE 401 ns); sg13_lv 1.29 V on, 1.26 V off; Qrc Vbc 0.104 V enabled, 0.982 V in standby; Qfb Vce 0.93 V, 2.46 V after en rises
+     - fail: bias Vbc 0.982 V (XQrc, en low); Qfb Vce 2.46 V after en rises (not judged)
    * - bias_op
      - B
-     - unit 109.1 uA, vcas -0.396 V and cmos2cml_vcas -0.595 V from vcc, settles in 342 ns; sg13_lv 1.15 V on, 1.14 V off; Vbc 0.861 V
-     - fail: bias Vbc 0.8614 V against 0.3 V, bias Vce 1.624 V against 1.6 V
+     - unit 109.0 uA, FFE unit 96.9 uA, vcas -0.396 V and cmos2cml_vcas -0.595 V from vcc, settles in 377 ns (FFE 404 ns); sg13_lv 1.15 V on, 1.14 V off; Qrc Vbc 0.189 V enabled, 0.871 V in standby; Qfb Vce 0.82 V, 2.04 V after en rises
+     - fail: bias Vbc 0.871 V (XQrc, en low); Qfb Vce 2.04 V after en rises (not judged)
    * - bias_op
      - C
-     - unit 100.3 uA, vcas -0.414 V and cmos2cml_vcas -0.625 V from vcc, settles in 370 ns; sg13_lv 1.28 V on, 1.26 V off; Vbc 0.850 V
-     - fail: bias Vbc 0.8503 V against 0.3 V
+     - unit 100.2 uA, FFE unit 98.2 uA, vcas -0.414 V and cmos2cml_vcas -0.625 V from vcc, settles in 413 ns (FFE 363 ns); sg13_lv 1.28 V on, 1.26 V off; Qrc Vbc 0.352 V enabled, 0.864 V in standby; Qfb Vce 1.00 V, 2.16 V after en rises
+     - fail: bias Vbc 0.864 V (XQrc, en low) and 0.352 V enabled; Qfb Vce 2.16 V after en rises (not judged)
    * - bias_op
      - D
-     - unit 112.1 uA, vcas -0.411 V and cmos2cml_vcas -0.623 V from vcc, settles in 327 ns; sg13_lv 1.27 V on, 1.26 V off; Vbc 0.863 V
-     - fail: bias Vbc 0.8634 V against 0.3 V
+     - unit 112.0 uA, FFE unit 98.7 uA, vcas -0.411 V and cmos2cml_vcas -0.622 V from vcc, settles in 356 ns (FFE 307 ns); sg13_lv 1.27 V on, 1.26 V off; Qrc Vbc 0.414 V enabled, 0.875 V in standby; Qfb Vce 1.05 V, 2.13 V after en rises
+     - fail: bias Vbc 0.875 V (XQrc, en low) and 0.414 V enabled; Qfb Vce 2.13 V after en rises (not judged)
    * - bias_op
      - E
-     - unit 109.5 uA, vcas -0.399 V and cmos2cml_vcas -0.599 V from vcc, settles in 309 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.912 V
-     - fail: bias Vbc 0.9119 V against 0.3 V, bias Vce 1.603 V against 1.6 V
+     - unit 109.4 uA, FFE unit 95.7 uA, vcas -0.398 V and cmos2cml_vcas -0.599 V from vcc, settles in 360 ns (FFE 379 ns); sg13_lv 1.22 V on, 1.20 V off; Qrc Vbc 0.070 V enabled, 0.932 V in standby; Qfb Vce 0.82 V, 2.32 V after en rises
+     - fail: bias Vbc 0.932 V (XQrc, en low); Qfb Vce 2.32 V after en rises (not judged)
    * - bias_op
      - E, -40 C
-     - unit 110.2 uA, vcas -0.397 V and cmos2cml_vcas -0.598 V from vcc, settles in 284 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.963 V
-     - fail: bias Vbc 0.9631 V against 0.3 V, bias Vce 1.602 V against 1.6 V
+     - unit 110.2 uA, FFE unit 95.1 uA, vcas -0.397 V and cmos2cml_vcas -0.598 V from vcc, settles in 328 ns (FFE 364 ns); sg13_lv 1.22 V on, 1.20 V off; Qrc Vbc -0.002 V enabled, 0.981 V in standby; Qfb Vce 0.81 V, 2.39 V after en rises
+     - fail: bias Vbc 0.981 V (XQrc, en low); Qfb Vce 2.39 V after en rises (not judged)
    * - bias_op
      - E, 125 C
-     - unit 107.7 uA, vcas -0.401 V and cmos2cml_vcas -0.599 V from vcc, settles in 360 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.835 V
-     - fail: bias Vbc 0.8352 V against 0.3 V, bias Vce 1.67 V against 1.6 V
+     - unit 107.5 uA, FFE unit 96.0 uA, vcas -0.400 V and cmos2cml_vcas -0.598 V from vcc, settles in 418 ns (FFE 446 ns); sg13_lv 1.22 V on, 1.20 V off; Qrc Vbc 0.182 V enabled, 0.850 V in standby; Qfb Vce 0.83 V, 2.14 V after en rises
+     - fail: bias Vbc 0.850 V (XQrc, en low); Qfb Vce 2.14 V after en rises (not judged)
    * - bias_op
      - F
-     - unit 93.9 uA, vcas -0.417 V and cmos2cml_vcas -0.628 V from vcc, settles in 339 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.937 V
-     - fail: bias Vbc 0.9374 V against 0.3 V
+     - unit 93.9 uA, FFE unit 99.5 uA, vcas -0.417 V and cmos2cml_vcas -0.628 V from vcc, settles in 377 ns (FFE 364 ns); sg13_lv 1.22 V on, 1.20 V off; Qrc Vbc 0.166 V enabled, 0.952 V in standby; Qfb Vce 0.92 V, 2.29 V after en rises
+     - fail: bias Vbc 0.952 V (XQrc, en low); Qfb Vce 2.29 V after en rises (not judged)
    * - bias_op
      - F, -40 C
-     - unit 95.0 uA, vcas -0.421 V and cmos2cml_vcas -0.634 V from vcc, settles in 312 ns; sg13_lv 1.22 V on, 1.20 V off; Vbc 0.986 V
-     - fail: bias Vbc 0.9862 V against 0.3 V
+     - unit 95.0 uA, FFE unit 99.8 uA, vcas -0.421 V and cmos2cml_vcas -0.634 V from vcc, settles in 346 ns (FFE 350 ns); sg13_lv 1.22 V on, 1.20 V off; Qrc Vbc 0.086 V enabled, 0.999 V in standby; Qfb Vce 0.91 V, 2.36 V after en rises
+     - fail: bias Vbc 0.999 V (XQrc, en low); Qfb Vce 2.36 V after en rises (not judged)
    * - bias_op
      - F, 125 C
-     - unit 92.0 uA, vcas -0.411 V and cmos2cml_vcas -0.616 V from vcc, settles in 396 ns; sg13_lv 1.21 V on, 1.20 V off; Vbc 0.863 V
-     - fail: bias Vbc 0.8625 V against 0.3 V
-   * - cmos2cml_slow
-     - A
-     - tail 0.508 V, swing 269 mV; sg13_lv 1.243 V, Vce 1.71 V, Vbc 0.309 V
-     - fail: cml_latch Vbc 0.3092 V against 0.3 V, cmos2cml Vce 1.71 V against 1.6 V
-   * - cmos2cml_slow
-     - B
-     - tail 0.537 V, swing 222 mV; sg13_lv 1.111 V, Vce 1.46 V, Vbc 0.258 V
-     - pass
-   * - cmos2cml_slow
-     - C
-     - tail 0.609 V, swing 248 mV; sg13_lv 1.236 V, Vce 1.55 V, Vbc 0.284 V
-     - pass
-   * - cmos2cml_slow
-     - D
-     - tail 0.602 V, swing 224 mV; sg13_lv 1.232 V, Vce 1.54 V, Vbc 0.261 V
-     - pass
-   * - cmos2cml_slow
-     - E
-     - tail 0.473 V, swing 224 mV; sg13_lv 1.185 V, Vce 1.62 V, Vbc 0.260 V
-     - fail: cmos2cml Vce 1.617 V against 1.6 V
-   * - cmos2cml_slow
-     - E, -40 C
-     - tail 0.449 V, swing 223 mV; sg13_lv 1.186 V, Vce 1.68 V, Vbc 0.263 V
-     - fail: cmos2cml Vce 1.676 V against 1.6 V
-   * - cmos2cml_slow
-     - F
-     - tail 0.573 V, swing 269 mV; sg13_lv 1.173 V, Vce 1.59 V, Vbc 0.309 V
-     - fail: cml_latch Vbc 0.3093 V against 0.3 V
-   * - cmos2cml_slow
-     - F, 125 C
-     - tail 0.616 V, swing 270 mV; sg13_lv 1.170 V, Vce 1.49 V, Vbc 0.308 V
-     - fail: cml_latch Vbc 0.3077 V against 0.3 V
-   * - dcc_tran
-     - C
-     - LSB 0.285%, monotonic 1; dcc Vce 0.97 V, Vbc 0.255 V, sg13_lv 1.31 V
-     - fail: bias Vbc 0.5716 V against 0.3 V
-   * - dcc_tran
-     - D
-     - LSB 0.235%, monotonic 1; dcc Vce 0.97 V, Vbc 0.252 V, sg13_lv 1.31 V
-     - fail: bias Vbc 0.6333 V against 0.3 V
-   * - front_tran
-     - C
-     - delay 0.36 to 0.39 ns, bit order errors 0, setup 2.17 ns, hold 1.00 ns; sg13_lv sel4 1.295 V, cmos2cml 1.287 V, phase_buffer 1.282 V
-     - pass
+     - unit 92.0 uA, FFE unit 99.0 uA, vcas -0.410 V and cmos2cml_vcas -0.616 V from vcc, settles in 433 ns (FFE 383 ns); sg13_lv 1.21 V on, 1.20 V off; Qrc Vbc 0.297 V enabled, 0.873 V in standby; Qfb Vce 0.93 V, 2.10 V after en rises
+     - fail: bias Vbc 0.873 V (XQrc, en low); Qfb Vce 2.10 V after en rises (not judged)
    * - zcal
      - A
      - trip code 5, offset 0.12 mV, replica 427 to 704 ohm
@@ -1304,20 +1251,186 @@ and the loop blocks ran last and only where the table lists them:
      - pass
    * - zcal
      - E
-     - trip code 10, offset -0.36 mV, replica 371 to 587 ohm
+     - trip code 10, offset 0.05 mV, replica 371 to 587 ohm
+     - pass
+   * - zcal
+     - E, -40 C
+     - trip code 11, offset 0.01 mV, replica 363 to 583 ohm
+     - pass
+   * - zcal
+     - E, 125 C
+     - trip code 10, offset 0.07 mV, replica 386 to 596 ohm
      - pass
    * - zcal
      - F
      - trip code 5, offset 0.03 mV, replica 419 to 708 ohm
      - pass
-   * - dcd
+   * - zcal
+     - F, -40 C
+     - trip code 6, offset -0.14 mV, replica 410 to 702 ohm
+     - pass
+   * - zcal
+     - F, 125 C
+     - trip code 4, offset -0.00 mV, replica 434 to 720 ohm
+     - pass
+   * - output_op
+     - A
+     - 108 ohm: code 8 at 109.0 ohm, Vbc 0.266 V, Vce 0.98 V; 92 ohm: code 1 at 90.8 ohm, Vbc 0.265 V; tail 0.59 V; vcas 0.412 V below vcc, window 0.355 to 0.445 V
+     - pass on the bench's figures; the device limits read 0.452 V of Vbc from the vcas window sweep, which crossed.py now leaves out
+   * - output_op
+     - B
+     - 108 ohm: code 14 at 111.3 ohm, Vbc 0.251 V, Vce 0.84 V; 92 ohm: code 7 at 91.1 ohm, Vbc 0.244 V; tail 0.65 V; vcas 0.392 V below vcc, window 0.355 to 0.445 V
+     - pass on the bench's figures; the device limits read 0.451 V of Vbc from the vcas window sweep, which crossed.py now leaves out
+   * - output_op
      - C
+     - 108 ohm: code 10 at 108.9 ohm, Vbc 0.265 V, Vce 0.83 V; 92 ohm: code 3 at 90.5 ohm, Vbc 0.264 V; tail 0.87 V; vcas 0.408 V below vcc, window 0.349 to 0.449 V
+     - fail: bias Vbc 0.358 V (XQrc, enabled)
+   * - output_op
+     - D
+     - 108 ohm: code 14 at 111.2 ohm, Vbc 0.261 V, Vce 0.82 V; 92 ohm: code 7 at 90.3 ohm, Vbc 0.260 V; tail 0.90 V; vcas 0.406 V below vcc, window 0.375 to 0.445 V
+     - fail: bias Vbc 0.420 V (XQrc, enabled)
+   * - output_op
+     - E, 125 C
+     - 108 ohm: code 13 at 108.7 ohm, Vbc 0.252 V, Vce 0.86 V; 92 ohm: code 6 at 91.0 ohm, Vbc 0.251 V; tail 0.71 V; vcas 0.394 V below vcc, window 0.335 to 0.455 V
+     - pass
+   * - output_op
+     - F, 125 C
+     - 108 ohm: code 7 at 108.2 ohm, Vbc 0.260 V, Vce 0.82 V; 92 ohm: code 0 at 90.1 ohm, Vbc 0.259 V; tail 0.78 V; vcas 0.405 V below vcc, window 0.355 to 0.445 V
+     - fail: bias Vbc 0.303 V (XQrc, enabled)
+   * - dcc_tran
+     - A
+     - LSB 0.319%, code 0 at 57.31% for a 55% input, monotonic 1; dcc Vbc 0.247 V, Vce 1.20 V, sg13_lv 1.286 V with bounce; Vbc 0.249 V, Vce 1.20 V, tail 0.63 V, sg13_lv 1.29 V
+     - fail on the deck's stale xbuf.loadp and xbuf.loadn lines only (fixed); clk_buffer Vbc 0.234 V
+   * - dcc_tran
+     - B
+     - LSB 0.223%, code 0 at 56.24% for a 55% input, monotonic 1; dcc Vbc 0.248 V, Vce 1.04 V, sg13_lv 1.167 V with bounce; Vbc 0.249 V, Vce 1.04 V, tail 0.57 V, sg13_lv 1.17 V
+     - pass
+   * - dcc_tran
+     - C
+     - LSB 0.286%, code 0 at 56.91% for a 55% input, monotonic 1; dcc Vbc 0.255 V, Vce 1.05 V, sg13_lv 1.286 V with bounce; Vbc 0.358 V, Vce 1.05 V, tail 0.73 V, sg13_lv 1.29 V
+     - fail: bias Vbc 0.359 V (XQrc, enabled)
+   * - dcc_tran
+     - D
+     - LSB 0.235%, code 0 at 56.26% for a 55% input, monotonic 1; dcc Vbc 0.262 V, Vce 1.05 V, sg13_lv 1.287 V with bounce; Vbc 0.419 V, Vce 1.05 V, tail 0.77 V, sg13_lv 1.29 V
+     - fail: bias Vbc 0.420 V (XQrc, enabled)
+   * - dcc_tran
+     - E
+     - LSB 0.213%, code 0 at 56.19% for a 55% input, monotonic 1; dcc Vbc 0.250 V, Vce 1.15 V, sg13_lv 1.227 V with bounce; Vbc 0.254 V, Vce 1.15 V, tail 0.53 V, sg13_lv 1.23 V
+     - pass
+   * - dcc_tran
+     - E, -40 C
+     - LSB 0.212%, code 0 at 56.09% for a 55% input, monotonic 1; dcc Vbc 0.244 V, Vce 1.20 V, sg13_lv 1.227 V with bounce; Vbc 0.262 V, Vce 1.20 V, tail 0.51 V, sg13_lv 1.23 V
+     - pass
+   * - dcc_tran
+     - F
+     - LSB 0.325%, code 0 at 57.34% for a 55% input, monotonic 1; dcc Vbc 0.255 V, Vce 1.13 V, sg13_lv 1.226 V with bounce; Vbc 0.242 V, Vce 1.13 V, tail 0.66 V, sg13_lv 1.23 V
+     - pass
+   * - dcc_tran
+     - F, 125 C
+     - LSB 0.339%, code 0 at 57.56% for a 55% input, monotonic 1; dcc Vbc 0.254 V, Vce 1.04 V, sg13_lv 1.226 V with bounce; Vbc 0.303 V, Vce 1.04 V, tail 0.70 V, sg13_lv 1.23 V
+     - fail: bias Vbc 0.303 V (XQrc, enabled)
+   * - serialiser_tran
+     - A
+     - errors 0, 0, 0 of 96; eye 540 mV; Vbc cml_latch 0.285, cml_mux 0.280, clk_buffer 0.288, final_mux 0.294 V; Vce 1.37 V (predriver); tail 0.59 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - B
+     - errors 0, 0, 0 of 96; eye 430 mV; Vbc cml_latch 0.240, cml_mux 0.237, clk_buffer 0.245, final_mux 0.241 V; Vce 1.15 V (predriver); tail 0.68 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - C
+     - errors 0, 0, 0 of 96; eye 484 mV; Vbc cml_latch 0.269, cml_mux 0.266, clk_buffer 0.267, final_mux 0.268 V; Vce 1.20 V (predriver); tail 0.89 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - D
+     - errors 0, 0, 0 of 96; eye 440 mV; Vbc cml_latch 0.244, cml_mux 0.241, clk_buffer 0.248, final_mux 0.247 V; Vce 1.15 V (predriver); tail 0.93 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - E
+     - errors 0, 0, 0 of 96; eye 428 mV; Vbc cml_latch 0.236, cml_mux 0.234, clk_buffer 0.244, final_mux 0.237 V; Vce 1.25 V (predriver); tail 0.59 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - E, -40 C
+     - errors 0, 0, 0 of 96; eye 433 mV; Vbc cml_latch 0.234, cml_mux 0.232, clk_buffer 0.245, final_mux 0.239 V; Vce 1.29 V (predriver); tail 0.51 V; HBT self-heating on
+     - pass
+   * - serialiser_tran
+     - E, 125 C
+     - errors 0, 0, 2 of 96; eye -91 mV; Vbc cml_latch 0.237, cml_mux 0.237, clk_buffer 0.242, final_mux 0.230 V; Vce 1.18 V (predriver); tail 0.73 V; HBT self-heating off
+     - fail: 2 errors on the post tap, main eye 63 mV, with the bench's fixed 100 uA unit; 0 errors and eyes of 434 to 440 mV with the bias block's 107.5 uA
+   * - serialiser_tran
+     - F
+     - errors 0, 0, 0 of 96; eye 545 mV; Vbc cml_latch 0.289, cml_mux 0.282, clk_buffer 0.289, final_mux 0.299 V; Vce 1.30 V (predriver); tail 0.63 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - F, -40 C
+     - errors 0, 0, 0 of 96; eye 550 mV; Vbc cml_latch 0.288, cml_mux 0.275, clk_buffer 0.290, final_mux 0.297 V; Vce 1.35 V (predriver); tail 0.54 V; HBT self-heating off
+     - pass
+   * - serialiser_tran
+     - F, 125 C
+     - errors 0, 0, 0 of 96; eye 544 mV; Vbc cml_latch 0.295, cml_mux 0.289, clk_buffer 0.289, final_mux 0.299 V; Vce 1.22 V (predriver); tail 0.79 V; HBT self-heating off
+     - pass
+   * - cmos2cml_slow
+     - A
+     - tail 0.508 V, swing 269 mV; Vbc 0.309 V, Vce 1.71 V, tail 0.45 V, sg13_lv 1.24 V
+     - fail: load latch Vbc 0.309 V (fixed unit); cmos2cml Vce 1.71 V from the bench divider, 1.47 V with the divider at the bias block's level
+   * - cmos2cml_slow
+     - B
+     - tail 0.537 V, swing 222 mV; Vbc 0.258 V, Vce 1.46 V, tail 0.50 V, sg13_lv 1.11 V
+     - pass
+   * - cmos2cml_slow
+     - C
+     - tail 0.609 V, swing 248 mV; Vbc 0.284 V, Vce 1.55 V, tail 0.56 V, sg13_lv 1.24 V
+     - pass
+   * - cmos2cml_slow
+     - D
+     - tail 0.602 V, swing 224 mV; Vbc 0.261 V, Vce 1.54 V, tail 0.57 V, sg13_lv 1.23 V
+     - pass
+   * - cmos2cml_slow
+     - E
+     - tail 0.473 V, swing 224 mV; Vbc 0.260 V, Vce 1.62 V, tail 0.41 V, sg13_lv 1.18 V
+     - fail: cmos2cml Vce 1.617 V from the bench divider, 1.39 V with the divider at the bias block's level
+   * - cmos2cml_slow
+     - E, -40 C
+     - tail 0.449 V, swing 223 mV; Vbc 0.263 V, Vce 1.68 V, tail 0.39 V, sg13_lv 1.19 V
+     - fail: cmos2cml Vce 1.676 V from the bench divider, 1.45 V with the divider at the bias block's level
+   * - cmos2cml_slow
+     - F
+     - tail 0.573 V, swing 269 mV; Vbc 0.309 V, Vce 1.59 V, tail 0.53 V, sg13_lv 1.17 V
+     - fail: load latch Vbc 0.309 V (fixed unit)
+   * - cmos2cml_slow
+     - F, 125 C
+     - tail 0.616 V, swing 270 mV; Vbc 0.308 V, Vce 1.49 V, tail 0.57 V, sg13_lv 1.17 V
+     - fail: load latch Vbc 0.308 V (fixed unit)
+   * - front_tran
+     - A
+     - delay 0.38 to 0.42 ns, bit order errors 0, setup 2.13 ns, hold 1.02 ns; sg13_lv sel4 1.326, cmos2cml 1.303, phase_buffer 1.303 V
+     - fail: load latch Vbc 0.312 V (fixed unit); cmos2cml Vce 1.732 V (bench divider); sel4 sg13_lv 1.326 V in an output inverter pMOS
+   * - front_tran
+     - B
      - no figures
-     - fail: the clock deck's operating point failed (see the note)
-   * - dcd
+     - no figures: 'Timestep too small' at 0.435 ns in a cmos2cml HBT, with HBT self-heating on and off
+   * - front_tran
+     - C
+     - delay 0.36 to 0.39 ns, bit order errors 0, setup 2.17 ns, hold 1.00 ns; sg13_lv sel4 1.295, cmos2cml 1.287, phase_buffer 1.282 V
+     - pass
+   * - front_tran
      - D
      - no figures
-     - fail: the clock deck's operating point failed (see the note)
+     - no figures: 'Timestep too small' at 3.635 ns in a cmos2cml HBT (self-heating on)
+   * - front_tran
+     - E
+     - delay 0.43 to 0.49 ns, bit order errors 0, setup 2.09 ns, hold 1.05 ns; sg13_lv sel4 1.262, cmos2cml 1.237, phase_buffer 1.238 V
+     - fail: cmos2cml Vce 1.656 V (bench divider); figures from the run with HBT self-heating off, because the operating point failed with it on
+   * - front_tran
+     - F
+     - no figures
+     - no figures: 'Timestep too small' at 2.035 ns in a cmos2cml HBT (self-heating on)
+
+``dcd`` with the new detector passed at C (gain 4.13 mV per %, clock offset
+-0.41 mV, 78 CPU s). At D its clock run gave no operating point, with the
+new detector and with the one before it (case ``crossed_dcd_d`` in
+``signoff/pending``). The runs took 13,157 CPU s in all, one ngspice at a
+time with two side by side.
 
 Failures at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1356,8 +1469,12 @@ Serialiser lost bits at E, 125 C, and its final mux reached 0.300 V at F
    With the bench unit set to those values the same decks gave 0 errors of 96
    on all three taps with eyes of 401 to 436 mV at E, 125 C, and 0.282 V of
    final mux Vbc at F (hand runs of the crossing decks with the unit changed).
-   The blocks were not changed. Both cases stay open in ``signoff/pending``
-   until the serialiser bench takes its unit from the bias block.
+   The blocks were not changed. In the rerun after this stage's changes the
+   final mux reached 0.2994 V at F, so that case no longer fails, while E at
+   125 C still gave 0, 0 and 2 errors on the main, pre and post taps (0
+   errors and 434 to 440 mV with the bias block's 107.5 uA). That case stays
+   open in ``signoff/pending`` until the serialiser bench takes its unit from
+   the bias block.
 
    The same fixed unit drives the load latch of ``cmos2cml_slow``, whose hold
    pair reached 0.305 to 0.309 V of Vbc at slow_hot, slow_cold, A, F and F at
@@ -1390,6 +1507,55 @@ Bias, cmos2cml and dcc at the crossings
    0.285% per code, 0.255 V of Vbc at most), with its sg13_lv devices at
    1.306 and 1.312 V, close to the 1.32 V limit. The rows of those runs fail
    on the bias block's replica cascode, as above.
+
+Bias replica cascode and follower saturated in standby (open)
+   With en low, ``XMoffv`` holds vcas up while ``XMoffcr`` pulls ``ncr``,
+   the replica cascode's collector, towards vss. ``XQrc`` and the follower
+   ``XQfb`` then both saturate with 0.85 to 1.00 V on both junctions at every
+   locked corner and crossing, which costs 0.13 to 0.21 mA of vcc in standby
+   and drags vcas, the output cascode's base, 0.41 to 0.65 V below vcc
+   (``bias_op``). The standby bench judges only Vce and sg13_lv voltages, so
+   no row saw it. Holding ``ncr`` at vcc and switching ``XQfb``'s base away
+   from it took both junctions to 0.00 V at typ, slow_cold, fast_cold and E
+   at -40 C, with the enabled FFE unit unchanged within 0.01 uA, but the
+   bench stopped at the enable edge at D. A pull-up on ``ncr`` alone moved
+   the forward bias to ``XQfb``, and a switch in ``XQfb``'s emitter cost the
+   FFE unit a quarter of its current at slow_cold. The case is open.
+
+Bias follower over its Vce limit after enable (open)
+   ``XMsfc`` switches the follower's collector supply on within 20 ns of en
+   rising, while the absolute unit's amplifier and the replica loop settle
+   over 150 to 300 ns, so ``XQfb`` holds 2.12 to 2.35 V of Vce at the locked
+   corners and 2.04 to 2.46 V at the crossings for about 130 ns
+   (``qfb_vce_start_max_v`` of ``bias_op``). The lane's ``hbt_vce_max_v``
+   covers only the compared bits, so no row judges the start-up. The
+   follower's supply must rise with the loop, for example through a slow gate
+   on ``XMsfc``. The case is open.
+
+Replica cascode Vbc at the hot crossings with vcc high (open)
+   ``ncr`` sits one Vbe and 0.2 V above ``ffe_bias`` and so follows vss,
+   while vcas follows vcc. From slow_cold to C and D it moves about 0.55 V
+   against vcc, more than the 0.35 V between ``XQrc``'s Vbc limit and the
+   replica mirror's headroom, and ``XQrc`` reaches 0.352 V at C and 0.414 V
+   at D while enabled. ``dcc_tran`` and ``output_op`` hold the bias block and
+   fail on it there and at F at 125 C (0.303 V). The drop in ``XQfb``'s
+   emitter would have to grow with vcc and temperature.
+
+Crossed-corner script read sweeps and idle sinks as stress
+   ``output_op`` sweeps the cascode line past 0.3 V of Vbc on purpose to find
+   its window, and the script read that sweep as 0.44 to 0.45 V in the
+   output stage. It also judged the headroom of a bias sink whose gate was
+   off, and in batch mode it ran a deck without its own ``.control`` block
+   twice, so ``front_tran`` and ``cmos2cml_slow`` cost twice their CPU and
+   the second run's failed operating point failed complete runs. The script
+   now leaves sweeps out of the device limits, skips a sink while its gate is
+   below 0.3 V and ends its own control block with ``quit``.
+   ``dcc_tran.sp`` still named the buffer's load nodes inside the
+   subcircuit after they became ports, and ``cmos2cml_slow.sp`` set its
+   cascode line at 0.67 vcc where the bias block gives 0.60 to 0.63 V below
+   vcc, which alone gave the cmos2cml cascode 1.62 to 1.71 V of Vce at A and
+   E. Both decks follow the blocks now. ``front_tran.sp`` keeps the old line,
+   so its runs stay comparable with each other.
 
 dcd characterisation did not start hot with both supplies high
    The clock deck of ``characterise_dcd`` (``saptx.loops``) failed its
