@@ -430,6 +430,55 @@ answers name the runs behind them.
        the model bench takes its pulses afresh on every run.
      - ``tests/test_channel.py`` (loss, no DC path, ngspice AC and pulse).
 
+Cases from the crossed-corner rerun
+-----------------------------------
+
+The design benches were run again at the crossings after the changes of the
+corner closure (``benches/crossed.py``, schematic; results in
+``doc/design_notes.rst``, section "Crossed corners").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With en low the bias block's replica cascode and its follower saturate
+       with 0.85 to 1.00 V on both junctions at every corner, draw 0.13 to
+       0.21 mA from vcc and pull vcas 0.41 to 0.65 V below vcc.
+     - medium
+     - Open. Holding ``ncr`` at vcc and switching the follower's base away
+       from it removed the forward bias at four of the five corners tried,
+       and the bench stopped at the enable edge at D.
+     - ``bias_op`` with en low at every crossing. No CI row judges Vbc in
+       standby; listed in ``signoff/pending``.
+   * - X2
+     - The same follower holds 2.04 to 2.46 V of Vce for about 130 ns after
+       en rises, at every corner and crossing, against 1.6 V.
+     - high
+     - Open. Its collector supply switches on before the replica loop has
+       settled; it must rise with the loop.
+     - ``bias_op`` (``qfb_vce_start_max_v``). No CI row judges the start-up;
+       listed in ``signoff/pending``.
+   * - X3
+     - The replica cascode reaches 0.352 V of Vbc at C and 0.414 V at D while
+       enabled, because its collector follows vss while its base follows vcc.
+     - medium
+     - Open.
+     - ``bias_op``, ``dcc_tran`` and ``output_op`` at C, D and F at 125 C;
+       listed in ``signoff/pending``.
+   * - X4
+     - The serialiser bench's fixed 100 uA unit leaves 2 errors of 96 on the
+       post tap at E, 125 C.
+     - low
+     - None in the blocks: with the bias block's 107.5 uA the deck gives 0
+       errors. The bench must take its unit from the bias block.
+     - ``serialiser_tran`` at E, 125 C; listed in ``signoff/pending``.
+
 Findings of the review of the first lane
 ----------------------------------------
 
