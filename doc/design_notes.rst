@@ -70,13 +70,32 @@ Attempts at the device stress rows
    1. clamps, sel4 loads, dcc cascodes           1.327 V, a dcc code buffer pMOS              0.418 V, bias replica cascode (fast_cold)
    2. replica drop, channel, code buffers        1.3213 V, a sel4 mux nMOS source to gate     0.586 V, start-up sense HBT (slow_hot)
    3. start-up sense mirrored onto kick          1.3213 V, the same device                    0.318 V, clock buffer input (fast_cold)
+   4. sel4 pair gates, 1.25 GHz buffer swing     1.3086 V, met                                0.308 V, final mux (fast_cold)
    ============================================  ===========================================  ===========================================
 
-   The sel4 figure is the rail itself (1.26 V) with 50 mV of bounce and a
-   few millivolts of coupling, so it moves with rail_bounce. The clock
-   buffer's input pair takes the CML clock at vcc on its base while its
-   collector swings 0.25 V below vcc, so its Vbc is the buffer's own swing
-   plus the clock's overshoot.
+   The sel4 figure of attempts 2 and 3 was not rail bounce. It came once, at
+   the first ph90 rise after the clocks start, in all eight sel4 at once.
+   The lane parks the four phases low, so ph270 does not fall at that edge as
+   it does in steady operation, and the second-level mux gates kicked a high
+   mux node 78 mV over vdd with the rail near 1.24 V. Those gates are now
+   0.3 um wide (from 1 um), which took a hand deck of the eight sel4 started
+   as in the lane from 1.345 to 1.306 V at fast_cold, with 0 to 12 ps more
+   delay at the mux node. ``front_tran`` then gave no bit-order error at
+   fast_cold and slow_cold, and a front delay of 0.494 to 0.597 ns at
+   slow_cold against its 0.6 ns bound.
+
+   The 1.25 GHz buffer's input pair takes the CML clock, whose high level
+   follows the board's vcc, while its collector swings below the chip's vcc,
+   which at fast_cold stood up to 38 mV under the board's. Its Vbc was the
+   buffer's swing (0.29 V peak at fast_cold) plus that droop. Parallel loads
+   of 1.18 kohm lower that buffer's swing by 20% with its base level, tail
+   and Vce unchanged, and the pair fell to 0.265 V. The final mux's switching
+   pair (0.308 V over the compared bits) had stood behind it at fast_cold and
+   now sets the row. Outside the compared bits the output cascode and a
+   predriver reach 0.310 and 0.321 V at the clock start, which no row
+   judges. Attempt 4 is the lane
+   at fast_cold (``signoff sim``, 3284 CPU s, schematic): 0 errors of 127,
+   193.7 mV, 0.818 UI, Vce 1.457 V, bounce 50.2 mV.
 
 Rail bounced by 100 mV with 400 pF of decoupling
    The first typical lane run showed the on-chip 1.2 V rail moving between
