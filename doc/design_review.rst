@@ -192,8 +192,9 @@ no simulation.
        at 92 and 108 ohm (``benches/output_op.sp``).
      - The lane's ``hbt_vbc_max_v`` and ``ffe_current_ma`` at every corner
        (project rows ``hbt_vbc`` and ``ffe_current``). ``hbt_vbc`` is missed
-       in the bias block's own replica cascode and is listed in
-       ``signoff/pending``.
+       at fast_cold in the main final mux (0.308 V) and is listed in
+       ``signoff/pending``; the replica cascode passes at the locked corners
+       and misses at the crossings C and D (X3).
    * - C2
      - At slow_cold the FFE tail keeps 0.34 V, each segment gives 0.93 mA and
        the unit spread takes the bank to 13.1 to 14.9 mA, 0.65 to 0.74 Vppd.
@@ -523,18 +524,18 @@ block benches for the cases below.
      - No operating point, and each bench flip-flop is the kit flop's own two
        output inverters driven at the clock-to-Q of a kit flop characterised
        at the run's corner (128 devices for 32 flops).
-     - The README's CPU time per corner. The lane costs 1555 to 3673 CPU s
-       a corner with trtol relaxed to 3 after the first word of data, and
-       3150 s at typ, which keeps trtol=1, so the CPU plan is not met (review
-       N4).
+     - The README's CPU time per corner. In the last clean-clone run the
+       lane cost 1361 to 2903 CPU s a corner, with trtol relaxed to 3 after
+       the first word of data (2 at typ), so the CPU plan is not met (review
+       N4), while the whole run fits a 2-core machine in about 98 minutes.
    * - R4
      - The FFE current followed 1/rppd (13.1 to 18.6 mA), and the output
        cascode's Vbc reached 0.33 to 0.37 V where it was high.
      - high
      - The absolute ``ffe_bias`` line from ``rext``, as in C1 and C2.
      - Project rows ``ffe_current`` and ``hbt_vbc`` on the lane at every
-       corner: 15.32 to 16.58 mA. The largest Vbc is now 0.318 V at fast_cold
-       in the 1.25 GHz clock buffer's input pair, listed in
+       corner: 15.32 to 16.58 mA. The largest Vbc is now 0.308 V at fast_cold
+       in the main final mux's switching pair, listed in
        ``signoff/pending``.
    * - R5
      - Wire loads were counted twice between parent and child, so the lane

@@ -226,7 +226,7 @@ are unknown while reset is held and eight cycles after its release.
 =======  ===============  =====================================  ========
 Bench    Figure           Result                                 CPU time
 =======  ===============  =====================================  ========
-logic    failures         0 of 62 checks                         57 s
+logic    failures         0 of 62 checks                         45 s
 reset    unknown_outputs  0 of 105 bits, in reset and after it   3 s
 =======  ===============  =====================================  ========
 
@@ -236,5 +236,3 @@ Icarus 13 and cocotb 2.1, around the loop models of ``saptx.loops``. With the pl
 code in place of the mean, the logic bench reports six failures, all of them
 duty cases with a detector offset. Yosys (``read_slang``, then ``synth``) maps
 the flattened logic to 1700 generic cells, of which 286 are flip-flops.
-The logic bench's figure and these counts come from runs of the bench and of
-Yosys on this tree (``signoff sim``, typ), made before the clean-clone run.

@@ -38,36 +38,31 @@ been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The lane's slow_hot, slow_cold and fast_cold columns and the model,
-termination, dcd, standby, logic and reset figures come from the clean-clone
-run of `.ci/run` on the tree of this stage before its last lane setting. In
-that run the typical lane stopped 0.9 ns after its tolerance was relaxed, so
-the typical lane now keeps trtol=1 throughout. Its column comes from the last
-clean-clone run of `.ci/run`, which gave the same figures as the first for
-every other lane corner and bench it shares (verdict SIGNOFF OPEN). The AC
-rows come from the same runs; their blocks did not change in this stage. A
-dash means not measured.
+Every figure in the table comes from the clean-clone run of `.ci/run` on the
+tree of this stage (verdict SIGNOFF OPEN, exit 0). The AC rows come from the
+same run; their blocks did not change in this stage. A dash means not
+measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 182 mV | 148 mV | 167 mV | 193 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.80 UI | 0.82 UI | 0.83 UI |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 181 mV | 146 mV | 165 mV | 194 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.80 UI | 0.82 UI | 0.82 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.9 mV | 45.1 mV | 44.9 mV | 50.2 mV |
-| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.38 V | 1.26 V | 1.49 V | 1.46 V |
-| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.26 V | 1.19 V | 1.22 V | 1.321 V (miss) |
-| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.289 V | 0.268 V | 0.282 V | 0.318 V (miss) |
+| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.37 V | 1.26 V | 1.42 V | 1.46 V |
+| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.25 V | 1.19 V | 1.21 V | 1.309 V |
+| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.282 V | 0.265 V | 0.273 V | 0.308 V (miss) |
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.14 mA | 15.81 mA | 15.32 mA | 16.58 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 1.0% | 7.0% | 4.5% | 0.9% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.75 pJ/bit | 16.73 pJ/bit | 16.75 pJ/bit | 23.58 pJ/bit |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.7% | 8.7% | 5.6% | 1.3% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.76 pJ/bit | 16.74 pJ/bit | 16.75 pJ/bit | 23.59 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 419 mV | 381 mV | 409 mV | 443 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -770 | -498 | -631 | -874 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.1 ohm |
 | The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.9 ohm | | | |
 | Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.31 dB | 12.08 dB |
-| Duty error after correction, 45% and 55% in (`dcd.dcd_corrected_pct`, model with the detector on transistors) | at most 1.5% | 0.20% | 0.29% | 0.10% | 0.11% |
-| The same over 8 mismatch samples at typ | at most 1.5% | 0.46 to 2.04% (miss) | | | |
-| Logic bench failures (`logic.failures`) | 0 | 0 of 48 checks | | | |
+| Duty error after correction, 45% and 55% in (`dcd.dcd_corrected_pct`, model with the detector on transistors) | at most 1.5% | 0.15% | 0.13% | 0.12% | 0.13% |
+| The same over 8 mismatch samples at typ | at most 1.5% | 0.16 to 1.00% | | | |
+| Logic bench failures (`logic.failures`) | 0 | 0 of 62 checks | | | |
 | Unknown outputs after reset (`reset.unknown_outputs`) | 0 | 0 of 105 bits | | | |
 | Predriver gain peaking (`predriver_ac.peaking_db`) | at most 0.5 dB | 0.036 dB | 0.021 dB | 0.037 dB | 0.056 dB |
 | Predriver group-delay rise (`predriver_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
@@ -79,12 +74,14 @@ dash means not measured.
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
 
-The lane carries PRBS7 with no errors at every corner. Two stress rows are
-missed at fast_cold by small amounts: a sel4 mux device sees 1.3213 V with
-50 mV of rail bounce on the 1.26 V supply, and the 1.25 GHz clock buffer's
-input pair reaches 0.318 V of Vbc. The duty loop's mismatch row is missed by
-one sample of 8 (2.04%), because the detector's limiter and divider sit ahead
-of its chopper (review N2). All three stand in `signoff/pending`.
+The lane carries PRBS7 with no errors at every corner. One project row is
+missed at fast_cold: the main final mux's switching pair reaches 0.308 V of
+Vbc, after the 1.25 GHz clock buffer's input pair, which stood at 0.318 V
+before, was brought to 0.265 V. It stands in `signoff/pending` with four
+recorded attempts. The crossed corners found open cases in the bias block
+(a saturated replica cascode in standby and its follower over 1.6 V of Vce
+for about 130 ns after enable), which no CI row judges; they are listed in
+`signoff/pending` and in the review table.
 
 The PRBS rows compare exactly one PRBS7 period (127 bits) after the pipeline
 has filled. A run of 127 bits proves no low error rate, and ngspice's devices
@@ -144,28 +141,29 @@ delay and loss; `python3 -m saptx.channel lane/` rewrites them.
 
 ## Benches and CPU time
 
-CPU seconds of each bench run of this stage, from the clean-clone runs of
+CPU seconds of each bench run of this stage, from the clean-clone run of
 `.ci/run` (the benches' own `cpu_s` where printed). Every ngspice run is
 single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 3150 (typ, trtol=1 throughout), 1555 (slow_hot), 2843 (slow_cold), 3673 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
-| model | 4 corners | 200 to 360 | 114.4 ns of pulses for each channel |
-| termination | 4 corners and 8 samples | 29 to 58 | 7.2 ns |
-| dcd | 4 corners and 8 samples | 27 to 123 (a repeated operating point at fast_cold and one sample) | 26 ns |
+| lane | 4 corners | 2356 (typ), 1361 (slow_hot), 2315 (slow_cold), 2903 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| model | 4 corners | 193 to 258 | 114.4 ns of pulses for each channel |
+| termination | 4 corners and 8 samples | 29 to 55 | 7.2 ns |
+| dcd | 4 corners and 8 samples | 31 to 44 | 26 ns in each chopper phase |
 | standby | 4 corners | 60 to 370 | 0.3 to 1.2 us |
 | cmos2cml_hot | 2 | 12 to 16 | a few ns |
 | predriver_ac, final_mux_ac | 8 each, with the rows at 125 C | 1 to 2 | AC, 10 MHz to 100 GHz |
-| logic, reset | 1 each | about 50, and 3 | RTL in Icarus |
-| faults | predriver_ac, dcd and logic at their corners | 95 in all | |
+| logic, reset | 1 each | 45, and about 3 | RTL in Icarus |
+| faults | predriver_ac, dcd and logic at their corners | 91 in all | |
 
-The last clean-clone run of `.ci/run`, with the typical lane at trtol=1
-throughout, took 13,510 CPU s and 61 minutes on eight cores (its typical lane
-3150 s). A 2-core machine would need about 113 minutes for the whole run,
-inside CI's 120-minute limit by a few minutes only. The architecture's 400 CPU
-s a lane corner is missed by a factor of four to eight. Device load takes two
-thirds of a lane's transient. The case stands in `signoff/pending`.
+The clean-clone run of `.ci/run` took 11,560 CPU s (user and system) and 53
+minutes on eight cores, of which the four lanes took 8,935 s. A 2-core
+machine would need about 98 minutes, inside CI's 120-minute limit. The
+architecture's 400 CPU s a lane corner and the aim of 900 s are missed by a
+factor of 1.5 to 7. Every Newton iteration costs 36 to 38 ms at every corner,
+two thirds of it in device load, and fast_cold takes 2.6 times the steps of
+slow_hot because its 5 GHz edges ring. The case stands in `signoff/pending`.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own and the HBTs' self-heating on throughout. The
@@ -175,7 +173,7 @@ corner. It then launches 7 words (22.4 ns) of PRBS7 and measures the last 127
 bits. The settings that made this run reach the data at typ, slow_hot and
 fast_cold (a ramp with a corner every 0.5 ns, tanh-shaped clocks, a step that
 closes in on the clock start, trtol=1 through the first word of data and 3
-after it, except at typ where it stays 1) and the attempts behind them are in
+after it, or 2 at typ) and the attempts behind them are in
 [doc/design_notes.rst](doc/design_notes.rst). Before the transient the bench
 runs the loops for its codes and characterises one kit flip-flop at the
 corner; after it, it measures the tap pulses at the same corner for
