@@ -374,7 +374,12 @@ answers name the runs behind them.
        code 15, and no code passes 0.275 V at fast_cold (hand runs of the
        output stage's operating point over every code, schematic). Code 9
        keeps 0.045 V for switching, against the 0.03 V that the slow_cold
-       output transient adds. typ and slow_cold were not swept.
+       output transient adds. typ and slow_cold were not swept. The clamp
+       costs range at the fast corners: at fast_cold code 9 gives 91.9 ohm,
+       just under the 92 ohm bound, where calibration finds code 12. An
+       override stands in only after a failed calibration, and a limit that
+       follows the corner would need the logic to know it, so this trade
+       is left open.
      - The logic bench: every override code from 15 down to 0 written and
        read back, with the flag.
    * - M3

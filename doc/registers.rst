@@ -79,7 +79,9 @@ Bits not listed read as 0. The fields behave as follows:
   A write of a code from 0 to 9 stores it as written and clears the flag. At
   slow_hot code 12 and above put the output cascode's base-collector junction
   past 0.3 V with the whole bank on one pad, and code 9 keeps 0.045 V in hand
-  for switching (``TRIM_OVERRIDE_MAX`` of ``saptx_registers``).
+  for switching (``TRIM_OVERRIDE_MAX`` of ``saptx_registers``). At fast_cold
+  code 9 gives about 92 ohm, against the code 12 that calibration finds there,
+  so an override at a fast corner leaves Zout at the low end of its range.
 * A post count above 6 is stored as 6. The main tap takes the segments that pre
   and post leave, so exactly 16 segments are enabled once the lane is ready
   (or, with the trim override, whenever enable is set), and none before.
