@@ -339,6 +339,43 @@ Self-heating shows as group delay at 100 MHz
    ``delay_peaking_ps``. Taken from 1 GHz instead, the delay still only falls
    at every corner (predriver_ac, all four corners).
 
+Spiral inductance from the drawn conductor
+   ``saptx.spiral`` now also draws each spiral as straight segments (turns,
+   10 um feeds, a TopMetal1 underpass and a column of four TopVia2 cuts) and
+   sums their partial inductances (Greenhouse's method: every bar's self term
+   and every parallel pair's mutual term, signed by current direction). The
+   sum is tested against Ruehli's exact bar, Grover's parallel filaments in
+   both current directions, Grover's square loop and a Neumann integral of two
+   turns. It gives 0.170 nH for spiral_pd and 0.223 nH for spiral_fm against
+   0.197 and 0.257 nH from the modified Wheeler expression, 14% less. The
+   closed form is a fit with no width term beyond the fill ratio and counts
+   the two turns as fully coupled, while at 37 to 43 um they couple with
+   k = 0.47. The two methods agree within 8% from 100 um up and cross near
+   150 um. The spirals in this tree are still sized with the closed form,
+   because the sum belongs with their drawn geometry. ``make spirals``
+   prints both values.
+
+Peaked predriver candidate
+   A predriver with its dominant pole on the peaked collector (one-emitter
+   pair on 0.8 mA into 250 to 279 ohm, the level shift bypassed by a 0.94 pF
+   MIM capacitor, three-emitter followers on 1.4 mA) was drawn by a klayout.db
+   script, with the spirals as the kit's ``inductor2`` device, and passed the
+   kit's DRC and LVS in signoff. On its extracted layout predriver_ac gave
+   16.8 GHz at typ and 11.3 GHz at slow_hot with a 1.27 nH spiral, against
+   10.3 and 8.2 GHz with the spirals shorted, and at most 0.009 dB of peaking.
+   In the lane it failed in three ways. The collector's step response
+   overshot by 15 to 22%, which took the output cascode's Vbc to 0.318 V at
+   typ and 0.307 V at slow_cold. The slow_hot power-up stopped with 'Timestep
+   too small' 457 to 471 ns in, in the dcd_detector's HBTs, then in the
+   output cascode once their self-heating was turned off. A smaller step, a
+   larger gmin and a 1 Tohm or 1 Gohm node shunt did not carry it through,
+   except the 1 Tohm shunt once with the schematic of the same predriver. The
+   earlier predriver runs through. Each lane corner took about 1.9 times the CPU (4079 s of
+   transient at typ, 4411 s at slow_cold, 4700 s at fast_cold). The spiral
+   at 0.6 of its flat value cut the collector overshoot to 2 to 6% in a
+   transient testbench, and still stopped at slow_hot. The lane keeps the
+   earlier predriver until the power-up stop and the CPU cost are understood.
+
 Output stage
 ------------
 
