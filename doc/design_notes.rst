@@ -363,18 +363,27 @@ Peaked predriver candidate
    kit's DRC and LVS in signoff. On its extracted layout predriver_ac gave
    16.8 GHz at typ and 11.3 GHz at slow_hot with a 1.27 nH spiral, against
    10.3 and 8.2 GHz with the spirals shorted, and at most 0.009 dB of peaking.
-   In the lane it failed in three ways. The collector's step response
-   overshot by 15 to 22%, which took the output cascode's Vbc to 0.318 V at
-   typ and 0.307 V at slow_cold. The slow_hot power-up stopped with 'Timestep
-   too small' 457 to 471 ns in, in the dcd_detector's HBTs, then in the
-   output cascode once their self-heating was turned off. A smaller step, a
-   larger gmin and a 1 Tohm or 1 Gohm node shunt did not carry it through,
-   except the 1 Tohm shunt once with the schematic of the same predriver. The
-   earlier predriver runs through. Each lane corner took about 1.9 times the CPU (4079 s of
-   transient at typ, 4411 s at slow_cold, 4700 s at fast_cold). The spiral
-   at 0.6 of its flat value cut the collector overshoot to 2 to 6% in a
-   transient testbench, and still stopped at slow_hot. The lane keeps the
-   earlier predriver until the power-up stop and the CPU cost are understood.
+   In the lane it failed twice. The collector's step response overshot by
+   15 to 22%, which took the output cascode's Vbc to 0.318 V at typ, 0.307 V
+   at slow_cold and 0.372 V at fast_cold. The spiral at 0.6 of its flat
+   value cut that overshoot to 2 to 6% in a transient testbench, and no lane
+   has run on it. The slow_hot power-up also stopped with 'Timestep too
+   small' 457 to 471 ns in, which a smaller step, a larger gmin and node
+   shunts did not cure. The stop is not the predriver's own. Four latches of
+   the final stage (e1, e3, o1 and o3) hold with the clocks parked, start
+   exactly balanced, and regenerate from a roundoff-sized imbalance once the
+   bias line passes about 0.85 V. With the earlier predriver they flip in the
+   same window when given the same 10 nA nudge, and unnudged their imbalance
+   happened not to grow. A weak sink on one output of each latch
+   (sg13_hv_nmos w=0.3u l=10u on the bias line, 0.08 to 0.21 uA) gives them
+   a defined start and carried the extracted predriver through the slow_hot
+   power-up (hand runs to 700 ns, not a lane). Run side by side at typ to
+   906.4 ns, the new predriver costs 1.21 times the transient CPU of the
+   earlier one as schematic and 1.23 times as extracted, where each
+   multi-finger sink becomes single-finger devices. The 4079 to 4700 s of
+   lane transient first measured ran on a loaded machine, on which the same
+   deck took 33 to 46 ms per iteration. The lane keeps the earlier predriver
+   until the latch fix and the 0.6 shrink have run at every corner.
 
 Output stage
 ------------
