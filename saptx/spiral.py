@@ -140,8 +140,8 @@ class Spiral:
         return 4 * self.turns * self.mean_diameter
 
     def inductance(self):
-        """Modified Wheeler formula (Mohan et al., square spiral), which sizes the spirals."""
-        return self.wheeler_inductance()
+        """Partial-inductance sum over the drawn conductor, which sizes the spirals."""
+        return self.drawn_inductance()
 
     def wheeler_inductance(self):
         """Modified Wheeler formula (Mohan et al., square spiral)."""
@@ -607,8 +607,8 @@ def build(output, blocks=Path("blocks")):
     for path in paths:
         design = read_design(path)
         model = pi_model(design.name, design.spiral)
-        print(f"{design.name}: L {design.spiral.inductance() * 1e9:.3f} nH Wheeler, "
-              f"{design.spiral.drawn_inductance() * 1e9:.3f} nH drawn "
+        print(f"{design.name}: L {design.spiral.inductance() * 1e9:.3f} nH drawn, "
+              f"{design.spiral.wheeler_inductance() * 1e9:.3f} nH Wheeler "
               f"(flat {design.flat_inductance * 1e9:.3f} nH x {design.shrink}), "
               f"R {model.series_r:.2f} ohm dc, {design.spiral.resistance(5e9):.2f} ohm at 5 GHz, "
               f"C {model.shunt_c * 1e15:.1f} fF")
