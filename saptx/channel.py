@@ -3,12 +3,13 @@
 import argparse
 import functools
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import least_squares
 
 LIGHT_SPEED = 299_792_458.0
 
@@ -30,9 +31,16 @@ CONNECTOR_LENGTH_MAX = 0.03
 TARGET_FREQUENCY = 5e9
 FIT_TOLERANCE_DB = 0.25
 FIT_BAND = (10e6, 10e9)
-SECTION_DELAY = 10e-12
-SECTIONS_MAX = 12
-MATCH_WEIGHT = 5.0
+
+# Corners above the band give the loss its slope near 10 GHz.
+CORNER_BAND = (10e6, 40e9)
+CELLS_MIN = 2
+CELLS_MAX = 8
+
+# differential impedance at either end, other end in 100 ohm, held from IMPEDANCE_BAND[0] to 5 GHz
+IMPEDANCE_TOLERANCE = 0.1
+IMPEDANCE_BAND = (1e6, TARGET_FREQUENCY)
+IMPEDANCE_WEIGHT = 5.0
 
 CHANNELS = {"long": (0.25, 14.0), "short": (0.08, 5.0)}
 PAD_CAPACITANCE = 200e-15
@@ -41,29 +49,31 @@ UI = 100e-12
 
 @dataclass(frozen=True)
 class Section:
-    """One ladder section of one conductor: series branch, then shunt branch."""
+    """One cell of one conductor: a dielectric half, the conductor, the other half, then its line.
+
+    r_dielectric and c_dielectric are one half's branch, and both halves are alike. A cell
+    with no delay is joined straight to the next.
+    """
     r_dc: float
     r_skin: float
     l_skin: float
-    l: float
-    c: float
-    g: float
     r_dielectric: float
     c_dielectric: float
+    delay: float
 
     def series(self, omega):
-        jw = 1j * omega
-        impedance = self.r_dc + jw * self.l
+        jw = 1j * np.asarray(omega, dtype=float)
+        impedance = self.r_dc + 0 * jw
         if self.r_skin > 0:
             impedance = impedance + jw * self.l_skin * self.r_skin / (self.r_skin + jw * self.l_skin)
         return impedance
 
     def shunt(self, omega):
-        jw = 1j * omega
-        admittance = self.g + jw * self.c
-        if self.c_dielectric > 0:
-            admittance = admittance + jw * self.c_dielectric / (1 + jw * self.r_dielectric * self.c_dielectric)
-        return admittance
+        """Admittance of one dielectric half. The board's dielectric conducts no DC."""
+        jw = 1j * np.asarray(omega, dtype=float)
+        if self.c_dielectric <= 0:
+            return 0 * jw
+        return jw * self.c_dielectric / (1 + jw * self.r_dielectric * self.c_dielectric)
 
 
 @dataclass(frozen=True)
@@ -74,12 +84,6 @@ class Channel:
     connector_length: float
     sections: tuple
     delay: float
-
-    @property
-    def line_delay(self):
-        """Delay left to the ideal line behind the ladder."""
-        ladder = sum(math.sqrt(section.l * section.c) for section in self.sections)
-        return rounded(self.delay - ladder)
 
 
 def line_constants(frequency):
@@ -102,113 +106,105 @@ def trace_loss_db(frequency, length):
     return 20 / math.log(10) * gamma.real * length
 
 
-def corners(count):
-    """Log-spaced branch corners across the fit band, one a section.
-
-    The highest corners go to the middle sections. Their large series resistance would
-    otherwise sit at an end of the ladder and reflect the far pad's echo back along the
-    lossless line.
-    """
-    ascending = np.geomspace(FIT_BAND[0], FIT_BAND[1], count)
-    from_middle = sorted(range(count), key=lambda index: (abs(index - (count - 1) / 2), index))
-    placed = np.empty(count)
-    placed[from_middle] = ascending[::-1]
-    return placed
-
-
-def fit_steps(frequency, target, count):
-    """Non-negative constant plus first-order steps that best match a rising curve."""
-    x = frequency[:, None] / corners(count)[None, :]
-    basis = np.hstack([np.ones((len(frequency), 1)), x**2 / (1 + x**2)])
-    scale = target.max()
-    weight = scale / np.maximum(target, scale * 1e-3)
-    values, _ = nnls(basis * weight[:, None], target / scale * weight, maxiter=50 * basis.shape[1])
-    return scale * values
-
-
 def rounded(value, digits=6):
     """Round to the digits that the netlist carries, and drop negligible values."""
     return 0.0 if abs(value) < 1e-30 else float(f"{value:.{digits - 1}e}")
 
 
-def build_sections(r_values, g_values, ladder_delay, final=False):
-    """Ladder sections from the series-resistance and shunt-conductance steps.
+def build_sections(r_dc, r_skin, corner, delay, final=False):
+    """Cells from the DC resistance, each cell's skin step and corner, and the line delay.
 
-    The final ladder drops branches below 1e-4 of the largest and rounds every value to
-    what the netlist carries, so that S21 here and in ngspice come from the same values.
+    Each dielectric half is the dual of half the skin branch (Rdiel Rskin = 2 Z0^2 and
+    Cdiel = Lskin / 2 Z0^2), so a cell's image impedance stays near Z0 at every frequency
+    and its loss is shared equally by the conductor and the dielectric. The final cells
+    drop skin steps below 1e-4 of the largest and round every value to what the netlist
+    carries, so that S21 here and in ngspice come from the same values.
     """
-    count = len(r_values) - 1
-    omega = 2 * np.pi * corners(count)
-    r_floor = max(r_values) * 1e-4 if final else 0.0
-    g_floor = max(g_values) * 1e-4 if final else 0.0
+    count = len(r_skin)
+    floor = max(r_skin) * 1e-4 if final else 0.0
+    shares = line_shares(count)
     keep = rounded if final else float
-
-    def step(value, floor):
-        return value if value > floor else 0.0
-
     sections = []
     for index in range(count):
-        r_skin = step(r_values[1 + index], r_floor)
-        g_step = step(g_values[1 + index], g_floor)
+        skin = float(r_skin[index]) if r_skin[index] > floor else 0.0
+        inductance = skin / (2 * np.pi * corner[index])
         sections.append(Section(
-            r_dc=keep(r_values[0] / count), r_skin=keep(r_skin), l_skin=keep(r_skin / omega[index]),
-            l=keep(Z_SIDE * ladder_delay / count), c=keep(ladder_delay / (Z_SIDE * count)),
-            g=keep(step(g_values[0], g_floor) / count),
-            r_dielectric=keep(1 / g_step) if g_step > 0 else 0.0, c_dielectric=keep(g_step / omega[index])))
+            r_dc=keep(r_dc / count), r_skin=keep(skin), l_skin=keep(inductance),
+            r_dielectric=keep(2 * Z_SIDE**2 / skin) if skin > 0 else 0.0,
+            c_dielectric=keep(inductance / (2 * Z_SIDE**2)),
+            delay=keep(delay * shares[index])))
     return tuple(sections)
 
 
-def reflection(channel, frequency, end="near"):
-    """Magnitude of S11 (near end) or S22 (far end) of one conductor in a 50 ohm system."""
+def line_shares(count):
+    """Share of the delay in the line behind each cell: one line, the cells split at its two ends.
+
+    A short line behind every cell limits ngspice's time step to that line's delay whenever
+    the wave's slope changes at its ports, which doubled the long channel's time points
+    after a supply ramp. The cells are matched on their own, so grouping them costs little
+    of the impedance.
+    """
+    near = (count + 1) // 2
+    return [0.0] * (near - 1) + [1.0] + [0.0] * (count - near)
+
+
+def impedance(channel, frequency, end="near"):
+    """Differential impedance at one end of the channel, the other end in 100 ohm."""
     (a, b), (c, d) = abcd(channel, frequency)
     if end == "near":
-        impedance = (a * Z_SIDE + b) / (c * Z_SIDE + d)
+        side = (a * Z_SIDE + b) / (c * Z_SIDE + d)
     elif end == "far":
-        impedance = (d * Z_SIDE + b) / (c * Z_SIDE + a)
+        side = (d * Z_SIDE + b) / (c * Z_SIDE + a)
     else:
         raise ValueError(f"end {end!r} is neither near nor far")
-    return np.abs((impedance - Z_SIDE) / (impedance + Z_SIDE))
+    return 2 * side
+
+
+def impedance_error(channel, frequency=None):
+    """Largest relative distance of either end's differential impedance from 100 ohm."""
+    if frequency is None:
+        frequency = np.geomspace(*IMPEDANCE_BAND, 200)
+    worst = 0.0
+    for end in ("near", "far"):
+        worst = max(worst, float(np.max(np.abs(impedance(channel, frequency, end) / (2 * Z_SIDE) - 1))))
+    return worst
 
 
 def fit_ladder(name, length, loss_db, connector_length, delay, count):
-    """Least-squares ladder of a given size against the trace's loss and a 50 ohm match."""
+    """Least-squares cells of a given count against the trace's loss and a 100 ohm match."""
     total = length + connector_length
-    ladder_delay = count * SECTION_DELAY
 
-    # start from separate fits of R(f) and G(f) per metre
-    frequency = np.geomspace(*FIT_BAND, 200)
-    r, _, g, _ = line_constants(frequency)
-    r_target, _, g_target, _ = line_constants(TARGET_FREQUENCY)
-    unit = np.concatenate([np.full(count + 1, float(r_target) * total), np.full(count + 1, float(g_target) * total)])
-    start = np.concatenate([fit_steps(frequency, r * total, count), fit_steps(frequency, g * total, count)]) / unit
+    # the copper's own DC resistance, shared equally by the cells
+    r_dc = COPPER_RESISTIVITY / (TRACE_WIDTH * TRACE_THICKNESS) * total
 
-    # then fit the ladder's own loss with the match as a penalty, since the lumped sections
-    # carry far less inductance than the line and would otherwise look resistive
+    # targets with the pads, in the band and above it
     band = np.geomspace(FIT_BAND[0], TARGET_FREQUENCY, 40)
     band_target = trace_loss_db(band, total) + pads_loss_db(band)
     upper = np.linspace(1.1 * TARGET_FREQUENCY, FIT_BAND[1], 10)
     upper_target = trace_loss_db(upper, total) + pads_loss_db(upper)
+    match_band = np.geomspace(*IMPEDANCE_BAND, 60)
 
-    # the dielectric has no DC conductance, so the constant shunt term stays at zero
-    free = np.ones(2 * (count + 1), dtype=bool)
-    free[count + 1] = False
+    # skin steps in ohm, then their corners as log10 of hertz
+    low, high = np.log10(CORNER_BAND)
+    start = np.concatenate([np.full(count, 10.0), np.linspace(low, high, count)])
+    lower = np.concatenate([np.zeros(count), np.full(count, low)])
+    upper_bound = np.concatenate([np.full(count, np.inf), np.full(count, high)])
 
     def make(x, final=False):
-        values = np.zeros(2 * (count + 1))
-        values[free] = x * unit[free]
         return Channel(name, length, loss_db, connector_length,
-                       build_sections(values[:count + 1], values[count + 1:], ladder_delay, final), delay)
+                       build_sections(r_dc, x[:count], 10 ** x[count:], delay, final), delay)
 
     def residual(x):
         model = make(x)
+        near = impedance(model, match_band, "near") / (2 * Z_SIDE) - 1
+        far = impedance(model, match_band, "far") / (2 * Z_SIDE) - 1
         return np.concatenate([
             channel_loss_db(model, band) - band_target,
-            0.3 * (channel_loss_db(model, upper) - upper_target),
+            channel_loss_db(model, upper) - upper_target,
             5 * (channel_loss_db(model, [TARGET_FREQUENCY]) - loss_db),
-            MATCH_WEIGHT * reflection(model, band, "near"),
-            MATCH_WEIGHT * reflection(model, band, "far")])
+            IMPEDANCE_WEIGHT * np.concatenate([near.real, near.imag, far.real, far.imag])])
 
-    solution = least_squares(residual, start[free], bounds=(0, np.inf), x_scale="jac", max_nfev=100)
+    solution = least_squares(residual, start, bounds=(lower, upper_bound), x_scale="jac", max_nfev=400)
     return make(solution.x, final=True)
 
 
@@ -233,12 +229,13 @@ def design(name, length, loss_db):
             f"{connector_length * 100:.1f} cm for the connector, outside 0 to {CONNECTOR_LENGTH_MAX * 100:g} cm")
     delay = (length + connector_length) * math.sqrt(EPSILON_R) / LIGHT_SPEED
 
-    # add sections until the loss fit holds
-    for count in range(2, SECTIONS_MAX + 1):
+    # add cells until both the loss and the impedance hold
+    for count in range(CELLS_MIN, CELLS_MAX + 1):
         model = fit_ladder(name, length, loss_db, connector_length, delay, count)
-        if fit_error_db(model) <= FIT_TOLERANCE_DB:
+        if fit_error_db(model) <= FIT_TOLERANCE_DB and impedance_error(model) <= IMPEDANCE_TOLERANCE:
             return model
-    raise ValueError(f"channel {name}: no ladder of up to {SECTIONS_MAX} sections fits within {FIT_TOLERANCE_DB} dB")
+    raise ValueError(f"channel {name}: no ladder of up to {CELLS_MAX} cells fits within {FIT_TOLERANCE_DB} dB "
+                     f"and {IMPEDANCE_TOLERANCE:.0%} of 100 ohm")
 
 
 def channel(name):
@@ -257,14 +254,16 @@ def abcd(channel, frequency, near_pad=0.0, far_pad=0.0):
     def chain(matrix):
         return np.einsum("ij...,jk...->ik...", total, matrix)
 
-    # chain the near pad, the ladder, the ideal line and the far pad
+    # chain the near pad, each cell and its line, and the far pad
     total = chain(np.array([[one, zero], [1j * omega * near_pad, one]]))
     for section in channel.sections:
-        total = chain(np.array([[one, section.series(omega)], [zero, one]]))
-        total = chain(np.array([[one, zero], [section.shunt(omega), one]]))
-    phase = omega * channel.line_delay
-    total = chain(np.array([[np.cos(phase) * one, 1j * Z_SIDE * np.sin(phase)],
-                            [1j * np.sin(phase) / Z_SIDE, np.cos(phase) * one]]))
+        shunt = section.shunt(omega) * one
+        total = chain(np.array([[one, zero], [shunt, one]]))
+        total = chain(np.array([[one, section.series(omega) * one], [zero, one]]))
+        total = chain(np.array([[one, zero], [shunt, one]]))
+        phase = omega * section.delay
+        total = chain(np.array([[np.cos(phase) * one, 1j * Z_SIDE * np.sin(phase)],
+                                [1j * np.sin(phase) / Z_SIDE, np.cos(phase) * one]]))
     return chain(np.array([[one, zero], [1j * omega * far_pad, one]]))
 
 
@@ -335,33 +334,35 @@ def netlist(channel, command):
         f"skin resistance {SKIN_RESISTANCE_1GHZ:g} ohm/m at 1 GHz",
         f"* Connector taken as {channel.connector_length * 100:.2f} cm of the same trace. "
         f"Trace and connector lose {trace_db:.2f} dB at {TARGET_FREQUENCY / 1e9:g} GHz",
-        f"* Ladder of {len(channel.sections)} sections carries the loss, the ideal line "
-        f"{channel.line_delay * 1e12:.1f} ps of the {channel.delay * 1e12:.1f} ps delay",
+        f"* {len(channel.sections)} loss cells, split at the two ends of an ideal line of {channel.delay * 1e12:.1f} ps",
+        "* Each cell's two dielectric halves are the dual of its skin branch, so the cell stays near 50 ohm",
+        "* and its loss is shared equally by conductor and dielectric.",
         "* The pads are not in the subcircuit: the near end's is the lane's pad_esd, the far end's the bench's.",
         f".subckt channel_{channel.name} inp inn outp outn",
     ]
-    # write each conductor's ladder and line
+    # write each conductor's cells and lines
     for side, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
         lines.append("")
         lines.append(f"* {start} to {end}")
         node = start
+        count = len(channel.sections)
         for index, section in enumerate(channel.sections, 1):
             stem = f"{side}{index}"
-            lines.append(f"Rdc_{stem} {node} {stem}a {spice_number(section.r_dc)}")
+            after = end if index == count else stem
+            output = f"{stem}b" if section.delay > 0 else after
+            halves = (node, output) if section.r_skin > 0 else ()
+            for half, shunt_node in zip("ab", halves):
+                lines.append(f"Rdiel_{stem}{half} {shunt_node} {stem}d{half} {spice_number(section.r_dielectric)}")
+                lines.append(f"Cdiel_{stem}{half} {stem}d{half} 0 {spice_number(section.c_dielectric)}")
             if section.r_skin > 0:
-                lines.append(f"Rskin_{stem} {stem}a {stem}b {spice_number(section.r_skin)}")
-                lines.append(f"Lskin_{stem} {stem}a {stem}b {spice_number(section.l_skin)}")
-                lines.append(f"L_{stem} {stem}b {stem} {spice_number(section.l)}")
+                lines.append(f"Rdc_{stem} {node} {stem}a {spice_number(section.r_dc)}")
+                lines.append(f"Rskin_{stem} {stem}a {output} {spice_number(section.r_skin)}")
+                lines.append(f"Lskin_{stem} {stem}a {output} {spice_number(section.l_skin)}")
             else:
-                lines.append(f"L_{stem} {stem}a {stem} {spice_number(section.l)}")
-            lines.append(f"C_{stem} {stem} 0 {spice_number(section.c)}")
-            if section.g > 0:
-                lines.append(f"Rg_{stem} {stem} 0 {spice_number(1 / section.g)}")
-            if section.c_dielectric > 0:
-                lines.append(f"Rdiel_{stem} {stem} {stem}d {spice_number(section.r_dielectric)}")
-                lines.append(f"Cdiel_{stem} {stem}d 0 {spice_number(section.c_dielectric)}")
-            node = stem
-        lines.append(f"T_{side} {node} 0 {end} 0 Z0={Z_SIDE:g} TD={spice_number(channel.line_delay)} rel=10")
+                lines.append(f"Rdc_{stem} {node} {output} {spice_number(section.r_dc)}")
+            if section.delay > 0:
+                lines.append(f"T_{stem} {output} 0 {after} 0 Z0={Z_SIDE:g} TD={spice_number(section.delay)} rel=10")
+            node = after
     lines += ["", f".ends channel_{channel.name}"]
     return "\n".join(lines) + "\n"
 
@@ -378,43 +379,47 @@ def write_netlists(folder):
 
 
 def read_netlist(text, fitted):
-    """The channel that a written netlist describes, taken from its p-side ladder.
+    """The channel that a written netlist describes, taken from its p-side cells.
 
-    fitted gives the name, lengths and delay, which the netlist only restates.
+    fitted gives the name and lengths, which the netlist only restates.
     """
     values = {}
-    line_delay = None
     for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0].startswith(("*", ".")):
             continue
-        if fields[0] == "T_p":
+        kind, _, stem = fields[0].partition("_")
+        match = re.fullmatch(r"p(\d+)([ab]?)", stem)
+        if not match:
+            continue
+        element = values.setdefault(int(match.group(1)), {})
+        if kind == "T":
             delays = [field for field in fields if field.upper().startswith("TD=")]
             if len(delays) != 1:
                 raise ValueError(f"unparsed line: {line!r}")
-            line_delay = float(delays[0][3:])
-            continue
-        kind, _, stem = fields[0].partition("_")
-        if not stem.startswith("p"):
+            element["T"] = float(delays[0][3:])
             continue
         if len(fields) != 4:
             raise ValueError(f"unparsed netlist line: {line!r}")
-        values.setdefault(int(stem[1:]), {})[kind] = float(fields[3])
-    if not values or line_delay is None:
-        raise ValueError("no p-side ladder or line in the netlist")
+        element[kind + match.group(2)] = float(fields[3])
+    if not values:
+        raise ValueError("no p-side cells in the netlist")
+
+    # rebuild each cell, with both dielectric halves alike
     sections = []
     for index in sorted(values):
         element = values[index]
+        halves = [(element.get(f"Rdiel{half}", 0.0), element.get(f"Cdiel{half}", 0.0)) for half in "ab"]
+        if halves[0] != halves[1]:
+            raise ValueError(f"cell {index} has unequal dielectric halves {halves}")
         try:
             sections.append(Section(
                 r_dc=element["Rdc"], r_skin=element.get("Rskin", 0.0), l_skin=element.get("Lskin", 0.0),
-                l=element["L"], c=element["C"], g=1 / element["Rg"] if "Rg" in element else 0.0,
-                r_dielectric=element.get("Rdiel", 0.0), c_dielectric=element.get("Cdiel", 0.0)))
+                r_dielectric=halves[0][0], c_dielectric=halves[0][1], delay=element.get("T", 0.0)))
         except KeyError as missing:
-            raise ValueError(f"section {index} lacks {missing}") from None
-    ladder = sum(math.sqrt(section.l * section.c) for section in sections)
+            raise ValueError(f"cell {index} lacks {missing}") from None
     return Channel(fitted.name, fitted.length, fitted.loss_db, fitted.connector_length,
-                   tuple(sections), ladder + line_delay)
+                   tuple(sections), sum(section.delay for section in sections))
 
 
 def same_channel(text, fitted, tolerance_db=0.01):
@@ -463,7 +468,7 @@ def plot(path):
     for name, colour in (("long", "tab:red"), ("short", "tab:blue")):
         model = channel(name)
         axes.plot(frequency / 1e9, channel_loss_db(model, frequency), color=colour,
-                  label=f"{name}, {model.length * 100:g} cm, ladder and line")
+                  label=f"{name}, {model.length * 100:g} cm, cells and line")
         axes.plot(frequency / 1e9, target_loss_db(model, frequency), color=colour, linestyle=":",
                   label=f"{name}, trace and connector")
         axes.plot([TARGET_FREQUENCY / 1e9], [model.loss_db], marker="o", color=colour, linestyle="none")
@@ -494,9 +499,9 @@ def main(argv=None):
     # report the fit of each channel
     for name in CHANNELS:
         model = channel(name)
-        print(f"{name}: {len(model.sections)} sections, {channel_loss_db(model, TARGET_FREQUENCY):.2f} dB "
+        print(f"{name}: {len(model.sections)} cells, {channel_loss_db(model, TARGET_FREQUENCY):.2f} dB "
               f"at {TARGET_FREQUENCY / 1e9:g} GHz, fit within {fit_error_db(model):.2f} dB, "
-              f"line delay {model.line_delay * 1e12:.1f} ps")
+              f"impedance within {impedance_error(model):.1%} of 100 ohm, delay {model.delay * 1e12:.1f} ps")
 
     if args.folder and args.check:
         stale = check_netlists(args.folder)

@@ -66,6 +66,21 @@ def ngspice_ac(name, folder):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
+def ngspice_impedance(name, folder, end):
+    """Differential impedance at one end, the other end in 50 ohm per side, 1 MHz to 5 GHz."""
+    driven, loaded = (("inp", "inn"), ("outp", "outn")) if end == "near" else (("outp", "outn"), ("inp", "inn"))
+    deck = "\n".join([
+        f"* channel_{name} {end} end into 1 A differential, the other end in 100 ohm",
+        f".include {ROOT / 'lane' / f'channel_{name}.sp'}",
+        f"Idrive {driven[1]} {driven[0]} DC 0 AC 1",
+        f"Rload_p {loaded[0]} 0 50", f"Rload_n {loaded[1]} 0 50",
+        "Xchannel inp inn outp outn channel_" + name,
+        ".control", "set num_threads=1", "ac dec 20 1meg 5g",
+        f"let zd = v({driven[0]}) - v({driven[1]})", "wrdata z.txt zd", ".endc", ".end", ""])
+    data = read_columns(run_ngspice(folder, deck, "z.txt"), 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
 def ngspice_pulse(name, folder, stop):
     """Far-end differential voltage for one 100 ps bit of 1 V differential open-circuit."""
     width = ch.UI - EDGE
@@ -79,7 +94,7 @@ def ngspice_pulse(name, folder, stop):
 def test_machinery_known_answers():
     # a series 50 ohm and an ideal line: S21 = 2 * 50 / 150 with the line's phase
     delay = 1e-9
-    series = ch.Section(r_dc=50.0, r_skin=0.0, l_skin=0.0, l=0.0, c=0.0, g=0.0, r_dielectric=0.0, c_dielectric=0.0)
+    series = ch.Section(r_dc=50.0, r_skin=0.0, l_skin=0.0, r_dielectric=0.0, c_dielectric=0.0, delay=delay)
     model = ch.Channel("known", 0.1, 1.0, 0.0, (series,), delay)
     frequency = np.array([0.0, 1e9, 2.3e9])
     response = ch.s21(model, frequency)
@@ -88,7 +103,8 @@ def test_machinery_known_answers():
     assert np.allclose(np.angle(response[1:] * np.exp(2j * np.pi * frequency[1:] * delay)), 0, atol=1e-9)
 
     # one 200 fF shunt at one end: 2 / (2 + j w C Z0)
-    through = ch.Channel("known", 0.1, 1.0, 0.0, (), delay)
+    line = ch.Section(r_dc=0.0, r_skin=0.0, l_skin=0.0, r_dielectric=0.0, c_dielectric=0.0, delay=delay)
+    through = ch.Channel("known", 0.1, 1.0, 0.0, (line,), delay)
     response = ch.s21(through, [5e9], far_pad=200e-15)
     assert abs(abs(response[0]) - abs(2 / (2 + 1j * 2 * math.pi * 5e9 * 200e-15 * 50))) < 1e-9
     assert abs(ch.s21(through, [5e9], near_pad=200e-15)[0] - response[0]) < 1e-9
@@ -104,8 +120,7 @@ def test_machinery_known_answers():
 
 def test_skin_branch_and_dielectric_branch():
     # R || L and R + C limits at low and high frequency
-    section = ch.Section(r_dc=1.0, r_skin=10.0, l_skin=1e-9, l=0.0, c=0.0, g=0.0,
-                         r_dielectric=100.0, c_dielectric=1e-12)
+    section = ch.Section(r_dc=1.0, r_skin=10.0, l_skin=1e-9, r_dielectric=100.0, c_dielectric=1e-12, delay=0.0)
     low, high = 2 * math.pi * 1e6, 2 * math.pi * 1e12
     assert section.series(low).real == pytest.approx(1.0, rel=1e-3)
     assert section.series(high).real == pytest.approx(11.0, rel=1e-3)
@@ -113,13 +128,38 @@ def test_skin_branch_and_dielectric_branch():
     assert section.shunt(high).real == pytest.approx(0.01, rel=1e-3)
 
 
+def test_impedance_known_answers():
+    # 50 ohm in series, then a quarter-wave line at 1 GHz: near end 2 x (50 + 50), far end 2 x 50^2 / 100
+    quarter = 0.25e-9
+    cell = ch.Section(r_dc=50.0, r_skin=0.0, l_skin=0.0, r_dielectric=0.0, c_dielectric=0.0, delay=quarter)
+    model = ch.Channel("known", 0.1, 1.0, 0.0, (cell,), quarter)
+    near, far = ch.impedance(model, [1e9], "near")[0], ch.impedance(model, [1e9], "far")[0]
+    print(f"series 50 ohm and a quarter wave: near {near:.2f}, far {far:.2f} ohm")
+    assert near == pytest.approx(200.0, rel=1e-9)
+    assert far == pytest.approx(50.0, rel=1e-9)
+    assert ch.impedance_error(model, [1e9]) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        ch.impedance(model, [1e9], "middle")
+
+    # a dual cell stays at 100 ohm differential where its skin step is small against 50 ohm
+    skin, corner = 5.0, 1e9
+    dual = ch.Section(r_dc=0.0, r_skin=skin, l_skin=skin / (2 * math.pi * corner),
+                      r_dielectric=2 * 50.0**2 / skin, c_dielectric=skin / (2 * math.pi * corner) / (2 * 50.0**2),
+                      delay=0.1e-9)
+    matched = ch.Channel("known", 0.1, 1.0, 0.0, (dual,), 0.1e-9)
+    error = ch.impedance_error(matched, np.geomspace(1e6, 20e9, 200))
+    print(f"dual cell of {skin} ohm: within {error:.2e} of 100 ohm")
+    assert error < 1e-3
+
+
 @pytest.mark.parametrize("name", ["long", "short"])
 def test_no_dc_path_to_ground(name):
     # a board's dielectric conducts no DC, so the pads must not leak through the channel
     model = ch.channel(name)
-    assert all(section.g == 0.0 for section in model.sections)
     assert abs(sum(section.shunt(2 * math.pi * 1.0) for section in model.sections).real) < 1e-12
-    assert "Rg_" not in (ROOT / "lane" / f"channel_{name}.sp").read_text()
+    text = (ROOT / "lane" / f"channel_{name}.sp").read_text()
+    assert "Rg_" not in text
+    assert all(line.split()[2].startswith(("p", "n")) for line in text.splitlines() if line.startswith("Rdiel_"))
 
 
 @pytest.mark.parametrize("name", ["long", "short"])
@@ -127,10 +167,13 @@ def test_model_meets_its_target(name):
     model = ch.channel(name)
     loss = float(ch.channel_loss_db(model, ch.TARGET_FREQUENCY))
     error = ch.fit_error_db(model)
-    print(f"{name}: {len(model.sections)} sections, {loss:.3f} dB at 5 GHz, fit within {error:.3f} dB")
+    match = ch.impedance_error(model)
+    print(f"{name}: {len(model.sections)} cells, {loss:.3f} dB at 5 GHz, fit within {error:.3f} dB, "
+          f"impedance within {match:.1%} of 100 ohm")
     assert loss == pytest.approx(ch.CHANNELS[name][1], abs=0.05)
     assert error <= ch.FIT_TOLERANCE_DB
-    assert 0 < model.line_delay < model.delay
+    assert match <= ch.IMPEDANCE_TOLERANCE
+    assert model.delay == pytest.approx(sum(section.delay for section in model.sections), rel=1e-6)
     assert model.delay == pytest.approx((model.length + model.connector_length) * 2 / ch.LIGHT_SPEED, rel=1e-9)
 
 
@@ -145,14 +188,15 @@ def test_same_channel_sees_loss_and_structure():
     assert ch.same_channel(text.replace(first_rdc, first_rdc.replace(first_rdc.split()[3], f"{value * 1.000001:.6e}")), fitted)
 
     # a doubled skin resistor, a halved line delay or a renamed node fails
-    skin = next(line for line in text.splitlines() if line.startswith("Rskin_p3 "))
+    skin = next(line for line in text.splitlines() if line.startswith("Rskin_p2 "))
     doubled = skin.replace(skin.split()[3], f"{float(skin.split()[3]) * 2:.6e}")
     assert not ch.same_channel(text.replace(skin, doubled), fitted)
-    line = next(line for line in text.splitlines() if line.startswith("T_p "))
+    line = next(line for line in text.splitlines() if line.startswith("T_p"))
     delay = next(field for field in line.split() if field.startswith("TD="))
     halved = line.replace(delay, f"TD={float(delay[3:]) / 2:.6e}")
     assert not ch.same_channel(text.replace(line, halved), fitted)
-    assert not ch.same_channel(text.replace("p3b", "p3c"), fitted)
+    assert not ch.same_channel(text.replace(line + "\n", ""), fitted)
+    assert not ch.same_channel(text.replace("p2b", "p2c"), fitted)
     assert not ch.same_channel(text + "Rextra a b 1\n", fitted)
 
 
@@ -163,6 +207,16 @@ def test_read_netlist_fails_on_garbled_text():
     text = ch.netlist(fitted, "python3 -m saptx.channel lane/")
     with pytest.raises(ValueError):
         ch.read_netlist(text.replace("Rdc_p2 ", "Rdc_p2 extra "), fitted)
+
+    # one dielectric half changed alone
+    half = next(line for line in text.splitlines() if line.startswith("Rdiel_p2b "))
+    with pytest.raises(ValueError):
+        ch.read_netlist(text.replace(half, half.replace(half.split()[3], "1.00000e+03")), fitted)
+
+    # a line with two delays
+    line = next(line for line in text.splitlines() if line.startswith("T_p"))
+    with pytest.raises(ValueError):
+        ch.read_netlist(text.replace(line, line + " TD=1n"), fitted)
 
 
 def test_check_netlists_fails_on_missing_folder_file(tmp_path):
@@ -194,6 +248,22 @@ def test_ngspice_ac_loss_and_python_s21(name, tmp_path):
     difference = np.abs(spice_s21 - python_s21) / np.abs(python_s21)
     print(f"{name}: largest relative difference of S21, Python against ngspice, {difference.max():.2e}")
     assert difference.max() < 1e-3
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+@pytest.mark.parametrize("end", ["near", "far"])
+def test_ngspice_impedance_at_both_ends(name, end, tmp_path):
+    frequency, measured = ngspice_impedance(name, tmp_path, end)
+    assert frequency[0] == pytest.approx(1e6, rel=1e-6) and frequency[-1] == pytest.approx(5e9, rel=1e-6)
+    error = np.abs(measured / 100.0 - 1)
+    worst = int(np.argmax(error))
+    print(f"{name}, {end} end: |Z| {np.abs(measured).min():.1f} to {np.abs(measured).max():.1f} ohm, "
+          f"furthest from 100 ohm by {error[worst]:.1%} at {frequency[worst] / 1e6:.0f} MHz")
+    assert error.max() <= ch.IMPEDANCE_TOLERANCE
+
+    # the same figure as the fit's own
+    python = ch.impedance(ch.channel(name), frequency, end)
+    assert np.max(np.abs(measured - python) / np.abs(python)) < 1e-3
 
 
 @pytest.mark.parametrize("name", ["long", "short"])
