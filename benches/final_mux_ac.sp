@@ -39,11 +39,11 @@ Rckn srcckn ckn 50
 
 Xdut ap an bp bn ckp ckn yp yn bias vcc 0 final_mux
 
-* wire load estimate, 50 um to the predriver
+* the final stage's wire estimate to the predriver, the one that the lane carries
 Cwp yp 0 8f
 Cwn yn 0 8f
 
-* load: one predriver, which drives its FFE bank of 16 enabled segments
+* load: one predriver, which drives its FFE bank of 16 enabled segments and the bank's input wire
 Xpd yp yn pdp pdn bias vcc 0 predriver
 Cpdp pdp 0 20f
 Cpdn pdn 0 20f

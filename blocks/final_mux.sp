@@ -4,8 +4,10 @@
 * peaking loads, spiral on the vcc side
 XLp vcc midp spiral_fm
 XLn vcc midn spiral_fm
-XRp midp yp vss rppd w=4u l=2.15u b=0    ; 155 ohm with the spiral, 230 mV at 1.5 mA
-XRn midn yn vss rppd w=4u l=2.15u b=0
+* The low output is the switching pair's base-collector bias, and the tail
+* recharge at each select edge adds about 40 mV to it, so the swing is held near 0.2 V.
+XRp midp yp vss rppd w=4u l=1.85u b=0    ; 135 ohm with the spiral, 200 mV at 1.5 mA
+XRn midn yn vss rppd w=4u l=1.85u b=0
 
 * input a, passed while ckp is high
 XQ1 yn ap sela vss npn13G2 Nx=1

@@ -10,7 +10,9 @@ Xeven2 e1p e1n ckn ckp e2p e2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.
 Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
 
 * dummy, loads even3 as even3 loads even2
-Xeven4 e3p e3n ckn ckp e4p e4n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+* Its outputs drive nothing, so their edges overshoot most of any latch's. A
+* shorter load holds its hold pair's Vbc down and leaves its input as it was.
+Xeven4 e3p e3n ckn ckp e4p e4n bias vcc vss cml_latch tail=15 load=0.8u    ; 1.5 mA, 195 mV swing
 
 * odd retiming chain
 Xodd1 oddp oddn ckp ckn o1p o1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing

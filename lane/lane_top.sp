@@ -28,32 +28,10 @@ Xser42 f0p f0n f1p f1n f2p f2n f3p f3n clk2p clk2n evenp evenn oddp oddn bias vc
 + ser4to2
 Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc vss final_stage
 
-* stream wiring between the stages, wire load estimates of 100 um each
-Cw_f0p f0p vss 15f
-Cw_f0n f0n vss 15f
-Cw_f1p f1p vss 15f
-Cw_f1n f1n vss 15f
-Cw_f2p f2p vss 15f
-Cw_f2n f2n vss 15f
-Cw_f3p f3p vss 15f
-Cw_f3n f3n vss 15f
-Cw_evenp evenp vss 15f
-Cw_evenn evenn vss 15f
-Cw_oddp oddp vss 15f
-Cw_oddn oddn vss 15f
-
 * predrivers, one for each tap
 Xpd_pre prep pren drv_prep drv_pren bias vcc vss predriver
 Xpd_main mainp mainn drv_mainp drv_mainn bias vcc vss predriver
 Xpd_post postp postn drv_postp drv_postn bias vcc vss predriver
-
-* final mux to predriver, wire load estimate of 60 um each
-Cw_prep prep vss 10f
-Cw_pren pren vss 10f
-Cw_mainp mainp vss 10f
-Cw_mainn mainn vss 10f
-Cw_postp postp vss 10f
-Cw_postn postn vss 10f
 
 * FFE banks, cascode, termination and pads
 Xout drv_mainp drv_mainn drv_postp drv_postn drv_prep drv_pren main_en0 main_en1 main_en2
