@@ -25,12 +25,32 @@ RAMP = 100e-9
 ENABLE = 120e-9
 T0 = 900e-9
 
+# The bench powers up as the product does. The supplies ramp over 100 ns and en rises at 120 ns
+# with every segment off. Once the bias has settled, one segment turns on every eight ph0 cycles
+# (25.6 ns), the main bank first, then post, then pre, so the sixteenth is on at 734 ns. The
+# clocks start at T0.
+SEGMENTS_ON = 350e-9
+SEGMENT_SPACING = 8 * WORD_PERIOD
+
+# The latches that hold while the clocks are parked start exactly balanced, and regenerate from
+# roundoff once the bias line is high enough. At slow_hot those of the 4:2 stage did so about
+# 459 ns in, which stopped the power-up with 'Timestep too small'. A bench current into one output
+# of each holding latch sets its state from the supply ramp on and is gone 40 ns before T0.
+HOLDING_OUTPUTS = ["xser84.c0p", "xser84.c1p", "xser84.c2p", "xser84.c3p",
+                   "xser42.aep", "xser42.bep", "xser42.aop", "xser42.bop",
+                   "xfinal.e1p", "xfinal.e3p", "xfinal.o1p", "xfinal.o3p"]
+SEED_CURRENT = 20e-6
+SEED_OFF = 850e-9
+
 # transient settings, chosen by measurement at every corner
 MAX_STEP = 2e-9
 RAMP_STEP = 0.5e-9
 LANDING = (200e-9, 50e-9, 12e-9, 3e-9, 1e-9, 0.3e-9)
 GRID = 4e-12
 OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=1"
+# KLU ran the power-up and the first word 1.56 to 1.59 times faster than Sparse at typ and slow_hot,
+# with the same accepted points and stress figures, and held at all four corners
+SOLVERS = {"sparse": "", "klu": "klu "}
 
 # Options loosened once the clocks have run for a word, each at its time after T0. trtol=1 must
 # hold through the clock start, and trtol=7 met NaN in the self-heating model later in the data.
@@ -69,6 +89,7 @@ class LaneSetup:
     logic_power_w: float = 4e-3
     stop: float = 0.0
     relaxed: tuple = ()
+    solver: str = "klu"
     notes: list = field(default_factory=list)
 
 
@@ -231,6 +252,39 @@ def launches(bits, words, timing, ground="vss_chip"):
     return "\n".join(lines)
 
 
+def segment_order(profile):
+    """Enabled segments in the order the logic turns them on: main bank, then post, then pre."""
+    order = []
+    for bank, count in (("main", profile.main), ("post", profile.post), ("pre", profile.pre)):
+        order += [f"{bank}_en{segment}" for segment in range(count)]
+    if len(order) != 16 or min(profile.pre, profile.post, profile.main) < 0:
+        raise ValueError(f"profile pre {profile.pre}, post {profile.post} does not share out 16 segments")
+    return order
+
+
+def segment_times(profile):
+    """Turn-on time of each enabled segment."""
+    return {name: SEGMENTS_ON + index * SEGMENT_SPACING for index, name in enumerate(segment_order(profile))}
+
+
+def segment_enables(profile, ground="vss_chip"):
+    """Segment enables from the logic, low through the power-up, each turned on at its time, 100 ohm source."""
+    edge = 100e-12
+    lines = []
+    for name, on in segment_times(profile).items():
+        lines += [f"V{name} {name}_src {ground} PWL(0 0 {on:.6e} 0 {on + edge:.6e} {{vdd}})",
+                  f"R{name} {name}_src {name} 100"]
+    return "\n".join(lines)
+
+
+def latch_seeds(ground="vss_chip"):
+    """Bench currents that pull one output of each holding latch low during the power-up only."""
+    edge = 10e-9
+    wave = (f"PWL(0 0 {RAMP:.6e} {SEED_CURRENT:.3e} {SEED_OFF:.6e} {SEED_CURRENT:.3e} "
+            f"{SEED_OFF + edge:.6e} 0)")
+    return "\n".join(f"Iseed_{node.replace('.', '_')} xlane.{node} {ground} {wave}" for node in HOLDING_OUTPUTS)
+
+
 def enable(ground="vss_chip"):
     """en from the logic, held low until the supplies are up, 100 ohm source."""
     edge = 100e-12
@@ -350,15 +404,21 @@ def profile_enables(profile):
     return enables
 
 
-def top_instance(setup, enable="vdd_lane", ground="0"):
-    """The lane under test, with its codes tied to the logic levels that the bench holds."""
+def top_instance(setup, enable="vdd_lane", ground="0", driven=False):
+    """The lane under test, with its codes tied to the logic levels that the bench holds.
+
+    With driven set, each enabled segment's enable is its own net, for the
+    bench's turn-on sources, and otherwise it is tied to vdd_lane.
+    """
     ports = [f"d{index}" for index in range(32)]
     ports += ["ph0", "ph90", "ph180", "ph270", "ck5gp", "ck5gn", "ck2g5p", "ck2g5n", "ck1g25p", "ck1g25n"]
     code = setup.dcc_code & 0x3F
     ports += ["vdd_lane" if code >> bit & 1 else ground for bit in range(5, -1, -1)]
     enables = profile_enables(setup.profile)
     for bank, size in (("pre", 3), ("post", 6), ("main", 16)):
-        ports += ["vdd_lane" if enables[f"{bank}_en{segment}"] else ground for segment in range(size - 1, -1, -1)]
+        for segment in range(size - 1, -1, -1):
+            name = f"{bank}_en{segment}"
+            ports.append((name if driven else "vdd_lane") if enables[name] else ground)
     ports += ["vdd_lane" if setup.trim_code >> bit & 1 else ground for bit in range(3, -1, -1)]
     ports += [enable, "rext"]
     ports += LOOP_PORTS
@@ -385,11 +445,13 @@ def deck(setup, header, netlist, saved, timing):
               cml_clock("ck1g25", 800e-12, 40e-12)]
     parts += [cmos_phase(name, quarter) for quarter, name in enumerate(["ph0", "ph90", "ph180", "ph270"])]
     parts += [launches(bits, setup.words, timing), logic_load(stop, setup.logic_power_w), enable(), "",
-              top_instance(setup, enable="en", ground="vss_chip"), board(setup), ""]
+              segment_enables(setup.profile), latch_seeds(), "",
+              top_instance(setup, enable="en", ground="vss_chip", driven=True), board(setup), ""]
     parts += [neighbour_load(index, seed, stop, setup) for index, seed in enumerate(setup.neighbour_seeds)]
-    parts += [landing(), "", f".options {OPTIONS}", f".save {' '.join(saved)}",
-              f".tran {GRID:.3e} {stop:.6e} {T0:.6e} {MAX_STEP:.3e} uic",
-              ".control", "set filetype=binary", *relaxed_run(setup.relaxed), "rusage all", "linearize", "write lane.raw",
+    # save every accepted point from 0, for the stress figures
+    parts += [landing(), "", f".options {SOLVERS[setup.solver]}{OPTIONS}", f".save {' '.join(saved)}",
+              f".tran {GRID:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
+              ".control", "set filetype=binary", *relaxed_run(setup.relaxed), "rusage all", "write lane.raw",
               ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -416,6 +478,11 @@ def kit_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, name):
     """Run one deck in batch mode; return the result and its CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -425,19 +492,19 @@ def run_ngspice(folder, name):
     return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def stress_top(netlist, folder, ground="0"):
+def stress_top(netlist, folder, ground="0", driven=False):
     top = folder / "stress_top.sp"
     parents = "\n".join(f".include {ROOT / path}" for path in PARENTS)
     top.write_text(f"* stress view\n.include {netlist}\n{parents}\n"
-                   + top_instance(SETUPS["long"], ground=ground) + "\n.end\n")
+                   + top_instance(SETUPS["long"], ground=ground, driven=driven) + "\n.end\n")
     return top
 
 
-def stress_devices(header, netlist, folder, ground="0"):
+def stress_devices(header, netlist, folder, ground="0", driven=False):
     """Every npn13G2 and sg13_lv device of the lane, with its nets as the lane deck names them."""
     from saptx import netlist as flat
 
-    return flat.flatten(str(stress_top(netlist, folder, ground)), title=True)
+    return flat.flatten(str(stress_top(netlist, folder, ground, driven)), title=True)
 
 
 def ffe_emitters(netlist, folder):
@@ -484,15 +551,17 @@ def simulate(setup, folder, header, netlist):
           f"edges {timing.rise_edge_ps:.1f} and {timing.fall_edge_ps:.1f} ps", flush=True)
 
     # write the deck
-    devices = stress_devices(header, netlist, folder, ground="vss_chip")
+    devices = stress_devices(header, netlist, folder, ground="vss_chip", driven=True)
     emitters = ffe_emitters(netlist, folder)
     saved = sorted(set(flat.saved_vectors(devices)) | set(emitters) | {
         "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(vdd_lane)", "v(vcc_lane)", "v(vss_chip)",
         "v(vdd_board)", "v(vcc_board)", "i(vmeter_vcc)", "i(vmeter_vdd)"})
     (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
+    last = max(segment_times(setup.profile).values())
     print(f"lane: {len(devices)} stressed devices, {len(saved)} saved vectors, {setup.words} words; "
-          f"supplies ramp over {RAMP * 1e9:.0f} ns, clocks start at {T0 * 1e9:.0f} ns, "
-          f"stop {setup.stop * 1e9:.1f} ns", flush=True)
+          f"supplies ramp over {RAMP * 1e9:.0f} ns, segments on from {SEGMENTS_ON * 1e9:.0f} to "
+          f"{last * 1e9:.0f} ns, clocks start at {T0 * 1e9:.0f} ns, stop {setup.stop * 1e9:.1f} ns, "
+          f"{setup.solver} solver", flush=True)
 
     # run from the supply ramp to the last bit
     (folder / "lane.raw").unlink(missing_ok=True)
@@ -514,9 +583,26 @@ def simulate(setup, folder, header, netlist):
         log = (folder / "lane.log").read_text(errors="replace")
         print(f"lane: the repeated transient took {again:.0f} CPU s", flush=True)
         aborted = re.search(r"simulation(\(s\))? aborted", log)
+
+    # repeat a run that still aborts under KLU with Sparse
+    if aborted and setup.solver == "klu":
+        os.replace(folder / "lane.log", folder / "lane_klu.log")
+        print("lane: the KLU run aborted (kept as lane_klu.log); repeating it with Sparse", flush=True)
+        setup.solver = "sparse"
+        (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
+        (folder / "lane.raw").unlink(missing_ok=True)
+        result, again = run_ngspice(folder, "lane")
+        seconds += again
+        log = (folder / "lane.log").read_text(errors="replace")
+        print(f"lane: the Sparse transient took {again:.0f} CPU s", flush=True)
+        aborted = re.search(r"simulation(\(s\))? aborted", log)
     if result.returncode != 0 or not (folder / "lane.raw").is_file() or aborted:
         raise RuntimeError(f"ngspice failed on the lane deck (exit {result.returncode}); see {folder / 'lane.log'}")
-    plot = raw.read_raw(folder / "lane.raw", plot="Transient Analysis (linearized)")
+    size = (folder / "lane.raw").stat().st_size
+    before = own_cpu()
+    plot = raw.read_raw(folder / "lane.raw")
+    print(f"lane: raw file {size / 1e6:.0f} MB, {len(plot.time)} accepted points, read in "
+          f"{own_cpu() - before:.1f} CPU s", flush=True)
     if plot.time[-1] < 0.999 * setup.stop:
         raise RuntimeError(f"the lane stopped at {plot.time[-1] * 1e9:.2f} ns; see {folder / 'lane.log'}")
     return plot, devices, emitters, seconds
@@ -539,39 +625,100 @@ def within(vectors, start, stop):
     return {name: values[inside] for name, values in vectors.items()}
 
 
+# stress groups, by instance under the lane top
+BLOCK_GROUPS = {"xbias": "bias", "xdecap_vdd": "bias", "xdecap_vcc": "bias", "xclocks": "clocks",
+                "xdcd": "clocks", "xfront": "front end", "xser84": "serialiser", "xser42": "serialiser",
+                "xfinal": "final stage", "xpd_pre": "predrivers", "xpd_main": "predrivers",
+                "xpd_post": "predrivers", "xout": "output", "xzcal": "impedance loop",
+                "xpad_rref": "impedance loop"}
+
+
+def block_group(device):
+    """The block group of a device named by its path from the lane deck's top."""
+    parts = device.lower().split(".")
+    if len(parts) < 3 or parts[0] != "xlane":
+        raise ValueError(f"{device} is not a device inside xlane")
+    return BLOCK_GROUPS.get(parts[1], parts[1])
+
+
+def stress(devices, vectors):
+    """Each stress figure's worst device over every saved point, and the worst of each block group."""
+    from saptx import measure
+
+    before = own_cpu()
+    results = {}
+    for figure, (cells, pairs) in measure.STRESS.items():
+        worsts = measure.device_worsts(devices, vectors, cells, pairs)
+        results[figure] = (measure.largest(worsts), measure.largest_by_group(worsts, block_group))
+    print(f"lane: stress over {len(vectors['time'])} points took {own_cpu() - before:.1f} CPU s", flush=True)
+    return results
+
+
+def report_stress(results):
+    for figure, (worst, groups) in results.items():
+        first, second = worst.terminals
+        print(f"lane: {figure} {worst.value:.3f} V at {worst.device} ({first} to {second}) at "
+              f"{worst.time * 1e9:.2f} ns", flush=True)
+        for group, each in sorted(groups.items(), key=lambda item: -item[1].value):
+            first, second = each.terminals
+            print(f"lane:   {group:15s} {each.value:7.3f} V at {each.device} ({first} to {second}) at "
+                  f"{each.time * 1e9:.2f} ns", flush=True)
+
+
+def data_span(vectors, names, start, stop, step=GRID):
+    """The named vectors interpolated onto a uniform grid from start to stop."""
+    time = np.asarray(vectors["time"], dtype=float)
+    if time[0] > start or time[-1] < stop - step / 2:
+        raise ValueError(f"the run covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                         f"not {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("the run's time runs backwards")
+    grid = start + np.arange(int(round((stop - start) / step)) + 1) * step
+    grid = grid[grid <= time[-1]]
+    span = {"time": grid}
+    for name in names:
+        if name not in vectors:
+            raise KeyError(f"vector {name} was not saved")
+        span[name] = np.interp(grid, time, vectors[name])
+    return span
+
+
 def figures(setup, plot, devices, emitters):
     """The lane's figures from one transient."""
     from saptx import measure, prbs
 
-    # data is launched from T0, so the received waveform is timed from there
-    time = plot.time - T0
+    # stress over the whole run, power-up included
+    results = stress(devices, plot.vectors)
+    report_stress(results)
+
+    # interpolate the data span, timed from T0 where data is launched
+    currents = [f"i({name})" for name in emitters]
+    names = ["v(rxp)", "v(rxn)", "v(vdd_lane)", "v(vss_chip)", "v(vcc_board)", "v(vdd_board)",
+             "i(vmeter_vcc)", "i(vmeter_vdd)", *currents]
+    span = data_span(plot.vectors, names, T0, setup.stop)
+    time = span["time"] - T0
     sent = prbs.prbs7(setup.seed, 32 * setup.words)
-    far = plot["v(rxp)"] - plot["v(rxn)"]
+    far = span["v(rxp)"] - span["v(rxn)"]
     settle = setup.stop - T0 - (PRBS7_PERIOD + 4) * UI
     check = measure.compare_bits(time, far, UI, sent, settle=settle, count=PRBS7_PERIOD,
                                  **latency_search(settle, len(sent)))
     start = check.latency + check.first * UI - UI / 2
     stop = start + PRBS7_PERIOD * UI
+    print(f"lane: latency {check.latency * 1e9:.3f} ns, first compared bit {check.first}", flush=True)
 
     # meters read positive into the lane, a supply's own current reads negative
-    supplies = [(plot["v(vcc_board)"], -plot["i(vmeter_vcc)"]), (plot["v(vdd_board)"], -plot["i(vmeter_vdd)"])]
-    rail = plot["v(vdd_lane)"] - plot["v(vss_chip)"]
-    vce = measure.hbt_vce_max_v(devices, plot.vectors)
-    lv = measure.lv_mos_vmax_v(devices, plot.vectors)
-    vbc = measure.hbt_vbc_max_v(devices, within(plot.vectors, T0 + start, T0 + stop))
-    print(f"lane: latency {check.latency * 1e9:.3f} ns, first compared bit {check.first}", flush=True)
-    print(f"lane: largest Vce at {vce.device}, largest lv voltage at {lv.device} ({lv.terminals}), "
-          f"largest Vbc at {vbc.device}", flush=True)
+    supplies = [(span["v(vcc_board)"], -span["i(vmeter_vcc)"]), (span["v(vdd_board)"], -span["i(vmeter_vdd)"])]
+    rail = span["v(vdd_lane)"] - span["v(vss_chip)"]
     return check, {
         "bit_errors": check.bit_errors,
         "bits_compared": check.bits_compared,
         "eye_height_mv": measure.eye_height_mv(time, far, UI, sent, check),
         "eye_width_ui": measure.eye_width_ui(time, far, UI, sent, check),
         "vdd_bounce_mv": measure.vdd_bounce_mv(time, rail, start, stop),
-        "hbt_vce_max_v": vce.value,
-        "hbt_vbc_max_v": vbc.value,
-        "lv_mos_vmax_v": lv.value,
-        "ffe_current_ma": measure.ffe_current_ma(time, [plot[f"i({name})"] for name in emitters], start, stop),
+        "hbt_vce_max_v": results["hbt_vce_max_v"][0].value,
+        "hbt_vbc_max_v": results["hbt_vbc_max_v"][0].value,
+        "lv_mos_vmax_v": results["lv_mos_vmax_v"][0].value,
+        "ffe_current_ma": measure.ffe_current_ma(time, [span[name] for name in currents], start, stop),
         "energy_pj_per_bit": measure.energy_pj_per_bit(time, supplies, start, stop, UI),
     }
 
@@ -604,6 +751,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the SAPTX lane over one channel at one corner.")
     parser.add_argument("channel", choices=sorted(SETUPS))
     parser.add_argument("--words", type=int, default=7)
+    parser.add_argument("--power-up", action="store_true",
+                        help="stop one word after T0 and print the stress figures only")
+    parser.add_argument("--solver", choices=sorted(SOLVERS), default="klu")
     args = parser.parse_args(argv)
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -619,10 +769,22 @@ def main(argv=None):
     # run the loops, then the lane from the supply ramp to the last bit
     setup = SETUPS[args.channel]
     loop_setup(setup, args.channel, corner, header, netlist, folder)
-    setup.words = args.words
-    setup.stop = T0 + args.words * WORD_PERIOD
-    setup.relaxed = RELAXED.get(corner, RELAXED_DEFAULT)
+    setup.words = 1 if args.power_up else args.words
+    setup.stop = T0 + setup.words * WORD_PERIOD
+    setup.relaxed = () if args.power_up else RELAXED.get(corner, RELAXED_DEFAULT)
+    setup.solver = args.solver
     plot, devices, emitters, seconds = simulate(setup, folder, header, netlist)
+
+    # report the power-up's stress alone
+    if args.power_up:
+        results = stress(devices, plot.vectors)
+        report_stress(results)
+        for figure, (worst, _) in results.items():
+            print(f"{figure} = {worst.value:.6g}", flush=True)
+        print(f"simulated_ns = {setup.stop * 1e9:.6g}", flush=True)
+        print(f"transient_cpu_s = {seconds:.6g}", flush=True)
+        return
+
     check, values = figures(setup, plot, devices, emitters)
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)

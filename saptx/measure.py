@@ -28,6 +28,7 @@ class Worst:
     value: float
     device: str
     terminals: tuple
+    time: float = float("nan")
 
 
 # waveform access
@@ -258,20 +259,53 @@ def node_voltage(vectors, net, length):
     return values
 
 
-def largest_voltage(devices, vectors, cells, pairs):
-    """Largest v(first) - v(second) over the listed terminal pairs, devices and time."""
+def device_worsts(devices, vectors, cells, pairs):
+    """Each listed device's largest v(first) - v(second) over the terminal pairs and every time point."""
     chosen = [device for device in devices if device.cell in cells]
     if not chosen:
         raise MeasureError(f"no device of {sorted(cells)} in the netlist")
-    length = len(vectors["time"])
-    worst = None
+    if "time" not in vectors:
+        raise MeasureError("the vectors hold no time")
+    time = np.asarray(vectors["time"], dtype=float)
+    length = len(time)
+    if length < 1:
+        raise MeasureError("the vectors hold no time points")
+    worsts = []
     for device in chosen:
+        best = None
         for first, second in pairs:
             difference = (node_voltage(vectors, device.nets[first], length)
-                          - node_voltage(vectors, device.nets[second], length)).max()
-            if worst is None or difference > worst.value:
-                worst = Worst(float(difference), device.name, (first, second))
-    return worst
+                          - node_voltage(vectors, device.nets[second], length))
+            index = int(np.argmax(difference))
+            if not np.isfinite(difference[index]):
+                raise MeasureError(f"{device.name} has non-finite terminal voltages")
+            if best is None or difference[index] > best.value:
+                best = Worst(float(difference[index]), device.name, (first, second), float(time[index]))
+        worsts.append(best)
+    return worsts
+
+
+def largest(worsts):
+    if not worsts:
+        raise MeasureError("no device to judge")
+    return max(worsts, key=lambda worst: worst.value)
+
+
+def largest_by_group(worsts, group_of):
+    """The largest of each group, with group_of mapping a device name to its group."""
+    groups = {}
+    for worst in worsts:
+        group = group_of(worst.device)
+        if group not in groups or worst.value > groups[group].value:
+            groups[group] = worst
+    if not groups:
+        raise MeasureError("no device to judge")
+    return groups
+
+
+def largest_voltage(devices, vectors, cells, pairs):
+    """Largest v(first) - v(second) over the listed terminal pairs, devices and time."""
+    return largest(device_worsts(devices, vectors, cells, pairs))
 
 
 def hbt_vce_max_v(devices, vectors):
@@ -283,7 +317,14 @@ def hbt_vbc_max_v(devices, vectors):
     return largest_voltage(devices, vectors, HBT, [("b", "c")])
 
 
+LV_MOS_PAIRS = [*combinations(LV_MOS["sg13_lv_nmos"], 2),
+                *((b, a) for a, b in combinations(LV_MOS["sg13_lv_nmos"], 2))]
+
+# stress figures: cells and terminal pairs
+STRESS = {"hbt_vce_max_v": (HBT, [("c", "e")]),
+          "hbt_vbc_max_v": (HBT, [("b", "c")]),
+          "lv_mos_vmax_v": (LV_MOS, LV_MOS_PAIRS)}
+
+
 def lv_mos_vmax_v(devices, vectors):
-    terminals = LV_MOS["sg13_lv_nmos"]
-    pairs = [*combinations(terminals, 2), *((b, a) for a, b in combinations(terminals, 2))]
-    return largest_voltage(devices, vectors, LV_MOS, pairs)
+    return largest_voltage(devices, vectors, LV_MOS, LV_MOS_PAIRS)

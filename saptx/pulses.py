@@ -166,14 +166,18 @@ def output_section(trim_code):
     for bit in range(4):
         levels[f"trim{bit}"] = "vdd" if trim_code >> bit & 1 else "0"
 
-    wanted = re.compile(r"(?i)^(xbias|xpd_(pre|main|post)|cw_(pre|main|post)[pn]|xout)\s")
-    chosen = [line for line in lane_top_lines() if wanted.match(line)]
-    if len(chosen) != 11:
-        raise PulseError(f"lane/lane_top.sp gave {len(chosen)} of the 11 bias, predriver, wire and output lines")
+    # take the five blocks, and any wire capacitor on the tap nets
+    blocks = re.compile(r"(?i)^(xbias|xpd_(pre|main|post)|xout)\s")
+    taps = {f"{bank}{side}" for bank in ("pre", "main", "post") for side in "pn"}
+    lines = lane_top_lines()
+    chosen = [line for line in lines if blocks.match(line)]
+    if len(chosen) != 5:
+        raise PulseError(f"lane/lane_top.sp gave {len(chosen)} of the 5 bias, predriver and output instances")
+    chosen += [line for line in lines if line[0] in "cC" and len(line.split()) > 1 and line.split()[1] in taps]
     return [" ".join(levels.get(word, word) for word in line.split()) for line in chosen]
 
 
-def deck(header, netlist, channel, trim_code, klu=True):
+def deck(header, netlist, channel, trim_code):
     """The transistor bench: predrivers, FFE banks, cascode, termination, pads and channel to the far-end load."""
     from saptx import channel as channels
     from saptx import lane
@@ -204,8 +208,9 @@ def deck(header, netlist, channel, trim_code, klu=True):
     lines += ["* from the lane top"] + output_section(trim_code)
     lines += ["", f"Xchannel txp txn rxp rxn channel_{channel}", lane.far_end(), ""]
 
-    solver = "klu rshunt=1e9 " if klu else ""
-    lines += [f".options {solver}method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7",
+    # The deck stays on Sparse. Under KLU its operating point met a singular matrix at
+    # xout.xpre2.tail on both channels, so every run paid for a failed attempt.
+    lines += [".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7",
               ".save v(rxp) v(rxn) v(txp) v(txn)",
               f".tran {NEAR_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               ".control", "set filetype=binary", "run", "rusage all", "write pulses.raw", ".endc", ".end"]
@@ -335,17 +340,8 @@ def tap_pulses(header, netlist, folder, channel, trim_code=8, corner=""):
     name = f"pulses_{channel}"
     before = children_cpu()
 
-    # KLU ran this deck 2.5 to 4 times faster than Sparse at slow_cold. Its
-    # operating point there met a singular matrix until every node got a 1e9 ohm
-    # shunt (2 nA at the pads), and a run that still fails is repeated with Sparse.
-    try:
-        near = simulate(deck(header, netlist, channel, trim_code, klu=True), folder, name)
-    except PulseError as error:
-        if (Path(folder) / f"{name}.log").is_file():
-            os.replace(Path(folder) / f"{name}.log", Path(folder) / f"{name}_klu.log")
-        print(f"pulses: {channel} transistor run failed with KLU ({error}, kept as {name}_klu.log); "
-              "running it with Sparse", flush=True)
-        near = simulate(deck(header, netlist, channel, trim_code, klu=False), folder, name)
+    # run the transistor bench
+    near = simulate(deck(header, netlist, channel, trim_code), folder, name)
     near_cpu = children_cpu() - before
     print(f"pulses: {channel} transistor run, {len(near.time)} points in {near_cpu:.1f} CPU s", flush=True)
 

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from saptx.measure import (
-    MeasureError, compare_bits, energy_pj_per_bit, eye_height_mv, eye_width_ui, ffe_current_ma,
-    hbt_vbc_max_v, hbt_vce_max_v, lv_mos_vmax_v, vdd_bounce_mv,
+    MeasureError, compare_bits, device_worsts, energy_pj_per_bit, eye_height_mv, eye_width_ui, ffe_current_ma,
+    hbt_vbc_max_v, hbt_vce_max_v, largest, largest_by_group, lv_mos_vmax_v, vdd_bounce_mv,
 )
 from saptx.netlist import Device
 from saptx.prbs import bits_from_words, prbs7, words_from_bits
@@ -353,3 +353,37 @@ def test_short_node_raises(nodes):
     nodes["v(low)"] = nodes["v(low)"][:-1]
     with pytest.raises(MeasureError, match="points"):
         hbt_vce_max_v([hbt("qa", "high", "low")], nodes)
+
+
+def test_worst_time_is_the_peak(nodes):
+    print("largest Vce: 1.5 V on qa at 0.25 ns, where v(low) dips")
+    worst = hbt_vce_max_v([hbt("qa", "high", "low")], nodes)
+    assert worst.value == pytest.approx(1.5) and worst.time == pytest.approx(0.25e-9)
+    worst = hbt_vbc_max_v([Device("qf", "npn13g2", {"c": "low", "b": "base", "e": "tail", "bn": "0"})], nodes)
+    assert worst.value == pytest.approx(0.85) and worst.time == pytest.approx(0.5e-9)
+
+
+def test_worst_of_each_group_both_orders(nodes):
+    print("group worsts: qa 1.5 V in the first group, qc 2.5 V in the second, either order")
+    qa = hbt("qa", "high", "low")
+    qb = hbt("qb", "low", "tail")
+    qc = hbt("qc", "high", "0")
+    groups = {"qa": "first", "qb": "first", "qc": "second"}
+    for devices in ([qa, qb, qc], [qc, qb, qa]):
+        worsts = device_worsts(devices, nodes, {"npn13g2"}, [("c", "e")])
+        assert len(worsts) == 3
+        by_group = largest_by_group(worsts, groups.get)
+        assert by_group["first"].device == "qa" and by_group["first"].value == pytest.approx(1.5)
+        assert by_group["second"].device == "qc" and by_group["second"].value == pytest.approx(2.5)
+        assert largest(worsts).device == "qc"
+
+
+def test_stress_without_time_or_devices_raises(nodes):
+    print("stress with no time vector or no device raises")
+    del nodes["time"]
+    with pytest.raises(MeasureError, match="time"):
+        hbt_vce_max_v([hbt("qa", "high", "low")], nodes)
+    with pytest.raises(MeasureError):
+        largest([])
+    with pytest.raises(MeasureError):
+        largest_by_group([], str)

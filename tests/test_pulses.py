@@ -74,6 +74,8 @@ def test_deck_holds_the_lane_parts_and_refuses_bad_settings():
     assert " vdd 0 0 0 vcas " in text
     assert " vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd " in text
     assert "Xbias en rext " in text and "Rext rext 0 " in text
+    # the deck runs on Sparse, under which its operating point holds
+    assert "klu" not in text.lower()
     with pytest.raises(pulses.PulseError):
         pulses.deck("header.spice", "cells.spice", "medium", 8)
     with pytest.raises(pulses.PulseError):
