@@ -4,26 +4,16 @@
 Vvdd vdd 0 {vdd-0.06}
 Vvcc vcc 0 {vcc}
 Vvccl vccl 0 {vcc}
+Vvddl vddl 0 {vdd}
 
-* bias unit fed by a bench source
-Ibias vccl bias 100u
-XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u
-
-* cascode base line, 0.76 vcc from an rppd divider
-* This divider stands in for the bias block's line, which sits 0.60 to 0.63 V below
-* vcc. It must stay up when the bias is disabled, so it is passive and not switched
-* by the enable.
-XRvcas1 vccl vcas 0 rppd w=0.5u l=20u b=0
-XRvcas2 vcas 0 0 rppd w=0.5u l=64u b=0
-XCvcas vcas 0 cap_cmim w=20u l=20u
-
-* clamp gate line, built as in the bias block from a bench current
-* The real bias block's own operating point fails at slow_hot, so the bench
-* keeps stand-ins with the same construction.
-Iclamp vccl vclamp 20u
-XMclamp vclamp vclamp clampx 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=8.5p ad=8.5p ps=48.68u pd=48.68u
-XRclamp clampx 0 0 rppd w=0.5u l=105u b=0
-XCclamp vclamp 0 cap_cmim w=20u l=20u
+* real bias block with its external resistor, on the corner's own supplies
+* The FFE replica inputs sit at a divider of vcc near a predriver's high level, which
+* keeps that loop quiet. It is not under test here.
+Xbias vddl rext bias out_vcas vccl vddl 0 enh vcas vclamp ffe_bias pred pred pred pred pred pred bias
+Rext rext 0 10k
+Cext rext 0 2p
+XRpd1 vccl pred 0 rppd w=1u l=16u b=0
+XRpd2 pred 0 0 rppd w=1u l=24u b=0
 
 * CMOS drive, 1.6 ns period through 100 ohm into kit inverters
 Vdrv drv_src 0 PULSE(0 {vdd-0.06} 0.4n 133.3p 133.3p {800p-133.3p} 1.6n)

@@ -73,7 +73,7 @@ class Bench:
     extremes: tuple          # passives-against-transistors runs at a temperature extreme
     checks: tuple = ()       # (figure, "min" or "max", limit)
     budgets: tuple = ()      # the same for an architecture allocation, reported but not failed
-    stress_from: float = 0.0  # seconds of each transient left out of the device limits
+    stress_from: float = 0.0  # seconds of each transient's saved span left out of the device limits
     stress: bool = True
     loop: str = ""           # a characterisation of saptx.loops in place of a deck
     sweeps: bool = True      # DC sweeps count towards the device limits
@@ -195,7 +195,7 @@ def tails(devices):
 def with_writes(lines, vectors, sweeps=True):
     """Save the stressed nodes after every analysis, appending to limits.raw."""
     write = "write limits.raw " + " ".join(vectors)
-    analysis = re.compile(r"^\s*(tran|op|run|dc)\b" if sweeps else r"^\s*(tran|op|run)\b", re.IGNORECASE)
+    analysis = re.compile(r"^\s*(tran|op|run|dc|resume)\b" if sweeps else r"^\s*(tran|op|run|resume)\b", re.IGNORECASE)
     small_signal = re.compile(r"^\s*ac\b", re.IGNORECASE)
     result, in_control, has_control, written = [], False, False, False
     for line in lines:
@@ -314,7 +314,8 @@ def device_limits(plots, devices, owner, stress_from):
         length = len(np.atleast_1d(next(iter(plot.vectors.values()))))
         inside = np.ones(length, dtype=bool)
         if "time" in plot:
-            inside = np.asarray(plot["time"]) >= stress_from
+            time = np.asarray(plot["time"])
+            inside = time >= time[0] + stress_from
             if not inside.any():
                 continue
         cache = {}
@@ -381,9 +382,15 @@ def columns(path, count):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
-def serialiser_figures(folder):
+def serialiser_figures(folder, log):
     unit_interval = 100e-12
+
+    # times from the start of the data span, which follows the power-up
+    start = printed_figures(log).get("data_start_ns")
+    if start is None:
+        raise RunError("serialiser_tran printed no data_start_ns")
     time, streams = columns(folder / "serialiser_nets.txt", 17)
+    time = time - start * 1e-9
 
     # read the sent bits back from the streams, bit 8k+j in the middle of slot k of stream j
     slots = np.arange(21) * 800e-12
@@ -391,6 +398,7 @@ def serialiser_figures(folder):
     sent = sent.T.reshape(-1)
 
     time, outputs = columns(folder / "serialiser_tran.txt", 3)
+    time = time - start * 1e-9
     figures = {}
     for name, volts in zip(("main", "pre", "post"), outputs):
         check = measure.compare_bits(time, volts, unit_interval, sent, settle=6e-9, count=96, max_shift=60)
@@ -424,7 +432,7 @@ POST = {
     "predriver_ac": lambda folder, log: ac_figures(folder / "predriver_ac.txt"),
     "final_mux_ac": lambda folder, log: ac_figures(folder / "final_mux_ac.txt"),
     "output_cap": lambda folder, log: zout_figures(log),
-    "serialiser_tran": lambda folder, log: serialiser_figures(folder),
+    "serialiser_tran": serialiser_figures,
 }
 
 

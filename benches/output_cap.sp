@@ -9,13 +9,13 @@ Output capacitance of each side at 5 GHz
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 
-* bias unit
-Ibias vcc bias dc 100u
-XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-
-* cascode base at vcc - 0.37 V like the bias block's replica, through 200 ohm
-Vcasoff vcc vcas_src dc 0.37
-Rcas vcas_src vcas 200
+* bias block with its external resistor, as in the lane
+* It sets the cascode base and the FFE sinks. Its replicas read the main predriver equivalent
+* on all three ports, as the main bank stands in for all three.
+Xbias vdd rext bias vcas vcc vdd 0 enh c2c_vcas c2c_vclamp ffe_bias main_p main_n main_p main_n
++ main_p main_n bias
+Rext rext 0 10k
+Cext rext 0 2p
 
 * predriver equivalent, as in the operating-point testbench
 XQref vcc vcc ref 0 npn13G2 Nx=1
@@ -28,22 +28,22 @@ Ven en_src 0 {vdd}
 Ren en_src en_on 100
 
 * main bank, all 16 segments on
-Xseg0 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg1 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg2 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg3 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg4 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg5 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg6 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg7 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg8 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg9 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg10 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg11 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg12 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg13 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg14 main_p main_n colp coln en_on bias vcc 0 ffe_segment
-Xseg15 main_p main_n colp coln en_on bias vcc 0 ffe_segment
+Xseg0 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg1 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg2 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg3 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg4 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg5 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg6 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg7 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg8 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg9 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg10 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg11 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg12 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg13 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg14 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
+Xseg15 main_p main_n colp coln en_on ffe_bias vcc 0 ffe_segment
 
 * trim code at vdd levels, set by the control loop
 Vcode3 code3 0 dc 0

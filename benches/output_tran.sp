@@ -10,13 +10,12 @@ Output stage transient with a three-tap profile
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 
-* bias unit
-Ibias vcc bias dc 100u
-XMbias bias bias 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-
-* cascode base at vcc - 0.37 V like the bias block's replica, through 200 ohm
-Vcasoff vcc vcas_src dc 0.37
-Rcas vcas_src vcas 200
+* bias block with its external resistor, as in the lane
+* It sets the cascode base and the FFE sinks, and its replicas read the three predriver equivalents below.
+Xbias vdd rext bias vcas vcc vdd 0 enh c2c_vcas c2c_vclamp ffe_bias pre_p pre_n main_p main_n
++ post_p post_n bias
+Rext rext 0 10k
+Cext rext 0 2p
 
 * predriver equivalents, 0.15 V and 0.45 V below vcc - Vbe, through 25 ohm
 XQref vcc vcc ref 0 npn13G2 Nx=1
@@ -90,7 +89,7 @@ Rload txp txn 100
 Xout main_p main_n post_p post_n pre_p pre_n en_on en_on en_on en_on en_on
 + en_on en_on en_on en_on en_on en_off en_off en_off en_off
 + en_off en_off en_on en_on en_on en_on en_off en_off en_on
-+ en_on en_off code3 code_low code_low code_low vcas bias txp txn vcc vdd 0 tx_output
++ en_on en_off code3 code_low code_low code_low vcas ffe_bias txp txn vcc vdd 0 tx_output
 
 .control
 tran 1p 4900p
