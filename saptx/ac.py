@@ -29,22 +29,28 @@ class UnsettledStep(ValueError):
     """A step record that never settles, so no overshoot or delay can be read from it."""
 
 
-def read_table(path):
-    """Frequency and complex gain from a wrdata file (frequency, real, imaginary)."""
+def _read_columns(path, layout, minimum):
+    """Rows of numbers from a wrdata file, each with the named columns, after an optional header."""
     path = Path(path)
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if lines and not _is_number(lines[0][0]):
         lines = lines[1:]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: fewer than three data lines")
+    if len(lines) < minimum:
+        raise ValueError(f"{path}: fewer than {minimum} data lines")
     rows = []
     for number, fields in enumerate(lines, 1):
-        if len(fields) != 3 or not all(_is_number(field) for field in fields):
-            raise ValueError(f"{path}: line {number} is not 'frequency real imaginary': {fields}")
+        if len(fields) != len(layout) or not all(_is_number(field) for field in fields):
+            raise ValueError(f"{path}: line {number} is not '{' '.join(layout)}': {fields}")
         rows.append([float(field) for field in fields])
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite value")
+    return table
+
+
+def read_table(path):
+    """Frequency and complex gain from a wrdata file (frequency, real, imaginary)."""
+    table = _read_columns(path, ("frequency", "real", "imaginary"), 3)
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequencies do not rise")
@@ -132,20 +138,7 @@ def share_pct(bandwidth, bandwidth_shorted):
 
 def read_step(path):
     """Time and two signals from a wrdata file of two transient vectors."""
-    path = Path(path)
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if lines and not _is_number(lines[0][0]):
-        lines = lines[1:]
-    if len(lines) < MIN_SEGMENT_POINTS:
-        raise ValueError(f"{path}: fewer than {MIN_SEGMENT_POINTS} data lines")
-    rows = []
-    for number, fields in enumerate(lines, 1):
-        if len(fields) != 4 or not all(_is_number(field) for field in fields):
-            raise ValueError(f"{path}: line {number} is not 'time first time second': {fields}")
-        rows.append([float(field) for field in fields])
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
+    table = _read_columns(path, ("time", "first", "time", "second"), MIN_SEGMENT_POINTS)
     if np.any(table[:, 0] != table[:, 2]):
         raise ValueError(f"{path}: the two time columns differ")
     time = table[:, 0]

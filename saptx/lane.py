@@ -536,6 +536,17 @@ def without_self_heating(netlist, folder):
     return path
 
 
+def rerun(setup, folder, kept, header, netlist, saved, timing):
+    """Keep the last log as lane_KEPT.log and run the deck again with the setup as it now stands."""
+    os.replace(folder / "lane.log", folder / f"lane_{kept}.log")
+    (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
+    (folder / "lane.raw").unlink(missing_ok=True)
+    result, seconds = run_ngspice(folder, "lane")
+    log = (folder / "lane.log").read_text(errors="replace")
+    print(f"lane: the repeated transient took {seconds:.0f} CPU s", flush=True)
+    return result, seconds, re.search(r"simulation(\(s\))? aborted", log)
+
+
 def simulate(setup, folder, header, netlist):
     """Write and run the lane deck; return the plot, the devices, the FFE vectors and the CPU time."""
     from saptx import netlist as flat
@@ -572,30 +583,18 @@ def simulate(setup, folder, header, netlist):
 
     # repeat an aborted relaxed run with trtol=1 throughout
     if aborted and setup.relaxed:
-        os.replace(folder / "lane.log", folder / "lane_relaxed.log")
-        print(f"lane: the relaxed run aborted (kept as lane_relaxed.log); repeating it with trtol=1 throughout",
+        print("lane: the relaxed run aborted (kept as lane_relaxed.log); repeating it with trtol=1 throughout",
               flush=True)
         setup.relaxed = ()
-        (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
-        (folder / "lane.raw").unlink(missing_ok=True)
-        result, again = run_ngspice(folder, "lane")
+        result, again, aborted = rerun(setup, folder, "relaxed", header, netlist, saved, timing)
         seconds += again
-        log = (folder / "lane.log").read_text(errors="replace")
-        print(f"lane: the repeated transient took {again:.0f} CPU s", flush=True)
-        aborted = re.search(r"simulation(\(s\))? aborted", log)
 
     # repeat a run that still aborts under KLU with Sparse
     if aborted and setup.solver == "klu":
-        os.replace(folder / "lane.log", folder / "lane_klu.log")
         print("lane: the KLU run aborted (kept as lane_klu.log); repeating it with Sparse", flush=True)
         setup.solver = "sparse"
-        (folder / "lane.sp").write_text(deck(setup, header, netlist, saved, timing))
-        (folder / "lane.raw").unlink(missing_ok=True)
-        result, again = run_ngspice(folder, "lane")
+        result, again, aborted = rerun(setup, folder, "klu", header, netlist, saved, timing)
         seconds += again
-        log = (folder / "lane.log").read_text(errors="replace")
-        print(f"lane: the Sparse transient took {again:.0f} CPU s", flush=True)
-        aborted = re.search(r"simulation(\(s\))? aborted", log)
     if result.returncode != 0 or not (folder / "lane.raw").is_file() or aborted:
         raise RuntimeError(f"ngspice failed on the lane deck (exit {result.returncode}); see {folder / 'lane.log'}")
     size = (folder / "lane.raw").stat().st_size
