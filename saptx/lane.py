@@ -54,9 +54,9 @@ SOLVERS = {"sparse": "", "klu": "klu "}
 
 # Options loosened once the clocks have run for a word, each at its time after T0. trtol=1 must
 # hold through the clock start, and trtol=7 met NaN in the self-heating model later in the data.
-# At typ trtol=3 met the same NaN 0.9 ns after the switch, so typ goes to trtol=2 only, and a
-# relaxed run that aborts is repeated without relaxing.
-RELAXED = {"typ": ((3.2e-9, "trtol=2"),)}
+# At typ trtol=3 met the same NaN 0.9 ns after the switch, and under KLU trtol=2 met it 13.6 ns
+# after, so typ stays at trtol=1. A relaxed run that aborts is repeated without relaxing.
+RELAXED = {"typ": ()}
 RELAXED_DEFAULT = ((3.2e-9, "trtol=3"),)
 
 PARENTS = ["lane/ser32to8.sp", "lane/ser8to4.sp", "lane/ser4to2.sp", "lane/final_stage.sp",
@@ -525,7 +525,7 @@ def ffe_emitters(netlist, folder):
 
 
 def without_self_heating(netlist, folder):
-    """A copy of the cells with every npn13G2 instance's self-heating turned off (standby ramps only)."""
+    """A copy of the cells with every npn13G2 instance's self-heating turned off, for decks that need no heat."""
     text = Path(netlist).read_text()
     lines = [line + " selft=0" if re.match(r"(?i)^x\S*\s.*\bnpn13g2\b", line) else line
              for line in text.split("\n")]

@@ -27,9 +27,9 @@ LEAD = 4 * UI
 TAIL_LIMIT = 1e-3
 TAIL_MIN_UI = 150
 
-# final mux output: 1.5 mA switched in its 155 ohm load, 230 mV swing, 25 ps edges
-MUX_SWING = 0.23
-MUX_LOAD = "rppd w=4u l=2.15u b=0"
+# final mux output: 1.5 mA switched in its 137 ohm load, 205 mV swing, 25 ps edges
+MUX_SWING = 0.205
+MUX_LOAD = "rppd w=4u l=1.85u b=0"
 DATA_EDGE = 25e-12 / 0.6
 
 # time steps of the transistor run and of the channel run
@@ -192,7 +192,7 @@ def deck(header, netlist, channel, trim_code):
              f".include {ROOT / 'lane/tx_output.sp'}", f".include {ROOT / f'lane/channel_{channel}.sp'}", ""]
     lines += [f"* trim code {trim_code}; segments on: pre {MEASURE_SEGMENTS['pre']}, "
               f"main {MEASURE_SEGMENTS['main']}, post {MEASURE_SEGMENTS['post']}",
-              "* Each final mux is a source through the mux's own rppd load, 230 mV of swing and 25 ps edges.",
+              "* Each final mux is a source through the mux's own rppd load, 205 mV of swing and 25 ps edges.",
               "* Without the 5 GHz clock the steps can grow in the tails, which keeps the run within its budget.", ""]
 
     # add the supplies, enable and the bias block's external resistor

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saptx import loops
+from saptx import lane, loops
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -70,7 +70,7 @@ def output_deck(header, netlist, codes, vdd):
             level = "{vcc}" if side == high else "{vcc-0.25}"
             lines += [f"V{tap}{side} {tap}_src{side} 0 {level}", f"R{tap}{side} {tap}_src{side} {tap}_in{side} 50"]
         lines += [f"Xpd_{tap} {tap}_inp {tap}_inn drv_{tap}p drv_{tap}n bias vcc 0 predriver",
-                  f"Cw_{tap}p {tap}_inp 0 10f", f"Cw_{tap}n {tap}_inn 0 10f"]
+                  f"Cw_{tap}p {tap}_inp 0 8f", f"Cw_{tap}n {tap}_inn 0 8f"]
 
     # segment enables and the trim code at vdd levels
     lines += ["Von on_src 0 {vdd}", "Ron on_src en_on 100", "Roff en_off 0 100"]
@@ -87,7 +87,10 @@ def output_deck(header, netlist, codes, vdd):
     lines += ["Xout drv_mainp drv_mainn drv_postp drv_postn drv_prep drv_pren " + " ".join(enables)
               + " code3 code2 code1 code0 vcas bias txp txn vcc vdd 0 tx_output"]
 
-    lines += [".control"]
+    # Skip gmin stepping and shunt every node with 1 Tohm. With the peaked predriver, gmin stepping
+    # ran for over 10 minutes in some fast_cold and slow_cold mismatch samples, and without the shunt
+    # the typical fast_cold deck did too. This way they solve in 25 to 40 CPU s, within 0.02 ohm.
+    lines += [".options gminsteps=0 rshunt=1e12", ".control"]
     for code in codes:
         for bit in range(4):
             lines.append(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}")
@@ -120,7 +123,10 @@ def main():
     codes = [each for each in (code - 1, code, code + 1) if 0 <= each <= 15]
     vdd = loops.header_value(header, "vdd")
     print(f"termination: output impedance at codes {codes}", flush=True)
-    loops.run_ngspice(folder, "output", output_deck(header, netlist, codes, vdd))
+    # Drop the HBTs' self-heating for the impedance, because its NaN at the operating point failed
+    # some fast_cold mismatch samples, and the pads' impedance does not depend on it.
+    cool = lane.without_self_heating(netlist, folder)
+    loops.run_ngspice(folder, "output", output_deck(header, cool, codes, vdd))
     measured = {}
     for each in codes:
         frequency, impedance = read_impedance(folder / f"zout_{each}.txt")
