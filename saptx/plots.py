@@ -27,18 +27,22 @@ def eye_plot(raw_path, png_path, words=7):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    plot = raw.read_raw(raw_path, plot="Transient Analysis (linearized)")
+    plot = raw.read_raw(raw_path, plot="Transient Analysis")
     stop = lane.T0 + words * lane.WORD_PERIOD
     if plot.time[-1] < stop * 0.999:
         raise ValueError(f"{raw_path} ends at {plot.time[-1] * 1e9:.2f} ns, before the {words}-word run's end")
+
+    # interpolate the data span only, timed from the clock start as the lane bench does
+    span = lane.data_span(plot.vectors, ["v(rxp)", "v(rxn)"], lane.T0, stop)
+    time = span["time"] - lane.T0
     sent = prbs.prbs7(lane.SETUPS["long"].seed, 32 * words)
-    far = plot["v(rxp)"] - plot["v(rxn)"]
-    settle = stop - (lane.PRBS7_PERIOD + 4) * lane.UI
-    check = measure.compare_bits(plot.time, far, lane.UI, sent, settle=settle, count=lane.PRBS7_PERIOD,
+    far = span["v(rxp)"] - span["v(rxn)"]
+    settle = stop - lane.T0 - (lane.PRBS7_PERIOD + 4) * lane.UI
+    check = measure.compare_bits(time, far, lane.UI, sent, settle=settle, count=lane.PRBS7_PERIOD,
                                  **lane.latency_search(settle, len(sent)))
-    height = measure.eye_height_mv(plot.time, far, lane.UI, sent, check)
-    width = measure.eye_width_ui(plot.time, far, lane.UI, sent, check)
-    offsets, traces = fold(plot.time, far, check.latency, check.first, check.bits_compared, lane.UI)
+    height = measure.eye_height_mv(time, far, lane.UI, sent, check)
+    width = measure.eye_width_ui(time, far, lane.UI, sent, check)
+    offsets, traces = fold(time, far, check.latency, check.first, check.bits_compared, lane.UI)
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     axes.plot(offsets / lane.UI, traces.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
