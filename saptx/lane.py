@@ -470,6 +470,17 @@ def relaxed_run(relaxed):
     return lines + ["resume" if lines else "run"]
 
 
+def corner_bench(name):
+    """The corner header, the cells, the run folder and the corner of a command bench run by signoff."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not header or not cells or corner not in TRIM_CODES:
+        sys.exit(f"{name}: SIGNOFF_HEADER, SIGNOFF_NETLIST and a known SIGNOFF_CORNER are needed")
+    return header, cells, folder, corner
+
+
 def kit_spiceinit(folder):
     """A start-up file for a run outside signoff, with the kit's OSDI models and one thread."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

@@ -5,7 +5,6 @@ import os
 import resource
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -215,12 +214,7 @@ def overshoot_nodes():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Device stress and overshoot of the output path at one corner.")
     parser.parse_args(argv)
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if not header or not cells or corner not in lane.TRIM_CODES:
-        sys.exit("output_path: SIGNOFF_HEADER, SIGNOFF_NETLIST and a known SIGNOFF_CORNER are needed")
+    header, cells, folder, corner = lane.corner_bench("output_path")
     if "SPICE_USERINIT_DIR" not in os.environ:
         lane.kit_spiceinit(folder)
 

@@ -42,12 +42,7 @@ def deck(setup, header, cells, saved, ramp, shunt):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Device stress of the lane with the bias disabled.")
     parser.parse_args(argv)
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if not header or not cells or corner not in lane.TRIM_CODES:
-        sys.exit("standby: SIGNOFF_HEADER, SIGNOFF_NETLIST and a known SIGNOFF_CORNER are needed")
+    header, cells, folder, corner = lane.corner_bench("standby")
 
     # list the stressed devices and save their nets
     setup = lane.SETUPS["long"]
