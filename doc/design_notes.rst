@@ -275,6 +275,56 @@ cmos2cml cascodes with the whole of vcc in standby
    off-side cascode, which carries only its emitter bleed, stays under 1.6 V
    at the cold corners.
 
+Stress rows saw only the data span
+   The lane saved nothing before 900 ns, so a typical deck run from 0 showed
+   2.108 V of Vce on the bias follower xbias.xqfb and 0.954 V of Vbc on the
+   replica cascode xbias.xqrc that no row had seen. The lane now saves from
+   t = 0 without linearising (94 MB and 13,341 accepted points at typ, where
+   a 4 ps grid would take about 1.6 GB), takes the stress figures over every
+   accepted point and interpolates only the data span.
+
+Balanced holding latches stopped the slow_hot power-up
+   With the clocks parked, twelve latches hold and start exactly balanced
+   (c0 to c3 of the 8:4 stage, ae, be, ao and bo of the 4:2 stage, and e1,
+   e3, o1 and o3 of the final stage). At slow_hot the bias line reached their
+   regeneration threshold about 459 ns in, the 4:2 latches began to move from
+   roundoff, and the run stopped with 'Timestep too small' in a device that
+   was only the first to read the disturbance (xdcd.xq6 or the output
+   cascode). Seeding the final stage's four alone, a 0.5 ns maximum step,
+   smooth enable edges and a later turn-on all stopped the same way. A 20 uA
+   bench current into one output of each of the twelve until 850 ns carries
+   the power-up through at every corner (lane power-up runs to 903.2 ns,
+   schematic). The same seeds cured a KLU stop at 344.6 ns at typ.
+
+FFE pairs forward-biased during the power-up
+   The predrivers' outputs rise ahead of the collector bus while the bias
+   block's standby holds vcas low (see the bias block's replica cascode), so
+   the FFE switching pairs see about 0.65 V of Vbc from 58 to 313 ns at typ
+   and 0.56 V at slow_hot (xout.xpost0.xqp). The bench with the enables
+   tied high showed it too (0.626 V up to 394 ns). It is not mended yet and
+   goes with the bias block's standby clamps.
+
+Typical lane aborted at trtol=2 under KLU
+   The typical lane relaxed to trtol=2 one word after the clock start met
+   NaN in the self-heating model of the duty detector's xq6 at 916.8 ns and
+   was repeated at trtol=1 (1540 CPU s lost, 2031 CPU s for the repeat). It
+   now runs at trtol=1 throughout.
+
+KLU on the lane
+   KLU ran the lane's power-up and first word 1.59 times faster than Sparse
+   at typ and 1.56 times at slow_hot, with the same accepted points and
+   stress figures to four digits, and held at all four corners with the
+   latch seeds. The lane runs on KLU and repeats a run that aborts on
+   Sparse. The pulse runs keep Sparse, because KLU always failed their
+   operating point (singular matrix at xout.xpre2.tail).
+
+Termination bench slowed by gmin stepping
+   With the peaked predriver, the output impedance deck's operating point
+   failed dynamic gmin stepping in some fast_cold and slow_cold mismatch
+   samples and reached the bench's 10 minute limit before the transient
+   operating point took over. Without gmin stepping the same sample solved
+   by the transient operating point in 40 CPU s.
+
 Channel netlist check failed on a fresh machine
    On a new machine with newer numpy and scipy wheels, the regenerated short
    channel differed from the committed netlist: its 0.5 mohm series resistors
@@ -384,6 +434,95 @@ Peaked predriver candidate
    lane transient first measured ran on a loaded machine, on which the same
    deck took 33 to 46 ms per iteration. The lane keeps the earlier predriver
    until the latch fix and the 0.6 shrink have run at every corner.
+
+Collector overshoot with no spiral
+   The first sizing of the peaked predriver (500 ohm tail resistor, no
+   emitter resistors, follower sinks on the output) overshot 6.2% at the
+   collector with the spiral shorted, and 7.2 to 8.7% at 0.5 to 1.0 of the
+   flat spiral (predriver_ac, typ). The tail dipped at each input crossing
+   and its recovery pulled extra current through the side turning on.
+   100 ohm emitter resistors and a 1 kohm tail resistor took it under 5%.
+
+Follower sinks rang the output
+   The 14-unit sinks on the follower outputs doubled the followers'
+   capacitive load. A 200 ohm resistor between each output and its sink took
+   the output overshoot from 3% to 0.1% (predriver_ac, typ).
+
+Collector peaking from the followers' input
+   The bank's capacitance makes each follower's input a negative resistance.
+   Through the shift's bypass capacitor it raised the collector's load from
+   256 ohm at 1 GHz to 294 ohm at 30 GHz (typ, spiral shorted), so the
+   collector peaked 0.19 to 0.77 dB over the band at 0.8 of the flat spiral,
+   whatever the shrink, and 0.075 dB with the spiral shorted. Recorded
+   attempts (predriver_ac, schematic):
+
+   1. 0.7, 0.8 and 1.0 of the flat spiral: 0.32, 0.34 and 0.66 dB at typ,
+      0.77 dB at fast_cold at 0.8. At 0.7 the spiral added only 21.9% of
+      bandwidth.
+   2. A 5 kohm and 2 fF damper across the collectors with a 0.433 nH
+      spiral: 0.005 dB at typ, slow_hot and slow_cold, but 0.48 dB at 30 GHz
+      at fast_cold. Series resistors between the followers and the bank
+      (25 to 75 ohm) and smaller followers cost more bandwidth than they
+      removed peaking.
+   3. A 100 ohm resistor in series with each follower base, a 3.6 kohm and
+      3 fF damper, and three turns of 2 um at 0.7 of the damped node's flat
+      value (0.483 nH): at most 0.006 dB at every corner and 0.014 dB at
+      125 C with both supplies high, overshoot 0.6 to 1.7%, and the spiral
+      adds 28.7% of bandwidth at typ. This is the design.
+
+   Note that a damper whose corner lies inside the band also reads as no
+   peaking, only because it lowers the gain at the 100 MHz reference. It
+   left 3% of a step after 1 ns, so its corner stays above the band.
+
+Step failed at slow_hot with the trapezoidal rule
+   predriver_ac's large-signal step stopped with 'Timestep too small' in an
+   npn13G2 at slow_hot. The deck runs with method=gear.
+
+Final mux switching pair over 0.3 V at fast_cold
+   The mux's low output is its switching pair's Vbc, and the tail recharges
+   through the pair at each select edge, which added about 35 mV and gave
+   0.308 V on xmux_main.xq2. A 135 ohm load (rppd l=1.85u) takes the pair to
+   0.223 to 0.268 V over the corners with the sink headroom unchanged
+   (output_path bench, schematic). The mux then swings 198 to 229 mV into the
+   predriver, which still switches it fully.
+
+Mux output excursion is tail recharge, not peaking
+   At fast_cold the final mux outputs moved 18.0% past their settled level
+   with a 0.166 nH spiral and 18.1% with 0.116 nH, and 15 to 16.6% at select
+   edges where the data did not change, while final_mux_ac stayed flat. A
+   smaller spiral cannot bring this under 5%. It is the select pair's tail
+   recharge, and the mux's two stacked levels leave no headroom for a larger
+   tail resistor.
+
+Dummy latch over 0.3 V
+   The final stage's dummy latch xeven4 drives nothing, so its swing was the
+   largest, and it reached 0.3015 V of Vbc at fast_cold. Its load is 0.8 um
+   now (212 mV of swing against 245 mV on e3 at slow_hot).
+
+Retiming latch over 0.3 V at fast_cold
+   With the final mux at 135 ohm, the lane's largest Vbc after the clock start
+   at fast_cold moved to the final stage's retiming latch xodd1, 0.306 V on
+   its hold pair (xq4) at 922.26 ns, and serialiser_tran read 0.3047 V on the
+   same latch. The hold pair's Vbc is the latch's swing plus the tail's
+   recharge at the clock edge, as in the mux. The retiming latches now swing
+   208 mV (rppd l=0.86u, 225 mV before), which took the output path's worst
+   latch from 0.2997 to 0.2831 V at fast_cold (output_path, schematic).
+
+Output-path bench stopped at the clock start
+   With the HBTs' self-heating on, the bench met NaN in the cascode at
+   899.96 ns, and with it off 'Timestep too small' in a predriver follower at
+   899.868 ns at typ and slow_hot. The bench retries with landing corners
+   0.1 and 0.03 ns before the clocks start.
+
+Design benches on the bias block's unit
+   With the bias block's unit in place of the fixed 100 uA, serialiser_tran's
+   operating point failed in the bandgap's xbias.xq1 at slow_hot and
+   fast_cold, so the bench starts from the supply ramp as the lane does. It
+   then passes at slow_hot, reads 0.3047 V of Vbc in xfinal.xodd1.xq2 at
+   fast_cold, which the fixed unit had hidden, and stops 1.2 to 2.2 ns after
+   the clocks start at typ whatever the landing, tolerance or step. front_tran
+   could not reach an operating point at typ with the bias block and keeps
+   its fixed unit.
 
 Output stage
 ------------
@@ -712,8 +851,31 @@ Fit without the pads missed the target
 Loss-only fit left the channel mismatched
    S11 was near -10 dB at 5 GHz and S22 near -7 dB at 10 GHz, because a large
    series R at the ladder's ends reflected the far pad's echo back along the
-   lossless line. A match penalty at both ends and the highest-corner branches
-   in the middle sections bring the echo to 0.8% (long) and 1.1% (short).
+   lossless line. A match penalty at both ends brought the echo down, but the
+   ladder of that time still lumped the loss, so the ends stayed off 100 ohm
+   (next note).
+
+Lumped channel loss mismatched both ends
+   Six 10 ps sections carried all the loss with 3.5% of the line's
+   inductance, so the long channel read 123 ohm differential at its near end
+   at 5 GHz and the short one 83 ohm at its far end. Each cell now pairs the
+   conductor's skin branch with a dielectric branch that is its exact dual
+   (Rdiel Rskin = 2 Z0 squared, Cdiel = Lskin / 2 Z0 squared), so every cell
+   stays near 50 ohm per side. Both ends read 97.1 to 107.6 ohm (long) and
+   99.5 to 102.6 ohm (short) up to 5 GHz, with the loss at 14.007 and
+   4.996 dB (``tests/test_channel.py``, ngspice AC of the committed
+   netlists).
+
+A line behind every cell doubled the time points
+   ngspice's ideal line limits the time step to its own delay whenever the
+   wave's slope changes at its ports. With four 432 ps lines the long channel
+   took 2609 points after a ramp instead of 1337. One line with the cells at
+   its two ends takes 1331.
+
+Loss above 5 GHz came out 1.1 dB low
+   The cell corners were capped at 10 GHz and the upper band weighted 0.3.
+   Corners up to 40 GHz at full weight leave the fit within 0.15 dB up to
+   10 GHz.
 
 Fit stopped at its iteration limit
    The non-negative least-squares fit stopped on unscaled conductance columns.

@@ -546,22 +546,30 @@ block benches for the cases below.
      - Wire loads were counted twice between parent and child, so the lane
        cancelled most of the final mux's peaking.
      - medium
-     - Each estimate in exactly one file, and the spirals re-derived from the
-       lane's own loads.
-     - Not built yet. It goes with the predriver's layout, in the next stage.
+     - Each estimate stands once, in the stage that drives the wire (the
+       serialiser stages for their streams, the final stage for its outputs
+       at 8 fF), and the spirals are sized from the lane's own node
+       capacitance.
+     - final_mux_ac loaded as the lane is, at every corner and at 125 C with
+       both supplies high (at most 0.023 dB).
    * - R6
      - predriver_ac lacked the lane's bank-input wire load, and the taps'
        loads follow the profile (1.9 ps of skew in the long profile).
      - medium
-     - Load the bench as the lane does, and make the tap loads independent of
-       the profile or budget the skew.
-     - Not built yet. It goes with the predriver's layout, in the next stage.
+     - The bench loads the predriver as the lane does: the final mux's load
+       as its source, the wire estimates, a 16-input bank, the cascode and
+       the real bias block with its replica on the outputs. The skew is
+       budgeted, not removed.
+     - predriver_ac prints ``delay_skew_ps``, the delay with 16 segments on
+       against every segment off: 1.1 to 2.8 ps.
    * - R7
-     - The predriver's spiral adds 3% of bandwidth, because the followers and
+     - The predriver's spiral added 3% of bandwidth, because the followers and
        the bank's input set the pole.
      - medium
-     - Put the dominant pole at the peaked node, then size the spiral there.
-     - Not built yet. It goes with the predriver's layout, in the next stage.
+     - The dominant pole sits on the peaked collector (T7).
+     - predriver_ac prints the bandwidth with the spiral and with it shorted.
+       Project row ``predriver_spiral_share`` at typ: 28.7%. The stretch
+       bandwidth is 10.7 GHz at slow_hot.
    * - R8
      - Every block's ground port was gnd, which ngspice ties to node 0, so no
        ground pin could be simulated.
@@ -579,8 +587,10 @@ block benches for the cases below.
      - The channel models read about 123 ohm at the long channel's near end
        at 5 GHz, and the loss with pads dips above 5.8 GHz.
      - medium
-     - Spread the loss along the line.
-     - Not built yet. It goes with the channels' profiles, in the last stage.
+     - The loss is spread over cells whose dielectric branch is the dual of
+       their skin branch, at both ends of one ideal line.
+     - ``tests/test_channel.py``: both ends of both channels within 100 ohm
+       ±10% up to 5 GHz (worst 7.6%), loss 14.007 and 4.996 dB.
    * - R11
      - On a fresh clone ``make lane`` and ``make test`` stopped at the first
        import of scipy, and ``make lane`` ended in a make error on any missed
@@ -598,3 +608,282 @@ block benches for the cases below.
        0.1% of the main cursor, and searches the sampling phase.
      - ``tests/test_model.py`` (a pulse of known long tail, and a phase search
        with a known best phase).
+
+Findings of the review of the corner stage
+------------------------------------------
+
+The tree after the corner stage was read as netlists and waveforms, with short
+benches run for the cases below at one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The lane saved nothing before 900 ns, so its stress rows saw only the
+       last 22.4 ns. The same deck from 0 shows the bias follower at 2.108 V
+       of Vce and the replica cascode at 0.954 V of Vbc.
+     - high
+     - The lane saves its stress vectors from t = 0 and keeps every accepted
+       point (94 MB at typ). ``hbt_vce_max_v``, ``lv_mos_vmax_v`` and
+       ``hbt_vbc_max_v`` are the worst over the whole run, with the device,
+       terminals and time in the log, overall and for each block group. Only
+       the data span is interpolated, for the bits, eye, bounce, FFE current
+       and energy.
+     - ``tests/test_lane.py`` (a peak before the data span, in both orders)
+       and the lane's stress figures at every corner. ``hbt_stress`` and
+       ``hbt_vbc`` now fail on the bias block (T2, T3) and stand in
+       ``signoff/pending`` with their figures.
+   * - T2
+     - With en low the bias block's replica cascode XQrc and follower XQfb
+       saturate, 1.000 V and 0.984 V of Vbc at fast_cold, and vcas sits
+       0.497 V below vcc.
+     - high
+     - Standby clamps that leave every junction unbiased.
+     - Not built yet. It goes with the drawing of the predriver, in the next
+       stage, where the bias bench becomes a signoff bench with a standby Vbc
+       row. The lane's whole-run ``hbt_vbc_max_v`` shows it meanwhile.
+   * - T3
+     - The bias follower XQfb starts at 2.13 to 2.35 V of Vce, because its
+       collector supply follows en while the unit is still off.
+     - high
+     - Release the follower's supply and the replica switches from a
+       unit-ready signal.
+     - Not built yet (next stage, with the bias bench's start-up rows). The
+       lane's whole-run ``hbt_vce_max_v`` fails on it meanwhile, listed in
+       ``signoff/pending``.
+   * - T4
+     - The replica cascode's collector is referred to vss, so its Vbc reaches
+       0.414 V at the crossing fast, 125 C, both supplies low.
+     - high
+     - Fold the replica loop so that its collector follows vcc.
+     - Not built yet (next stage, the bias bench at that crossing).
+   * - T5
+     - The comparators' StrongARM reaches 1.331 V, and 1.382 V with a kit
+       buffer on the strobe, at fast_cold.
+     - medium
+     - A strobe driver inside each comparator block with slow edges, or
+       thick-oxide devices.
+     - Not built yet (next stage, a comparator stress bench driven from a
+       kit flip-flop).
+   * - T6
+     - The main final mux's switching pair reached 0.308 V of Vbc at
+       fast_cold from the tail's recharge at each select edge.
+     - medium
+     - The mux load is 135 ohm (rppd l=1.85u), spiral_fm re-sized to
+       0.116 nH for it, and the final stage's dummy latch has a lighter load.
+     - Project row ``output_path_hbt_vbc`` at every corner (the final muxes
+       at 0.223 to 0.268 V; the worst of the output path is a retiming latch
+       at 0.283 V at fast_cold with the latches at 208 mV of swing) and the
+       lane's figures from the clock start on (at most 0.294 V at
+       fast_cold).
+   * - T7
+     - The predriver's rows could not see collector overshoot, which reached
+       the pads through the segment tails.
+     - high
+     - The dominant pole sits on the peaked collector, with emitter and tail
+       resistors against the tail's dip, follower base resistors and a
+       collector damper against the followers' negative input resistance,
+       and the spiral at 0.7 of the damped node's flat value.
+     - Project rows ``predriver_step_overshoot`` and
+       ``predriver_step_overshoot_hot_high`` (0.6 to 1.8%) and
+       ``predriver_collector_peaking`` (at most 0.014 dB over the band) on
+       predriver_ac, and the output-path bench's overshoot rows. In the
+       output path the final mux's tail recharge carries 8 to 17% through the
+       predriver, so ``final_mux_overshoot`` and
+       ``predriver_output_overshoot`` are missed at every corner and
+       ``predriver_collector_overshoot`` at fast_cold. They stand in
+       ``signoff/pending``.
+   * - T8
+     - The lane switched its output path on from t = 0, and balanced holding
+       latches stopped the slow_hot power-up.
+     - high
+     - The segment enables come from bench sources, off through the ramp,
+       then one every 25.6 ns from 350 ns, main, post, pre. A 20 uA bench
+       current into one output of each of the twelve holding latches (8:4,
+       4:2 and final stage) sets their state until 850 ns.
+     - ``tests/test_lane.py`` (order, times, seeds) and the lane at slow_hot
+       in CI.
+   * - T9
+     - The long channel read 123 ohm differential at its near end at 5 GHz,
+       which added about 65 mV to the cascode's Vbc.
+     - medium
+     - R10's channels.
+     - ``tests/test_channel.py`` (impedance at both ends of both committed
+       channels, 100 ohm within 10% up to 5 GHz) and the lane's
+       ``hbt_vbc_max_v`` groups.
+   * - T10
+     - Halving the model's superposed levels passes every model test, because
+       the agreement test feeds the lane eye back to itself.
+     - medium
+     - A known-answer test of the lane eye on a pulse with known cursors, and
+       one with a phase offset.
+     - Not built yet. It goes with the logic's flow stage.
+   * - T11
+     - A calibration that ends in a range error loads mid-scale, which is
+       also right at typ, so the impedance row passes.
+     - medium
+     - A flagged calibration fails the termination bench or prints a figure
+       held by its own row.
+     - Not built yet (logic flow stage, with a fault that inverts the zcal
+       comparator's sense).
+   * - T12
+     - The range check clips its upper strobe to code 15, so a search ending
+       at 14 sets a false range error in 4.5 to 24.8% of bring-ups near a
+       trip of 14.5 to 15.
+     - medium
+     - For a result of 14, strobe code 15 with the extension leg.
+     - Not built yet (logic flow stage, bench cases at trips of 14.9, 15.0
+       and 15.1).
+   * - T13
+     - With an override set the loops calibrate against the override, report
+       done, and clearing it applies a meaningless code.
+     - medium
+     - Skip a loop while its override is set, with its done bit clear.
+     - Not built yet (logic flow stage).
+   * - T14
+     - A restart whose impedance loop times out keeps the previous duty code.
+     - low
+     - Clear the loaded code on abort.
+     - Not built yet (logic flow stage, two bring-ups in one run).
+   * - T15
+     - A mode write that meets word_en sends the first PRBS word twice.
+     - low
+     - Start from the seed's successor in that cycle.
+     - Not built yet (logic flow stage).
+   * - T16
+     - The analog-facing outputs come from combinational decodes, which can
+       glitch, and set the critical path (-0.02 ns at slow before derate).
+     - medium
+     - Register every output to the analog side.
+     - Not built yet (logic flow stage, the flow's setup rows).
+   * - T17
+     - The pulse bench tried KLU first and always failed before the
+       transient.
+     - low
+     - The pulse runs go straight to Sparse. The lane runs on KLU, which ran
+       its power-up and first word at every corner 1.56 to 1.59 times faster
+       than Sparse with the same stress figures, and repeats a run that
+       aborts on Sparse.
+     - ``tests/test_pulses.py`` and the benches' CPU in the README.
+
+Review of the plan's changes after the corner stage
+---------------------------------------------------
+
+One fresh reviewer read the specification, the changed plan and the corner
+stage's findings, by reading and arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The CPU targets added to 13,800 CPU s, not 12,500, which does not fit
+       2 cores.
+     - medium
+     - Cost every bench, fault and the drawn block's checks, with the lane at
+       1,200 CPU s a corner (12,160 in all).
+     - Not built yet. The README records every bench's CPU from the
+       clean-clone run, and the datasheet's CI time takes it in the last
+       stage.
+   * - P2
+     - The output-path bench runs into an ideal 100 ohm, so the cascode's Vbc
+       with a real channel and a 5% overshoot (about 0.316 V) is seen only in
+       the lanes.
+     - medium
+     - The lanes print ``hbt_vbc_max_v`` over the whole run, held at 0.3 V.
+     - Built. The lane's ``hbt_vbc_max_v`` is the worst over the whole run,
+       and the long lane prints it for each block group.
+   * - P3
+     - The bias bench at the four corners cannot see T4, which fails only at
+       the crossing fast, 125 C, both supplies low.
+     - medium
+     - The bias and output-path benches run there too.
+     - Not built yet. It goes with the bias block's repair in the next
+       stage.
+   * - P4
+     - A comparator stress bench that picks its own strobe driver can read
+       low (1.352 V at 60 ps against 1.382 V from a kit buffer).
+     - medium
+     - The strobe's last stage belongs to the comparator blocks, and the
+       bench drives it from a kit flip-flop.
+     - Not built yet (next stage, with T5).
+
+Review of the changes for the peaked predriver
+----------------------------------------------
+
+One fresh reviewer read the specification and the changed plan (the
+architecture with the changes above), by reading and arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A 410 ns segment turn-on inside one transient at a 1 ps step ceiling
+       would make the power-up most of the lane's CPU, and saving stress from
+       0 would write about 3.5 GB.
+     - high
+     - None needed as planned. The power-up runs with the clocks parked and
+       steps of up to 2 ns. The turn-on added about 830 accepted points, and
+       the whole run's raw file is 94 MB with 13,341 points at typ.
+     - The README's CPU per lane corner from the clean-clone run.
+   * - Q2
+     - The product turns the segments on with every clock running, after the
+       duty loop, while the lane turns them on with the clocks parked, so no
+       run covers a turn-on under data.
+     - medium
+     - A transistor run of the turn-on with the clocks running.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - Q3
+     - At 125 C with Zout at 108 ohm the sum of the cascode's and the
+       segment's Vbc leaves a vcas window of about 28 mV by the reviewer's
+       arithmetic.
+     - medium
+     - A wider cascode or a lower vcas.
+     - ``benches/output_op.sp`` measured a window from vcc - 0.445 V to
+       vcc - 0.335 V at Zout 92 and 108 ohm at the four corners, and the
+       output-path bench gives 0.18 to 0.21 V on the cascode and 0.24 to
+       0.28 V on the segments with the real bias block. The crossing at
+       125 C with high vcc was not run. It goes with the crossed corners of
+       the next stage.
+   * - Q4
+     - A 0.1 mA level shift through the collector load lowers the follower
+       output by 25 mV more and leaves the FFE tail 0.200 V at slow_cold.
+     - medium
+     - Trim the shift so that the total stays 0.15 V.
+     - The new predriver's output level is within 1 mV of the one before
+       (predriver_ac prints the bank's Vbc at its operating point, 0.10 V),
+       and the lane's ``ffe_current`` row holds the bank's current at every
+       corner.
+   * - Q5
+     - A current-sink level shift bypassed by a capacitor leaves a slow part
+       of each step that no peaking row sees.
+     - medium
+     - A compensated divider.
+     - Hand runs of predriver_ac's step (typ, slow_hot, fast_cold): the
+       shift's own share is about 0.9% of the step 100 ps after the edge and
+       0.17 to 0.29% after 1 ns, so no change was made. The model's
+       transistor pulses carry it into the eye.
+   * - Q6
+     - "No group-delay peaking" has no threshold, and a strict reading would
+       force the spiral far below its useful value.
+     - low
+     - Keep the 1 ps bound up to 5 GHz and the 5% overshoot.
+     - The locked ``predriver_delay_peaking`` row (0 ps at every corner) and
+       the step overshoot rows.

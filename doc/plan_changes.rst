@@ -218,3 +218,66 @@ Lane bench
    runs at trtol=3. ngspice takes the changed option from the next step
    after a paused run resumes. A looser tolerance met NaN in the self-heating
    model of the dcd_detector's limiter HBT.
+
+Peaked predriver and whole-run stress
+-------------------------------------
+
+The review of the corner stage changed the plan in the places below.
+
+Predriver
+   The predriver's dominant pole sits on its peaked collector, so the spiral
+   sets its bandwidth. A one-emitter pair on 0.8 mA drives a collector load
+   near 250 ohm, the level shift ahead of the followers is bypassed by a MIM
+   capacitor, and three-emitter followers on 1.4 mA each put their own poles
+   well above the collector's. The predriver draws 3.8 mA against its 4 mA
+   budget. The spiral starts at L = 0.4·R²·C with the collector capacitance
+   that the lane carries, and is made smaller until no corner shows amplitude
+   peaking over the whole band at the collector or the follower output, any
+   group-delay peaking, or a large-signal step overshoot above 5% at either
+   node. A collector overshoot reaches the pads through the segment tails and
+   the cascode, so the overshoot bound is held by a project row. The bank's
+   capacitance makes each follower's input a negative resistance, which
+   raised the collector's load with frequency and peaked it whatever the
+   spiral. A 100 ohm resistor in series with each follower base and a
+   3.6 kohm, 3 fF damper across the collectors remove that peaking, and the
+   spiral (three turns of 2 um, 0.483 nH) sits at 0.7 of the damped node's
+   flat value. It adds 28.7% of bandwidth at typ, and the predriver reaches
+   10.7 GHz at slow_hot (predriver_ac, schematic).
+
+Final mux
+   The final mux's load falls from about 155 ohm to about 135 ohm per side,
+   which keeps its switching pairs' Vbc under 0.3 V at fast_cold after the
+   tail recharges at the select edge. Its swing into the predriver stays
+   near 0.2 V, and the sink's headroom is unchanged. spiral_fm is re-sized
+   for the new load and node (0.116 nH). The final stage's retiming latches
+   swing 208 mV (rppd l=0.86u) for the same reason, because their hold pair
+   reached 0.306 V of Vbc at fast_cold at 225 mV.
+
+Wire loads
+   Each wire load estimate stands in exactly one file, the parent that owns
+   the wire. The spirals are sized from the node capacitance that the lane
+   carries, and the AC benches load each block as the lane does, the bias
+   block's replica pairs on the predriver's outputs included.
+
+Output-path bench
+   A short transient bench holds the final stage, the three predrivers, the
+   FFE banks, the cascode, the termination and the pads into 100 ohm, with
+   its units from the bias block and its clock through the dcc. It prints
+   every output-path HBT's Vbc and Vce and the predrivers' step overshoot at
+   every corner, held by project rows. The design benches also take their
+   units from the bias block.
+
+Lane power-up and stress
+   The lane powers up as the product does. The segment enables stay off while
+   the supplies ramp and the bias settles, then turn on one every 8 ph0
+   cycles (25.6 ns), main first, then post, then pre, before the clocks
+   start. The bench gives the final-stage latches that hold with the clocks
+   parked a defined start, so none regenerates from a balanced state. The
+   lane saves its stress vectors from t = 0, and the device stress figures
+   are the worst over every accepted point of the whole run. The eye, the
+   bits, the bounce, the FFE current and the energy stay on the compared
+   bits.
+
+Channels
+   Each channel spreads its loss along the line, so both ends read 100 ohm
+   ±10% differential up to 5 GHz with the other end terminated.

@@ -38,50 +38,68 @@ been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on the
-tree of this stage (verdict SIGNOFF OPEN, exit 0). The AC rows come from the
-same run; their blocks did not change in this stage. A dash means not
+The figures come from `signoff sim` runs of each bench at each corner on the
+tree of this stage, before its clean-clone run of `.ci/run`. The lane at typ,
+slow_hot and slow_cold ran with the final stage's retiming latches at their
+earlier 225 mV swing, and the fast_cold lane with their 208 mV swing (the
+design), which the clean-clone run repeats at every corner. A dash means not
 measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 181 mV | 146 mV | 165 mV | 194 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.80 UI | 0.82 UI | 0.82 UI |
-| On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.9 mV | 45.1 mV | 44.9 mV | 50.2 mV |
-| Largest npn13G2 Vce (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.37 V | 1.26 V | 1.42 V | 1.46 V |
-| Largest sg13_lv voltage (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.25 V | 1.19 V | 1.21 V | 1.309 V |
-| Largest npn13G2 Vbc (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.282 V | 0.265 V | 0.273 V | 0.308 V (miss) |
-| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.14 mA | 15.81 mA | 15.32 mA | 16.58 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 0.7% | 8.7% | 5.6% | 1.3% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.76 pJ/bit | 16.74 pJ/bit | 16.75 pJ/bit | 23.59 pJ/bit |
-| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 419 mV | 381 mV | 409 mV | 443 mV |
-| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -770 | -498 | -631 | -874 |
-| Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.1 ohm |
-| The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.9 ohm | | | |
-| Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.31 dB | 12.08 dB |
-| Duty error after correction, 45% and 55% in (`dcd.dcd_corrected_pct`, model with the detector on transistors) | at most 1.5% | 0.15% | 0.13% | 0.12% | 0.13% |
-| The same over 8 mismatch samples at typ | at most 1.5% | 0.16 to 1.00% | | | |
-| Logic bench failures (`logic.failures`) | 0 | 0 of 62 checks | | | |
-| Unknown outputs after reset (`reset.unknown_outputs`) | 0 | 0 of 105 bits | | | |
-| Predriver gain peaking (`predriver_ac.peaking_db`) | at most 0.5 dB | 0.036 dB | 0.021 dB | 0.037 dB | 0.056 dB |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 176.8 mV | 137.9 mV | 171.0 mV | 190.2 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.82 UI | 0.84 UI | 0.84 UI |
+| On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.8 mV | 45.1 mV | 44.9 mV | 50.2 mV |
+| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 2.10 V (miss) | 1.78 V (miss) | 2.32 V (miss) | 2.28 V (miss) |
+| The same outside the bias block (log) | at most 1.6 V | 1.38 V | 1.26 V | 1.46 V | 1.48 V |
+| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.308 V |
+| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.953 V (miss) | 0.860 V (miss) | 1.018 V (miss) | 1.011 V (miss) |
+| The same from the clock start on (log) | at most 0.3 V | 0.276 V | 0.267 V | 0.266 V | 0.294 V |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.55 mA | 15.32 mA | 16.46 mA |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 1.8% | 14.1% | 3.6% | 1.6% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.46 pJ/bit | 16.49 pJ/bit | 16.57 pJ/bit | 23.23 pJ/bit |
+| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
+| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
+| Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.0 ohm |
+| The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.8 ohm | | | |
+| Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.31 dB | 12.09 dB |
+| Duty error after correction, 45% and 55% in (`dcd.dcd_corrected_pct`, model with the detector on transistors) | at most 1.5% | 0.15% | 0.13% | 0.12% | 0.14% |
+| The same over 8 mismatch samples at typ | at most 1.5% | 0.15 to 1.00% | | | |
+| Logic bench failures (`logic.failures`) | 0 | 0 of 62 checks (last stage; the logic did not change) | | | |
+| Unknown outputs after reset (`reset.unknown_outputs`) | 0 | 0 of 105 bits (last stage) | | | |
+| Predriver gain peaking up to 5 GHz (`predriver_ac.peaking_db`) | at most 0.5 dB | 0 dB | 0 dB | 0 dB | 0 dB |
 | Predriver group-delay rise (`predriver_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`) | at least 8 GHz | 7.9 GHz | 6.2 GHz | 7.2 GHz | 10.1 GHz |
-| Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.014 dB | 0.009 dB | 0.014 dB | 0.021 dB |
+| Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`) | at least 8 GHz | 17.8 GHz | 10.7 GHz | 15.4 GHz | 32.7 GHz |
+| The same with the spiral shorted (`predriver_ac.bandwidth_shorted_ghz`) | | 13.8 GHz | 9.5 GHz | 12.7 GHz | 19.7 GHz |
+| Bandwidth the spiral adds (`predriver_ac.spiral_share_pct`, project row at typ) | at least 25% | 28.7% | 13.2% | 21.8% | 65.8% |
+| Predriver collector peaking over the whole band (`predriver_ac.collector_peaking_db`, project row) | at most 0.05 dB | 0.0047 dB | 0.0032 dB | 0.0043 dB | 0.0063 dB |
+| Predriver step overshoot, collector or output (`predriver_ac.step_overshoot_pct`, project row) | at most 5% | 1.18% | 0.87% | 0.58% | 1.70% |
+| Predriver delay, 16 segments on against all off (`predriver_ac.delay_skew_ps`) | | 1.75 ps | 2.81 ps | 1.61 ps | 1.08 ps |
+| Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0.021 to 0.030 dB and 0.009 to 0.013 dB over the four process corners | | | |
-| cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V | | | 1.292 V |
+| Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
+| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.256 V | 0.239 V | 0.243 V | 0.283 V |
+| Output path, largest npn13G2 Vce (`output_path.hbt_vce_max_v`, project row) | at most 1.6 V | 1.28 V | 1.17 V | 1.32 V | 1.36 V |
+| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 11.9% (miss) | 7.8% (miss) | 10.3% (miss) | 16.5% (miss) |
+| Output path, predriver collector overshoot (project row) | at most 5% | 4.7% | 3.3% | 4.1% | 8.9% (miss) |
+| Output path, predriver output overshoot (project row) | at most 5% | 10.9% (miss) | 6.9% (miss) | 10.1% (miss) | 12.4% (miss) |
+| cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V (last stage; the blocks did not change) | | | 1.292 V |
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
 
-The lane carries PRBS7 with no errors at every corner. One project row is
-missed at fast_cold: the main final mux's switching pair reaches 0.308 V of
-Vbc, after the 1.25 GHz clock buffer's input pair, which stood at 0.318 V
-before, was brought to 0.265 V. It stands in `signoff/pending` with four
-recorded attempts. The crossed corners found open cases in the bias block
-(a saturated replica cascode in standby and its follower over 1.6 V of Vce
-for about 130 ns after enable), which no CI row judges; they are listed in
-`signoff/pending` and in the review table.
+The lane carries PRBS7 with no errors at every corner on the peaked
+predriver. The stress figures now cover the whole run, and the bias block
+sets all three misses: its follower xbias.xqfb reaches 1.78 to 2.32 V of Vce
+about 50 ns after en rises, and its replica cascode xbias.xqrc and follower
+saturate in standby (0.86 to 1.02 V of Vbc), which through vcas also
+forward-biases the FFE switching pairs by about 0.56 to 0.72 V near 100 ns.
+From the clock start on, every HBT stays under 0.3 V of Vbc. The rows stand in
+`signoff/pending` until the bias block's standby and start-up are mended.
+The output-path bench shows the final mux's tail recharge at each select
+edge as an 8 to 17% excursion at its outputs, which the predriver passes on.
+Its Vbc and Vce rows are met, and the overshoot rows are listed in
+`signoff/pending`.
 
 The PRBS rows compare exactly one PRBS7 period (127 bits) after the pipeline
 has filled. A run of 127 bits proves no low error rate, and ngspice's devices
@@ -141,46 +159,58 @@ delay and loss; `python3 -m saptx.channel lane/` rewrites them.
 
 ## Benches and CPU time
 
-CPU seconds of each bench run of this stage, from the clean-clone run of
-`.ci/run` (the benches' own `cpu_s` where printed). Every ngspice run is
+CPU seconds of each bench run of this stage, from the `signoff sim` runs
+behind the results above (the benches' own `cpu_s` where printed). They ran
+up to twelve at a time on eight cores, so they read high. Every ngspice run is
 single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 2356 (typ), 1361 (slow_hot), 2315 (slow_cold), 2903 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
-| model | 4 corners | 193 to 258 | 114.4 ns of pulses for each channel |
-| termination | 4 corners and 8 samples | 29 to 55 | 7.2 ns |
-| dcd | 4 corners and 8 samples | 31 to 44 | 26 ns in each chopper phase |
-| standby | 4 corners | 60 to 370 | 0.3 to 1.2 us |
-| cmos2cml_hot | 2 | 12 to 16 | a few ns |
-| predriver_ac, final_mux_ac | 8 each, with the rows at 125 C | 1 to 2 | AC, 10 MHz to 100 GHz |
-| logic, reset | 1 each | 45, and about 3 | RTL in Icarus |
-| faults | predriver_ac, dcd and logic at their corners | 91 in all | |
+| lane | 4 corners | 3696 (typ, of which 1540 in a relaxed run that aborted and 2031 at trtol=1; typ now runs at trtol=1 alone), 1320 (slow_hot), 1994 (slow_cold), 2271 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| output_path | 4 corners | 289 to 429 | 908.9 ns: 900 ns of power-up, then 64 bits |
+| model | 4 corners | 153 to 274 | 114.4 ns of pulses for each channel |
+| termination | 4 corners and 8 samples | 37 to 89 | 7.2 ns |
+| dcd | 4 corners and 8 samples | 50 to 74 | 26 ns in each chopper phase |
+| standby | 4 corners | 60 to 370 (last stage) | 0.3 to 1.2 us |
+| cmos2cml_hot | 2 | 12 to 16 (last stage) | a few ns |
+| predriver_ac | 8, with the rows at 125 C, and 4 more in the predriver configuration | about 31 | AC, 10 MHz to 200 GHz, and two 1.3 ns steps |
+| final_mux_ac | 8, with the rows at 125 C | about 4 | AC, 10 MHz to 100 GHz |
+| logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
+| faults | predriver_ac, dcd and logic at their corners | about 400 in all | |
 
-The clean-clone run of `.ci/run` took 11,560 CPU s (user and system) and 53
-minutes on eight cores, of which the four lanes took 8,935 s. A 2-core
-machine would need about 98 minutes, inside CI's 120-minute limit. The
-architecture's 400 CPU s a lane corner and the aim of 900 s are missed by a
-factor of 1.5 to 7. Every Newton iteration costs 36 to 38 ms at every corner,
-two thirds of it in device load, and fast_cold takes 2.6 times the steps of
-slow_hot because its 5 GHz edges ring. The case stands in `signoff/pending`.
+These add to about 13,500 CPU s, of which the four lanes take about 7,700
+with typ at trtol=1 alone. A 2-core machine would need about 115 minutes,
+against CI's 120-minute limit, so the case stays in `signoff/pending`. The
+architecture's 1,200 CPU s a lane corner is missed by a factor of 1.1 to 1.9.
+KLU ran the lane's power-up and first word 1.56 to 1.59 times faster than
+Sparse. The output-path bench's aim of 100 CPU s a corner is missed by a
+factor of 3 to 4.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
-no operating point of its own and the HBTs' self-heating on throughout. The
-supplies and the bench levels rise from 0 over 100 ns, en rises at 120 ns, and
-the clocks stay parked until 900 ns, when the bias has settled at every
-corner. It then launches 7 words (22.4 ns) of PRBS7 and measures the last 127
-bits. The settings that made this run reach the data at typ, slow_hot and
-fast_cold (a ramp with a corner every 0.5 ns, tanh-shaped clocks, a step that
-closes in on the clock start, trtol=1 through the first word of data and 3
-after it, or 2 at typ) and the attempts behind them are in
+no operating point of its own, the HBTs' self-heating on throughout and KLU as
+its solver. It powers up as the product does. The supplies and the bench
+levels rise from 0 over 100 ns and en rises at 120 ns with every FFE segment
+off. From 350 ns one segment turns on every eight ph0 cycles (25.6 ns), the
+main bank first, then post, then pre, so the last is on at 734 ns. The clocks
+stay parked until 900 ns. The twelve latches that hold while the clocks are
+parked (c0 to c3 of the 8:4 stage, ae, be, ao and bo of the 4:2 stage, and e1,
+e3, o1 and o3 of the final stage) each take a 20 uA bench current into one
+output until 850 ns, so they start in a defined state and none regenerates
+from a balanced one. The bench then launches 7 words (22.4 ns) of PRBS7 and
+compares the last 127 bits. It saves its stress vectors from t = 0 and keeps
+every accepted point, so the three stress figures are the worst over the whole
+run, power-up included, with the device, its terminals and the time in the
+log for each block group. Only the data span is interpolated, for the bits,
+eye, bounce, FFE current and energy. The settings behind this run (a ramp with
+a corner every 0.5 ns, tanh-shaped clocks, a step that closes in on the clock
+start, trtol=1 through the first word of data and 3 after it, 1 throughout at
+typ) and the attempts behind them are in
 [doc/design_notes.rst](doc/design_notes.rst). Before the transient the bench
 runs the loops for its codes and characterises one kit flip-flop at the
-corner; after it, it measures the tap pulses at the same corner for
+corner. After it, it measures the tap pulses at the same corner for
 `model_error_pct`. The launching flip-flops are each the kit flop's own two
 output inverters, driven at the clock-to-Q of one kit flop characterised at
-the run's corner, which cut the bench's thin-oxide devices from 1088 to 128
-for the 32 flops.
+the run's corner.
 
 ## Codes and profile
 
