@@ -32,14 +32,16 @@ Signal levels
 =====================  ========================  ===========================  =============
 Signal                 High level                Single-ended swing           Domain
 =====================  ========================  ===========================  =============
-CML data               vcc                       250 mV (200 to 320 mV)       vcc
+CML data               vcc                       250 mV (195 to 320 mV)       vcc
 CML clock              vcc - 0.95 V common mode  250 mV (200 to 350 mV)       vcc
 Predriver output       vcc - Vbe - 0.15 V        at least 200 mV              vcc
 CMOS                   vdd                       rail to rail                 vdd
 =====================  ========================  ===========================  =============
 
 CML data outputs come straight off rppd collector loads, so the next stage's
-upper (data) pair takes them directly. Clocks come from emitter followers in
+upper (data) pair takes them directly. The final stage's retiming latches and
+muxes swing less, about 200 to 230 mV over the corners, to keep their switching
+pairs' base-collector bias under 0.3 V at fast_cold. Clocks come from emitter followers in
 ``clk_buffer`` and drive the lower (clock) pair of latches and muxes, which
 sits about 0.85 to 1.0 V below vcc. ``clk_buffer`` takes its input at CML data
 levels, so ``dcc`` drives it straight from its collector loads. The predriver's followers
