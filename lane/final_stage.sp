@@ -5,9 +5,9 @@
 * even retiming chain
 * The first latch samples on the ck5g fall and each next one holds for
 * another half period, so every latch is one UI later than the one before.
-Xeven1 evenp evenn ckp ckn e1p e1n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
-Xeven2 e1p e1n ckn ckp e2p e2n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
-Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
+Xeven1 evenp evenn ckp ckn e1p e1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven2 e1p e1n ckn ckp e2p e2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
 
 * dummy, loads even3 as even3 loads even2
 * Its outputs drive nothing, so their edges overshoot most of any latch's. A
@@ -15,10 +15,10 @@ Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.
 Xeven4 e3p e3n ckn ckp e4p e4n bias vcc vss cml_latch tail=15 load=0.8u    ; 1.5 mA, 195 mV swing
 
 * odd retiming chain
-Xodd1 oddp oddn ckp ckn o1p o1n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
-Xodd2 o1p o1n ckn ckp o2p o2n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
-Xodd3 o2p o2n ckp ckn o3p o3n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
-Xodd4 o3p o3n ckn ckp o4p o4n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA, 208 mV swing, hold pair Vbc under 0.3 V at fast_cold
+Xodd1 oddp oddn ckp ckn o1p o1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd2 o1p o1n ckn ckp o2p o2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd3 o2p o2n ckp ckn o3p o3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xodd4 o3p o3n ckn ckp o4p o4n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
 
 * tap muxes, even bit first, each one UI after the one before
 Xmux_pre e1p e1n o2p o2n ckn ckp prep pren bias vcc vss final_mux

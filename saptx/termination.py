@@ -87,10 +87,9 @@ def output_deck(header, netlist, codes, vdd):
     lines += ["Xout drv_mainp drv_mainn drv_postp drv_postn drv_prep drv_pren " + " ".join(enables)
               + " code3 code2 code1 code0 vcas bias txp txn vcc vdd 0 tx_output"]
 
-    # Skip gmin stepping and shunt every node with 1 Tohm. With the peaked predriver, gmin stepping
-    # ran for over 10 minutes in some fast_cold and slow_cold mismatch samples, and without the shunt
-    # the typical fast_cold deck did too. This way they solve in 25 to 40 CPU s, within 0.02 ohm.
-    lines += [".options gminsteps=0 rshunt=1e12", ".control"]
+    # Shunt every node with 1 Tohm. With the peaked predriver, some mismatch samples spent over
+    # 10 minutes in gmin stepping without it, and skipping gmin stepping stalled slow_hot instead.
+    lines += [".options rshunt=1e12", ".control"]
     for code in codes:
         for bit in range(4):
             lines.append(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}")
