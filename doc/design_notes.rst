@@ -322,8 +322,13 @@ Termination bench slowed by gmin stepping
    With the peaked predriver, the output impedance deck's operating point
    failed dynamic gmin stepping in some fast_cold and slow_cold mismatch
    samples and reached the bench's 10 minute limit before the transient
-   operating point took over. Without gmin stepping the same sample solved
-   by the transient operating point in 40 CPU s.
+   operating point took over, and one fast_cold sample then met NaN in the
+   HBTs' self-heating and failed. Skipping gmin stepping cured those samples
+   but stalled the typical slow_hot deck in the clean-clone run. The deck now
+   runs with the HBTs' self-heating off and a 1 Tohm shunt on every node,
+   which solved every deck tried (fast_cold, slow_cold and slow_hot, typical
+   and mismatch samples) in 17 to 65 CPU s and moves the impedance by
+   0.02 ohm.
 
 Channel netlist check failed on a fresh machine
    On a new machine with newer numpy and scipy wheels, the regenerated short
@@ -504,9 +509,12 @@ Retiming latch over 0.3 V at fast_cold
    at fast_cold moved to the final stage's retiming latch xodd1, 0.306 V on
    its hold pair (xq4) at 922.26 ns, and serialiser_tran read 0.3047 V on the
    same latch. The hold pair's Vbc is the latch's swing plus the tail's
-   recharge at the clock edge, as in the mux. The retiming latches now swing
-   208 mV (rppd l=0.86u, 225 mV before), which took the output path's worst
-   latch from 0.2997 to 0.2831 V at fast_cold (output_path, schematic).
+   recharge at the clock edge, as in the mux. A 208 mV swing (rppd l=0.86u,
+   225 mV before) took the output path's worst latch from 0.2997 to 0.2831 V
+   and the fast_cold lane's to 0.291 V, but in the clean-clone run the
+   slow_hot lane's eye fell from 137.9 to 19.4 mV (0.61 UI, 36 ps more
+   latency), so the latches are back at 225 mV and the miss stands in
+   ``signoff/pending``. A change here needs the lane at every corner.
 
 Output-path bench stopped at the clock start
    With the HBTs' self-heating on, the bench met NaN in the cascode at

@@ -679,9 +679,9 @@ benches run for the cases below at one corner each.
        0.116 nH for it, and the final stage's dummy latch has a lighter load.
      - Project row ``output_path_hbt_vbc`` at every corner (the final muxes
        at 0.223 to 0.268 V; the worst of the output path is a retiming latch
-       at 0.283 V at fast_cold with the latches at 208 mV of swing) and the
-       lane's figures from the clock start on (at most 0.294 V at
-       fast_cold).
+       at 0.2997 V at fast_cold) and the lane's figures from the clock start
+       on. There the final stage's retiming latch xodd1 reaches 0.306 V at
+       fast_cold, listed in ``signoff/pending``.
    * - T7
      - The predriver's rows could not see collector overshoot, which reached
        the pads through the segment tails.

@@ -39,9 +39,9 @@ CMOS                   vdd                       rail to rail                 vd
 =====================  ========================  ===========================  =============
 
 CML data outputs come straight off rppd collector loads, so the next stage's
-upper (data) pair takes them directly. The final stage's retiming latches and
-muxes swing less, about 200 to 230 mV over the corners, to keep their switching
-pairs' base-collector bias under 0.3 V at fast_cold. Clocks come from emitter followers in
+upper (data) pair takes them directly. The final muxes swing less, about 200
+to 230 mV over the corners, to keep their switching pairs' base-collector bias
+under 0.3 V at fast_cold. Clocks come from emitter followers in
 ``clk_buffer`` and drive the lower (clock) pair of latches and muxes, which
 sits about 0.85 to 1.0 V below vcc. ``clk_buffer`` takes its input at CML data
 levels, so ``dcc`` drives it straight from its collector loads. The predriver's followers

@@ -249,9 +249,7 @@ Final mux
    which keeps its switching pairs' Vbc under 0.3 V at fast_cold after the
    tail recharges at the select edge. Its swing into the predriver stays
    near 0.2 V, and the sink's headroom is unchanged. spiral_fm is re-sized
-   for the new load and node (0.116 nH). The final stage's retiming latches
-   swing 208 mV (rppd l=0.86u) for the same reason, because their hold pair
-   reached 0.306 V of Vbc at fast_cold at 225 mV.
+   for the new load and node (0.116 nH).
 
 Wire loads
    Each wire load estimate stands in exactly one file, the parent that owns

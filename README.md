@@ -39,23 +39,20 @@ a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
 The figures come from `signoff sim` runs of each bench at each corner on the
-tree of this stage, before its clean-clone run of `.ci/run`. The lane at typ,
-slow_hot and slow_cold ran with the final stage's retiming latches at their
-earlier 225 mV swing, and the fast_cold lane with their 208 mV swing (the
-design), which the clean-clone run repeats at every corner. A dash means not
+tree of this stage, before its clean-clone run of `.ci/run`. A dash means not
 measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 176.8 mV | 137.9 mV | 171.0 mV | 190.2 mV |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 176.8 mV | 137.9 mV | 171.0 mV | 190.1 mV |
 | Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.82 UI | 0.84 UI | 0.84 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.8 mV | 45.1 mV | 44.9 mV | 50.2 mV |
 | Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 2.10 V (miss) | 1.78 V (miss) | 2.32 V (miss) | 2.28 V (miss) |
 | The same outside the bias block (log) | at most 1.6 V | 1.38 V | 1.26 V | 1.46 V | 1.48 V |
-| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.308 V |
+| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.307 V |
 | Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.953 V (miss) | 0.860 V (miss) | 1.018 V (miss) | 1.011 V (miss) |
-| The same from the clock start on (log) | at most 0.3 V | 0.276 V | 0.267 V | 0.266 V | 0.294 V |
+| The same from the clock start on (log) | at most 0.3 V | 0.276 V | 0.267 V | 0.266 V | 0.306 V (miss) |
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.55 mA | 15.32 mA | 16.46 mA |
 | Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 1.8% | 14.1% | 3.6% | 1.6% |
 | Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.46 pJ/bit | 16.49 pJ/bit | 16.57 pJ/bit | 23.23 pJ/bit |
@@ -79,11 +76,11 @@ measured.
 | Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
-| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.256 V | 0.239 V | 0.243 V | 0.283 V |
+| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.272 V | 0.243 V | 0.258 V | 0.2997 V |
 | Output path, largest npn13G2 Vce (`output_path.hbt_vce_max_v`, project row) | at most 1.6 V | 1.28 V | 1.17 V | 1.32 V | 1.36 V |
-| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 11.9% (miss) | 7.8% (miss) | 10.3% (miss) | 16.5% (miss) |
-| Output path, predriver collector overshoot (project row) | at most 5% | 4.7% | 3.3% | 4.1% | 8.9% (miss) |
-| Output path, predriver output overshoot (project row) | at most 5% | 10.9% (miss) | 6.9% (miss) | 10.1% (miss) | 12.4% (miss) |
+| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 12.3% (miss) | 8.0% (miss) | 10.6% (miss) | 16.8% (miss) |
+| Output path, predriver collector overshoot (project row) | at most 5% | 4.7% | 3.3% | 4.2% | 8.9% (miss) |
+| Output path, predriver output overshoot (project row) | at most 5% | 11.1% (miss) | 7.1% (miss) | 10.1% (miss) | 12.5% (miss) |
 | cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V (last stage; the blocks did not change) | | | 1.292 V |
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
@@ -94,8 +91,9 @@ sets all three misses: its follower xbias.xqfb reaches 1.78 to 2.32 V of Vce
 about 50 ns after en rises, and its replica cascode xbias.xqrc and follower
 saturate in standby (0.86 to 1.02 V of Vbc), which through vcas also
 forward-biases the FFE switching pairs by about 0.56 to 0.72 V near 100 ns.
-From the clock start on, every HBT stays under 0.3 V of Vbc. The rows stand in
-`signoff/pending` until the bias block's standby and start-up are mended.
+From the clock start on, every HBT stays under 0.3 V of Vbc at typ, slow_hot
+and slow_cold, while at fast_cold the final stage's retiming latch xodd1
+reaches 0.306 V on its hold pair. The rows stand in `signoff/pending`.
 The output-path bench shows the final mux's tail recharge at each select
 edge as an 8 to 17% excursion at its outputs, which the predriver passes on.
 Its Vbc and Vce rows are met, and the overshoot rows are listed in
@@ -166,7 +164,7 @@ single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 3696 (typ, of which 1540 in a relaxed run that aborted and 2031 at trtol=1; typ now runs at trtol=1 alone), 1320 (slow_hot), 1994 (slow_cold), 2271 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| lane | 4 corners | 3696 (typ, of which 1540 in a relaxed run that aborted and 2031 at trtol=1; typ now runs at trtol=1 alone), 1320 (slow_hot), 1994 (slow_cold), 2301 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
 | output_path | 4 corners | 289 to 429 | 908.9 ns: 900 ns of power-up, then 64 bits |
 | model | 4 corners | 153 to 274 | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 37 to 89 | 7.2 ns |
