@@ -71,7 +71,13 @@ Attempts at the device stress rows
    2. replica drop, channel, code buffers        1.3213 V, a sel4 mux nMOS source to gate     0.586 V, start-up sense HBT (slow_hot)
    3. start-up sense mirrored onto kick          1.3213 V, the same device                    0.318 V, clock buffer input (fast_cold)
    4. sel4 pair gates, 1.25 GHz buffer swing     1.3086 V, met                                0.308 V, final mux (fast_cold)
+   5. final mux load 135 ohm, whole-run stress   1.307 V, met                                 0.306 V, retiming latch xodd1 (fast_cold)
+   6. retiming latches at 208 mV (withdrawn)     1.308 V, met                                 0.291 V, but 19.4 mV of eye at slow_hot
    ============================================  ===========================================  ===========================================
+
+   From attempt 5 on, the ``hbt_vbc`` column gives the largest Vbc from the
+   clock start on. Over the whole run the bias block's standby sets the row
+   (0.86 to 1.02 V), which goes with its standby clamps.
 
    The sel4 figure of attempts 2 and 3 was not rail bounce. It came once, at
    the first ph90 rise after the clocks start, in all eight sel4 at once.
