@@ -164,7 +164,7 @@ single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 3696 (typ, of which 1540 in a relaxed run that aborted and 2031 at trtol=1; typ now runs at trtol=1 alone), 1320 (slow_hot), 1994 (slow_cold), 2301 (fast_cold) | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| lane | 4 corners | 2439 (typ), 1363 (slow_hot), 2096 (slow_cold), 2581 (fast_cold), from the clean-clone run of `.ci/run` on 8ffde80 | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
 | output_path | 4 corners | 289 to 429 | 908.9 ns: 900 ns of power-up, then 64 bits |
 | model | 4 corners | 153 to 274 | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 37 to 89 | 7.2 ns |
@@ -176,13 +176,14 @@ single-threaded.
 | logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | about 400 in all | |
 
-These add to about 13,500 CPU s, of which the four lanes take about 7,700
-with typ at trtol=1 alone. A 2-core machine would need about 115 minutes,
-against CI's 120-minute limit, so the case stays in `signoff/pending`. The
-architecture's 1,200 CPU s a lane corner is missed by a factor of 1.1 to 1.9.
-KLU ran the lane's power-up and first word 1.56 to 1.59 times faster than
-Sparse. The output-path bench's aim of 100 CPU s a corner is missed by a
-factor of 3 to 4.
+The clean-clone run of `.ci/run` on 8ffde80 (SIGNOFF OPEN for both
+configurations, exit 0) took 13,362 CPU s of user time and 52 minutes on eight
+cores, of which the four lanes took 8,479 s. A 2-core machine would need about
+111 minutes, against CI's 120-minute limit, so the case stays in
+`signoff/pending`. The architecture's 1,200 CPU s a lane corner is missed by a
+factor of 1.1 to 2.2. KLU ran the lane's power-up and first word 1.56 to 1.59
+times faster than Sparse. The output-path bench's aim of 100 CPU s a corner is
+missed by a factor of 3 to 4.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own, the HBTs' self-heating on throughout and KLU as
