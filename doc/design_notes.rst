@@ -483,7 +483,7 @@ Collector peaking from the followers' input
 
    Note that a damper whose corner lies inside the band also reads as no
    peaking, only because it lowers the gain at the 100 MHz reference. It
-   left 3% of a step after 1 ns, so its corner stays above the band.
+   left 3% of a step after 1 ns, so its corner stays well above the 5 GHz data band (near 15 GHz here, and the step then settles as without the damper).
 
 Step failed at slow_hot with the trapezoidal rule
    predriver_ac's large-signal step stopped with 'Timestep too small' in an
