@@ -101,7 +101,7 @@ BENCHES = {
         "benches/rail_z.sp", ("decap",), ("e_hot", "f_hot"),
         (("rail_q", "max", 1.5),), stress=False),
     "bias_op": Bench(
-        "benches/bias_op.sp", ("bias",), ("e_cold", "e_hot", "f_cold", "f_hot"),
+        "benches/bias_op.sp", ("bias", "predriver"), ("e_cold", "e_hot", "f_cold", "f_hot"),
         (("lv_stress_v", "max", LV_MOS_MAX), ("lv_stress_off_v", "max", LV_MOS_MAX)),
         stress_from=1e-6),
     "cmos2cml_slow": Bench(

@@ -16,11 +16,6 @@ XMeninvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XRenh vcc enh vss rppd w=0.5u l=480u b=0
 XMenh enh enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Inverted level shift, for the FFE follower's supply switch
-* Low when enabled, at a cost of 10 uA from vcc.
-XRenhb vcc enhb vss rppd w=0.5u l=480u b=0
-XMenhb enhb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
 * Current-mode bandgap core
 * Each branch carries Vbe/R1 + Vt*ln(8)/R0, about 14 uA, with R1/R0 set for a flat current
 * from -40 to 125 C. Long devices keep the mirror and pair offsets small.
@@ -48,19 +43,22 @@ XMnt ntail ntail vss vss sg13_lv_nmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=8.68u 
 XCntail ntail vss cap_cmim w=10u l=10u
 
 * Start-up
-* A weak pull-up holds kick high until Qsk, a copy of Q1, carries the core's PTAT current,
+* A weak pull-up holds kick high until Qsk, a copy of Q2, carries the core's PTAT current,
 * and kick pulls pg down until then. When disabled, Msd holds kick low against the pull-up.
 * The pull-up gate sits on vss, because on enb its long gate coupled the enable edge into
 * kick (0.46 V below vss). Sensing na with an nMOS left a second operating point, with the
 * core's current in R1 alone and both HBTs off (na 0.39 V, vref 0.39 V at typ), because
 * the nMOS held kick low from 0.39 V up. Qsk's current reaches kick through two mirrors,
 * so it stays out of saturation. Pulling kick down directly, it saturated at 0.59 V of Vbc.
+* Qsk sits on nc, one R0 drop below na, and Mk1 is wide. As a double Q1 on na, Qsk
+* reached 0.37 V of Vbc at slow_cold, because the core's start-up overshoot pulled nsk
+* down through a narrow Mk1.
 XMsw kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; 1.1 to 2.4 uA, under a third of Mk4's
-XQsk nsk na vss vss npn13G2 Nx=2
-XMk1 nsk nsk vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=1.36p ad=1.36p ps=16.68u pd=16.68u    ; wide for a low Vsg, Qsk's Vbc at most 0.19 V
-XMk2 nsm nsk vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=1.36p ad=1.36p ps=16.68u pd=16.68u    ; one to one, 6 to 11 uA
+XQsk nsk nc vss vss npn13G2 Nx=8
+XMk1 nsk nsk vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMk2 nsm nsk vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 XMk3 nsm nsm vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk4 kick nsm vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 3.3 to 10 times the pull-up
+XMk4 kick nsm vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; twice Qsk's current
 XMsd kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCkick kick vss cap_cmim w=10u l=10u
 XMss pg kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -152,8 +150,20 @@ XCc ncz rext cap_cmim w=26u l=26u
 XMoffog og enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMofftd ntd enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Three copies of the absolute unit for the replicas
-XMpr ncr og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=6 as=17p ad=17p ps=97.4u pd=97.4u
+* Unit-ready detector
+* An eighth-unit copy of Mx into 100 kohm reaches about 1.3 V once the absolute unit flows,
+* and hold falls when it passes the threshold of Mhold, at about half the unit. hold, not
+* en, releases the replica loop and the follower's supply, because the unit starts 170 to
+* 340 ns after en and the loop has nothing to regulate before it.
+XMus usense og vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XRus usense vss vss rppd w=0.5u l=200u b=0
+XRhold vcc hold vss rppd w=0.5u l=480u b=0
+XMhold hold usense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMreadyp ready hold vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMreadyn ready hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Five copies of the absolute unit, three for the replicas and two for the fold
+XMpr nfold og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=10 as=17p ad=17p ps=97.4u pd=97.4u
 
 * Replica segments
 * Each is a tenth of an FFE segment: one emitter pair on a predriver's outputs over one
@@ -174,33 +184,53 @@ XQrpc nrc post_p rtc vss npn13G2 Nx=1
 XQrnc nrc post_n rtc vss npn13G2 Nx=1
 XRdc rtc rsc vss rppd w=2u l=5u b=0
 XMrc rsc ffe_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-XQrc ncr vcas nrc vss npn13G2 Nx=2
+XQrc nfold vcas nrc vss npn13G2 Nx=2
+
+* Fold to the loop node
+* Mcg is two copies of the vcas replica device at two units, so nfold sits at nr, where
+* the pad's low level sits, and Qrc sees the Vbc of a segment's cascode at every supply.
+* Mcg carries the two fold units less any replica current beyond three, and Mcs takes two
+* absolute units back out of ncr. Mcs is mirrored from a copy of the fold branch, so that
+* Mpa sees the drain voltage of Mpr and the fold units cancel. With one fold unit the
+* start-up overshoot of the replicas cut Mcg off, and nfold fell 0.63 V below vcas.
+* The 10 pF on ncr sets the loop's dominant pole.
+XMcg ncr vin nfold nfold sg13_hv_pmos w=20u l=0.5u ng=2 m=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMpa nfa og vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=4 as=17p ad=17p ps=97.4u pd=97.4u
+XMcga nda vin nfa nfa sg13_hv_pmos w=20u l=0.5u ng=2 m=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMda nda nda vss vss sg13_hv_nmos w=16u l=1u ng=1 m=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMcs ncr nda vss vss sg13_hv_nmos w=16u l=1u ng=1 m=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XCcr ncr vss cap_cmim w=82u l=82u
+XMoffcr ncr hold vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMofff nfold ready vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Replica collectors until ready
+* The predriver outputs rise with the bias line until their follower sinks conduct, and
+* the replica bases reached 0.36 V below vcc at slow_cold. A wide pMOS diode holds nrc
+* about 0.55 V below vcc until ready. Switched to vcc, nrc left the replicas at 1.72 V
+* of Vce as the loop released.
+XMrcd nrcd nrcd vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=8.5p ad=8.5p ps=48.68u pd=48.68u
+XMoffrc nrc ready nrcd vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FFE gate follower
 * ncr rises when the replicas sink less than three absolute units, and the follower
 * lifts ffe_bias. An HBT follower, because an sg13_hv nMOS there lost 0.3 V to body
-* effect and left the replica mirror without headroom at slow_cold. The 10 pF on ncr
-* sets the loop's dominant pole.
-XCcr ncr vss cap_cmim w=82u l=82u
-* Switch the follower's supply off while disabled. With ffe_bias held at vss its Vce
-* reached 1.76 V at slow_cold in standby.
-XMsfc nsfc enhb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u    ; about 20 mV at 100 uA
-* Collector about 0.4 V under vcc, between the follower's Vbc at slow_cold and its Vce
-* at fast_cold
-XRfc nsfc nfc vss rppd w=1u l=15u b=0
+* effect. Mls lifts the follower's base one Vsg above ncr, which sits under nfold.
+* The base is fed from the collector through Rcb, so the collector never falls below the
+* base, and it rises above it only by Mls's current times 500 ohm, under 0.3 V. A plain
+* resistor to the supply left the collector at vcc with the emitter near vss after the
+* release.
+XMsfc nsfc hold vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u    ; about 20 mV at 100 uA
+XRfc nsfc nfc vss rppd w=1u l=3.8u b=0
 XCfc nfc vss cap_cmim w=20u l=20u
-XQfb nfc ncr nfe vss npn13G2 Nx=1
-* Emitter drop of 0.2 V
-* The follower's one bias unit through 2 kohm lifts ncr, so the replica cascode Qrc,
-* whose base is on vcas, keeps its Vbc near 0.2 V at fast_cold. The unit follows
-* 1/rppd, so the drop holds over the resistor corners. The 5.4 pF bypass keeps the
-* follower's output impedance low inside the loop, which rang without it.
-XRfe nfe ffe_bias vss rppd w=1u l=7.6u b=0
-XCfe nfe ffe_bias cap_cmim w=60u l=60u
-XMfbs ffe_bias bias vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XRcb nfc nfb vss rppd w=1u l=1.9u b=0
+XMls vss ncr nfb nfb sg13_hv_pmos w=40u l=0.5u ng=4 as=8.5p ad=8.5p ps=48.68u pd=48.68u
+XMofffb nfb hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The follower drives ffe_bias directly at two units. An emitter resistor there put a pole
+* near 15 MHz under the loop's crossover, and the start-up overshot by 90 mV at e_cold.
+XQfb nfc nfb ffe_bias vss npn13G2 Nx=1
+XMfbs ffe_bias bias vss vss sg13_hv_nmos w=16u l=1u ng=1 m=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XCffe ffe_bias vss cap_cmim w=60u l=60u
-XMoffcr ncr enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMoffffe ffe_bias enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoffffe ffe_bias hold vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cmos2cml drain clamp gate
 * 20 uA through a double-width copy of the clamp and 55 kohm puts each clamp's source

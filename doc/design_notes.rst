@@ -73,11 +73,17 @@ Attempts at the device stress rows
    4. sel4 pair gates, 1.25 GHz buffer swing     1.3086 V, met                                0.308 V, final mux (fast_cold)
    5. final mux load 135 ohm, whole-run stress   1.307 V, met                                 0.306 V, retiming latch xodd1 (fast_cold)
    6. retiming latches at 208 mV (withdrawn)     1.308 V, met                                 0.291 V, but 19.4 mV of eye at slow_hot
+   7. bias block mended, xodd1 at l=0.86u        1.308 V, met                                 0.304 V, retiming latch xodd4 (fast_cold)
+   8. every retiming latch at l=0.86u again      not run                                      19.8 mV of eye at slow_hot, not run further
+   9. blended latch bias (withdrawn)             not reached                                  fast_cold lane stopped at the clock start
    ============================================  ===========================================  ===========================================
 
    From attempt 5 on, the ``hbt_vbc`` column gives the largest Vbc from the
-   clock start on. Over the whole run the bias block's standby sets the row
-   (0.86 to 1.02 V), which goes with its standby clamps.
+   clock start on. Over the whole run the bias block's standby set the row
+   (0.86 to 1.02 V) until attempt 7, which mended it. From attempt 7 on the
+   column is the whole run, and ``hbt_stress`` is met at every corner
+   (1.263 to 1.475 V). The notes "Retiming latches' swing follows the bias
+   line" and the bias block's notes give attempts 7 to 9.
 
    The sel4 figure of attempts 2 and 3 was not rail bounce. It came once, at
    the first ph90 rise after the clocks start, in all eight sel4 at once.
@@ -522,6 +528,35 @@ Retiming latch over 0.3 V at fast_cold
    latency), so the latches are back at 225 mV and the miss stands in
    ``signoff/pending``. A change here needs the lane at every corner.
 
+Retiming latches' swing follows the bias line
+   In the lanes of attempt 7 the retiming latches' swing, read at the 90th
+   percentile of each output over the data, was 0.232 V at slow_hot, 0.250 V
+   at slow_cold, 0.262 V at typ and 0.290 V at fast_cold, not the 225 mV
+   planned. The bias line follows 1/rppd, but the latch loads' contact
+   resistance does not, and the sinks gain current at the fast corner, so
+   the swing rises 23% from slow_hot to fast_cold. At fast_cold every latch
+   that drives a final mux then reaches 0.300 to 0.304 V of Vbc on its hold
+   or track pair (xodd4 at 0.304 V, lane, schematic). xodd1, which drives
+   only xodd2, now has a 0.86 um load and reads 0.289 V there.
+
+   A uniform cut to l=0.86u (attempt 8, as attempt 6) again closed the
+   slow_hot eye to 19.8 mV with 0 errors. Against the lane at l=0.93u, the
+   even chain and o1, o2 carried the same bits, while o3 and o4 moved their
+   edges by 60 to 150 ps at 15 places, so the odd chain's hand-over sits on a
+   timing edge at slow_hot that a small change of the latches' load crosses.
+   Its cause was not traced.
+
+   A blended tail line for the eight latches, one bias-line unit and one
+   ``ffe_bias`` unit into an sg13_hv pMOS mirror and a two-unit diode
+   (attempt 9), took the output-path bench's largest Vbc at fast_cold from
+   0.2997 to 0.281 V, and the lanes at typ, slow_hot and slow_cold gave 0
+   errors with their eyes unchanged (178.3, 138.8 and 172.0 mV). The
+   fast_cold lane stopped 25 ps after the clock start with 'Timestep too
+   small' in the duty detector's xq6, under KLU and under Sparse alike, and
+   the output-path bench at slow_hot needed KLU with its second landing. The
+   blend was withdrawn. The output-path bench now tries each landing with
+   Sparse and then with KLU.
+
 Output-path bench stopped at the clock start
    With the HBTs' self-heating on, the bench met NaN in the cascode at
    899.96 ns, and with it off 'Timestep too small' in a predriver follower at
@@ -800,6 +835,80 @@ Replica cascode forward-biased at fast_cold
    against vcc between slow_cold and the hot crossings with high vcc, more
    than the 0.35 V between Qrc's Vbc and the mirror's headroom, so Qrc still
    reaches 0.35 and 0.41 V at crossings C and D.
+
+Replica cascode and follower saturated in standby
+   With en low, the vcas clamp pulled the replica cascode Qrc's base to vcc
+   while the ncr clamp pulled its collector toward vss, so about 0.19 mA ran
+   through Qrc's base-collector junction and held vcas 0.5 V under vcc. The
+   follower Qfb's base sat at 1.13 V with its collector floating. ``bias_op``
+   gave 1.000 V of Vbc on Qrc and 0.984 V on Qfb at fast_cold, and through
+   vcas the lane's FFE switching pairs took 0.56 to 0.72 V of Vbc during the
+   power-up. Qrc's collector now sits on its own node nfold, which a clamp
+   holds at vcc in standby, and the follower's base and ``ffe_bias`` are held
+   at vss. ``bias_op`` now gives at most 0.150 V of standby Vbc in the block
+   (fast_cold), 0.000 V on Qfb, vcas within 1 mV of vcc, and 21 to 27 uA from
+   vcc in standby against 164 uA before (schematic, four corners and ten
+   crossings).
+
+Follower at 2.3 V of Vce at start-up
+   The follower's collector supply followed en at once, while the absolute
+   unit starts to flow 170 to 340 ns later, so Qfb reached 2.29 V of Vce at
+   typ and 2.35 V at slow_cold (``bias_op``), and 2.10 V in the typical lane.
+   A unit-ready detector now releases the replica loop and the follower's
+   supply. An eighth-unit copy of the absolute unit runs into 100 kohm, and
+   ``hold`` falls when that voltage passes an sg13_hv nMOS threshold. A
+   level-shift pMOS sets the follower's base, which is fed from the collector
+   through 500 ohm, so the collector never falls under the base. Qfb's
+   start-up Vce is now at most 1.169 V (fast_cold) and its Vbc 0.000 V at
+   every corner and crossing (``bias_op``, schematic).
+
+Replica cascode collector referred to vss
+   Qrc's collector sat at ``ffe_bias`` plus a Vbe plus the emitter drop,
+   while its base follows vcc, so its Vbc reached 0.200 V at fast_cold and
+   0.414 V at crossing B. The replica loop is now folded. nfold takes five
+   copies of the absolute unit, and a copy of the vcas replica pMOS with its
+   gate on the replica's gate passes two of them down to ncr, so nfold sits
+   where the pad's low level sits, as a segment's collector does. Two units
+   leave ncr through a mirror fed from a copy of the fold branch, so the fold
+   units cancel. With one fold unit the replicas' start-up overshoot cut the
+   fold device off, and nfold fell 0.63 V under vcas at E, -40 C. The
+   follower now drives ``ffe_bias`` directly at two units, because its
+   emitter resistor put a pole near 15 MHz under the loop's crossover and the
+   start-up overshot by 90 mV. Qrc's Vbc is now at most 0.073 V enabled
+   (crossing D) and 0.117 V at start-up (E, -40 C), a replica unit carries
+   the absolute unit within -0.18 to +1.41%, and ``ffe_bias`` settles 271 to
+   540 ns after en (``bias_op``, schematic). The block draws 0.73 mA more
+   from vcc when enabled (2.26 mA at typ).
+
+Start-up sensor over 0.3 V at slow_cold
+   The bandgap's start-up sensor Qsk sat on na as a double copy of Q1, with
+   its collector one Vsg of the diode pMOS Mk1 under vdd. During the core's
+   start-up overshoot its current rose several times over, Mk1's Vsg rose
+   with it, and Qsk reached 0.370 V of Vbc at slow_cold in ``bias_op`` and
+   0.374 V in the slow_cold lane once the standby clamps were mended. Qsk now
+   copies Q2 on nc, one R0 drop under na, which overshoots less, and Mk1 and
+   Mk2 are twice as wide. Mk4 is twice Mk3, so kick is pulled down with the
+   same current as before. Its start-up Vbc is now at most 0.234 V
+   (slow_cold). Started from the old second operating point (na, nb and nc at
+   0.39 V, kick low), the core still reaches its normal point at typ,
+   slow_cold, E at -40 C, fast_cold, slow_hot and D, the last two with the
+   HBTs' self-heating off (``bias_op``, schematic).
+
+Replica pairs on a stand-in divider
+   ``bias_op`` drove the six replica inputs from a divider at 0.6 vcc, above
+   a predriver's real high level, and the replica pairs read 0.324 V of Vbc
+   at slow_cold. The bench now drives them from one predriver behind a final
+   mux held with its p output high. The real predriver showed a start-up
+   case that the divider hid. Before its follower sinks conduct, its idle
+   outputs rise with the bias line to 0.36 V under vcc at slow_cold, while
+   nrc sits a Vbe under vcas, and the replica pairs reached 0.331 V at
+   slow_cold and 0.335 V at E, -40 C. A wide pMOS diode, switched in until
+   the unit is ready, now holds nrc about 0.55 V under vcc. Switched straight
+   to vcc, nrc left the replica pairs at 1.72 V of Vce as the loop released.
+   Over the four corners and ten crossings the block's largest Vbc is now
+   0.104 V in standby, 0.234 V at start-up and 0.201 V enabled, and its
+   largest Vce 1.389 V (``bias_op``, schematic). The core's current, vref and
+   the absolute unit moved by 0.02 to 0.30%.
 
 Output cascode Vbc from the channel model
    The lane gave 0.311 V of Vbc in the output cascode at slow_cold. In

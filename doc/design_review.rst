@@ -636,33 +636,37 @@ benches run for the cases below at one corner each.
        the data span is interpolated, for the bits, eye, bounce, FFE current
        and energy.
      - ``tests/test_lane.py`` (a peak before the data span, in both orders)
-       and the lane's stress figures at every corner. ``hbt_stress`` and
-       ``hbt_vbc`` now fail on the bias block (T2, T3) and stand in
-       ``signoff/pending`` with their figures.
+       and the lane's stress figures at every corner. With T2 to T4 mended,
+       ``hbt_stress`` is met over the whole run at every corner.
    * - T2
      - With en low the bias block's replica cascode XQrc and follower XQfb
        saturate, 1.000 V and 0.984 V of Vbc at fast_cold, and vcas sits
        0.497 V below vcc.
      - high
      - Standby clamps that leave every junction unbiased.
-     - Not built yet. It goes with the drawing of the predriver, in the next
-       stage, where the bias bench becomes a signoff bench with a standby Vbc
-       row. The lane's whole-run ``hbt_vbc_max_v`` shows it meanwhile.
+     - Project row ``bias_standby_vbc`` (``bias_op``, every corner, and at
+       fast, 125 C with both supplies low): at most 0.104 V over the four
+       corners and ten crossings, with vcas within 1 mV of vcc. The lane's
+       whole-run ``hbt_vbc_max_v`` no longer sees the block in standby.
    * - T3
      - The bias follower XQfb starts at 2.13 to 2.35 V of Vce, because its
        collector supply follows en while the unit is still off.
      - high
-     - Release the follower's supply and the replica switches from a
-       unit-ready signal.
-     - Not built yet (next stage, with the bias bench's start-up rows). The
-       lane's whole-run ``hbt_vce_max_v`` fails on it meanwhile, listed in
-       ``signoff/pending``.
+     - A unit-ready detector releases the follower's supply and the replica
+       loop once the absolute unit flows.
+     - Project rows ``bias_startup_vce`` and ``bias_startup_vbc``
+       (``bias_op``, every corner and the hot crossing): the follower's
+       start-up Vce is at most 1.184 V, and the lane's ``hbt_stress`` is met
+       over the whole run.
    * - T4
      - The replica cascode's collector is referred to vss, so its Vbc reaches
        0.414 V at the crossing fast, 125 C, both supplies low.
      - high
-     - Fold the replica loop so that its collector follows vcc.
-     - Not built yet (next stage, the bias bench at that crossing).
+     - The replica loop is folded, so the cascode's collector sits at the
+       pad's low level and follows vcc.
+     - Project rows ``bias_enabled_vbc`` and ``bias_enabled_vbc_hot_low``
+       (``bias_op``): the replica cascode's enabled Vbc is at most 0.073 V
+       over the four corners and ten crossings (0.063 V at that crossing).
    * - T5
      - The comparators' StrongARM reaches 1.331 V, and 1.382 V with a kit
        buffer on the strobe, at fast_cold.
@@ -887,3 +891,69 @@ architecture with the changes above), by reading and arithmetic only.
      - Keep the 1 ps bound up to 5 GHz and the 5% overshoot.
      - The locked ``predriver_delay_peaking`` row (0 ps at every corner) and
        the step overshoot rows.
+
+Review of the bias standby changes
+----------------------------------
+
+One fresh reviewer read the specification and the changed plan, by reading
+and arithmetic only. The plan then also held a blended bias for the final
+stage's latches, half bias line and half absolute unit, which was withdrawn
+after the lane runs (design notes, "Attempts at the device stress rows"), so
+R3-2, R3-3 and R3-5 concern a change that did not land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Until the unit is ready, ``ffe_bias`` is held at vss, so the latches
+       run at half current, and nothing tells the sequencer that the bias is
+       ready.
+     - medium
+     - Bring ready into the sequencer with a time-out.
+     - None needed. The FFE segments take their current from ``ffe_bias``,
+       so the whole output already waits for the same release. The
+       sequencer waits 512 ph0 cycles (1.64 us) after the bias is enabled,
+       while ``bias_op`` gives ready 155 to 341 ns and vcas settled 336 to
+       614 ns after en at every corner and crossing.
+   * - R3-2
+     - The blend raises the latches' swing at slow_hot, so their Vbc at
+       125 C rises by about 15 mV, where a junction conducts more at the same
+       voltage.
+     - medium
+     - Judge Vbc at 125 C against the device's own soft-saturation onset.
+     - None. The blend was withdrawn, and the specification's limit is
+       0.3 V at every temperature. The slow_hot lane's largest final-stage
+       Vbc was 0.237 V with the blend (lane, schematic).
+   * - R3-3
+     - The blend corrects only the rppd part of the swing spread, and only
+       where MOS and resistor corners move together. Fast MOS with slow
+       resistors at -40 C could leave the latches near 0.30 to 0.32 V.
+     - medium
+     - A tail mirror whose drain voltage matches its diode's.
+     - None, the blend was withdrawn. With it, ``serialiser_tran`` gave at
+       most 0.288 V of latch Vbc at F, -40 C and 0.278 V at A (hand runs with
+       self-heating off, schematic). The latches' own fast_cold miss stays in
+       ``signoff/pending``.
+   * - R3-4
+     - ready follows neither vcc nor en directly, so a vcc ramp with en high
+       could release the loop without headroom, and after en falls ready
+       stays high until its 100 kohm node decays while the clamps engage.
+     - medium
+     - ready = en and vcc-good and unit, with hysteresis.
+     - None needed. The unit's own devices sit on vcc, so no unit flows and
+       ready stays low until vcc is up, and the lane raises en only after the
+       supplies. The detector's node decays with about 5 ns (100 kohm on
+       tens of fF), inside the clamps' own switching. A short en pulse was
+       not run.
+   * - R3-5
+     - ``ffe_bias`` is routed as a gate voltage into the final stage, so a vss
+       difference between the two moves the blended unit.
+     - low
+     - Send a current instead.
+     - None, the blend was withdrawn.

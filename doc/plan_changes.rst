@@ -279,3 +279,26 @@ Lane power-up and stress
 Channels
    Each channel spreads its loss along the line, so both ends read 100 ohm
    ±10% differential up to 5 GHz with the other end terminated.
+
+Bias standby and start-up
+-------------------------
+
+Measuring the stress rows over the whole lane run changed the plan in the
+place below.
+
+Bias block in standby and at start-up
+   With en low, no junction of the replica cascode or the FFE gate follower
+   is forward-biased. The replica cascode's collector sits on its own node,
+   which a clamp holds at vcc in standby, and the follower's base and
+   ``ffe_bias`` are held at vss. A unit-ready detector, an eighth-unit copy
+   of the absolute unit into 100 kohm that trips an sg13_hv nMOS, releases
+   the replica loop and the follower's supply once the unit flows, not when
+   en rises. The replica loop is folded: the cascode's collector takes five
+   absolute units, and a copy of the vcas replica pMOS passes two of them
+   down to the loop node, so the collector sits at the pad's low level and
+   follows vcc as a segment's collector does. Until the unit is ready a
+   switched pMOS diode holds the replica pairs' common collector about
+   0.55 V under vcc. The block draws about 0.7 mA more from vcc when enabled
+   and about 25 uA in standby. ``bias_op`` becomes a signoff bench with rows
+   for standby Vbc, start-up Vce and Vbc, and enabled Vbc at every corner and
+   at fast, 125 C with both supplies low.

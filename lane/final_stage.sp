@@ -5,20 +5,22 @@
 * even retiming chain
 * The first latch samples on the ck5g fall and each next one holds for
 * another half period, so every latch is one UI later than the one before.
-Xeven1 evenp evenn ckp ckn e1p e1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xeven2 e1p e1n ckn ckp e2p e2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+Xeven1 evenp evenn ckp ckn e1p e1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA
+Xeven2 e1p e1n ckn ckp e2p e2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA
+Xeven3 e2p e2n ckp ckn e3p e3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA
 
 * dummy, loads even3 as even3 loads even2
 * Its outputs drive nothing, so their edges overshoot most of any latch's. A
 * shorter load holds its hold pair's Vbc down and leaves its input as it was.
-Xeven4 e3p e3n ckn ckp e4p e4n bias vcc vss cml_latch tail=15 load=0.8u    ; 1.5 mA, 195 mV swing
+Xeven4 e3p e3n ckn ckp e4p e4n bias vcc vss cml_latch tail=15 load=0.8u    ; 1.5 mA
 
 * odd retiming chain
-Xodd1 oddp oddn ckp ckn o1p o1n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xodd2 o1p o1n ckn ckp o2p o2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xodd3 o2p o2n ckp ckn o3p o3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
-Xodd4 o3p o3n ckn ckp o4p o4n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA, 225 mV swing
+* xodd1 drives one latch alone and swings most, so its load is shorter, as xeven4's. The
+* swing follows the bias line, 0.23 V at slow_hot to 0.29 V at fast_cold.
+Xodd1 oddp oddn ckp ckn o1p o1n bias vcc vss cml_latch tail=15 load=0.86u    ; 1.5 mA
+Xodd2 o1p o1n ckn ckp o2p o2n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA
+Xodd3 o2p o2n ckp ckn o3p o3n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA
+Xodd4 o3p o3n ckn ckp o4p o4n bias vcc vss cml_latch tail=15 load=0.93u    ; 1.5 mA
 
 * tap muxes, even bit first, each one UI after the one before
 Xmux_pre e1p e1n o2p o2n ckn ckp prep pren bias vcc vss final_mux

@@ -547,6 +547,12 @@ def without_self_heating(netlist, folder):
     return path
 
 
+def abort_time(log):
+    """The time of the first time-step failure in an ngspice log, or None if it reports none."""
+    found = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log)
+    return float(found.group(1)) if found else None
+
+
 def rerun(setup, folder, kept, header, netlist, saved, timing):
     """Keep the last log as lane_KEPT.log and run the deck again with the setup as it now stands."""
     os.replace(folder / "lane.log", folder / f"lane_{kept}.log")
@@ -592,7 +598,13 @@ def simulate(setup, folder, header, netlist):
     print(f"lane: transient took {seconds:.0f} CPU s", flush=True)
     aborted = re.search(r"simulation(\(s\))? aborted", log)
 
-    # repeat an aborted relaxed run with trtol=1 throughout
+    # repeat an aborted relaxed run with trtol=1 throughout, unless it stopped before the
+    # first loosening, where the repeat would be the same run
+    stopped = abort_time(log) if aborted else None
+    if setup.relaxed and stopped is not None and stopped < T0 + setup.relaxed[0][0]:
+        print(f"lane: the run aborted at {stopped * 1e9:.3f} ns, before the options were loosened, "
+              "so it is not repeated with trtol=1", flush=True)
+        setup.relaxed = ()
     if aborted and setup.relaxed:
         print("lane: the relaxed run aborted (kept as lane_relaxed.log); repeating it with trtol=1 throughout",
               flush=True)

@@ -29,6 +29,11 @@ STOP = DATA_START + BITS * UI + 1.5e-9
 # the time step collapsed in a predriver follower, so a second try lands closer.
 LANDINGS = (lane.LANDING, lane.LANDING + (0.1e-9, 0.03e-9))
 
+# solvers tried in turn after every landing has failed
+# At slow_hot with the blended latch bias, Sparse met 'Timestep too small' in a bias
+# replica pair at 502 ns with both landings, and KLU ran the whole bench.
+SOLVERS = ("sparse", "klu")
+
 PARENTS = ["lane/final_stage.sp", "lane/clocks.sp", "lane/tx_output.sp"]
 TAPS = ("pre", "main", "post")
 
@@ -163,7 +168,7 @@ def landing(leads):
     return f"Vlanding landing 0 PWL(0 0 {points})\nRlanding landing 0 1k"
 
 
-def deck(header, cells, trim_code, saved, leads=lane.LANDING):
+def deck(header, cells, trim_code, saved, leads=lane.LANDING, solver="sparse"):
     bits = prbs.prbs7(SEED, BITS)
     parts = ["* SAPTX output path", f".include {header}", f".include {cells}"]
     parts += [f".include {lane.ROOT / path}" for path in PARENTS]
@@ -182,7 +187,7 @@ def deck(header, cells, trim_code, saved, leads=lane.LANDING):
     parts += ["Rpark_chop dcd_chop 0 100", "Rpark_strobe dcd_strobe 0 100",
               "Cload_out dcd_out 0 35f", "Cload_valid dcd_valid 0 35f", "Rload txp txn 100"]
 
-    parts += [instances(trim_code), landing(leads), f".options {lane.OPTIONS}", f".save {' '.join(saved)}",
+    parts += [instances(trim_code), landing(leads), f".options {lane.SOLVERS[solver]}{lane.OPTIONS}", f".save {' '.join(saved)}",
               f".tran {lane.GRID:.3e} {STOP:.6e} {lane.T0:.6e} {lane.MAX_STEP:.3e} uic",
               ".control", "set filetype=binary", "run", "rusage all", "write output_path.raw", ".endc", ".end"]
     return "\n".join(parts) + "\n"
@@ -230,20 +235,22 @@ def main(argv=None):
     print(f"output_path: {len(devices)} devices, {len(saved)} saved vectors, trim code {trim_code}, "
           f"{BITS} bits of PRBS7 from {DATA_START * 1e9:.0f} ns", flush=True)
 
-    # run from the supply ramp to the last bit, trying each landing in turn
+    # run from the supply ramp to the last bit, trying each landing with each solver in turn
     from saptx import raw
-    for attempt, leads in enumerate(LANDINGS):
-        (folder / "output_path.sp").write_text(deck(header, cool_cells, trim_code, saved, leads))
+    attempts = [(solver, leads) for solver in SOLVERS for leads in LANDINGS]
+    for attempt, (solver, leads) in enumerate(attempts):
+        (folder / "output_path.sp").write_text(deck(header, cool_cells, trim_code, saved, leads, solver))
         (folder / "output_path.raw").unlink(missing_ok=True)
         result, seconds = lane.run_ngspice(folder, "output_path")
-        print(f"output_path: transient with landing {attempt} took {seconds:.1f} CPU s", flush=True)
+        print(f"output_path: transient {attempt} ({solver}, landing {LANDINGS.index(leads)}) took "
+              f"{seconds:.1f} CPU s", flush=True)
         if result.returncode == 0 and (folder / "output_path.raw").is_file():
             break
-        os.replace(folder / "output_path.log", folder / f"output_path_landing{attempt}.log")
-        print(f"output_path: landing {attempt} failed (exit {result.returncode}); see output_path_landing{attempt}.log",
+        os.replace(folder / "output_path.log", folder / f"output_path_attempt{attempt}.log")
+        print(f"output_path: transient {attempt} failed (exit {result.returncode}); see output_path_attempt{attempt}.log",
               flush=True)
     else:
-        sys.exit(f"output_path: ngspice failed with every landing; see {folder}/output_path_landing*.log")
+        sys.exit(f"output_path: ngspice failed with every landing and solver; see {folder}/output_path_attempt*.log")
     plot = raw.read_raw(folder / "output_path.raw")
     if plot.time[-1] < 0.999 * STOP:
         sys.exit(f"output_path: the run stopped at {plot.time[-1] * 1e9:.3f} ns; see {folder / 'output_path.log'}")

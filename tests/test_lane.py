@@ -174,3 +174,12 @@ def test_deck_saves_the_whole_run_as_written():
     assert text.count("Iseed_") == 12 and "Vmain_en0 " in text and "Vpost_en4 " in text
     setup.solver = "sparse"
     assert "klu" not in lane.deck(setup, "header.spice", "cells.spice", ["v(txp)"], timing)
+
+
+def test_abort_time_reads_the_first_failure():
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 9.00025e-07, timestep = 2.5e-21: trouble\n"
+           "run simulation(s) aborted\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 4.1e-07, timestep = 2.5e-21: trouble\n")
+    assert lane.abort_time(log) == pytest.approx(900.025e-9)
+    assert lane.abort_time("run simulation(s) aborted\n") is None
+    assert lane.abort_time("Timestep too small; time = garbled") is None

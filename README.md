@@ -45,17 +45,15 @@ measured.
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 176.8 mV | 137.9 mV | 171.0 mV | 190.1 mV |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 178.4 mV | 139.8 mV | 172.3 mV | 191.6 mV |
 | Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.82 UI | 0.84 UI | 0.84 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.8 mV | 45.1 mV | 44.9 mV | 50.2 mV |
-| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 2.10 V (miss) | 1.78 V (miss) | 2.32 V (miss) | 2.28 V (miss) |
-| The same outside the bias block (log) | at most 1.6 V | 1.38 V | 1.26 V | 1.46 V | 1.48 V |
-| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.307 V |
-| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.953 V (miss) | 0.860 V (miss) | 1.018 V (miss) | 1.011 V (miss) |
-| The same from the clock start on (log) | at most 0.3 V | 0.276 V | 0.267 V | 0.266 V | 0.306 V (miss) |
-| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 15.94 mA | 15.55 mA | 15.32 mA | 16.46 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 1.8% | 14.1% | 3.6% | 1.6% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.46 pJ/bit | 16.49 pJ/bit | 16.57 pJ/bit | 23.23 pJ/bit |
+| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.377 V | 1.263 V | 1.425 V | 1.475 V |
+| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.308 V |
+| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.276 V | 0.268 V | 0.264 V | 0.304 V (miss) |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.08 mA | 15.72 mA | 15.46 mA | 16.58 mA |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 2.1% | 13.8% | 3.1% | 1.7% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.72 pJ/bit | 16.75 pJ/bit | 23.49 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.0 ohm |
@@ -84,16 +82,20 @@ measured.
 | cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V (last stage; the blocks did not change) | | | 1.292 V |
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
+| Bias block standby Vbc (`bias_op.standby_vbc_max_v`, project row) | at most 0.3 V | 0.088 V | 0.093 V | 0.104 V | 0.081 V |
+| Bias block start-up Vce (`bias_op.startup_vce_max_v`, project row) | at most 1.6 V | 1.243 V | 1.149 V | 1.259 V | 1.389 V |
+| Bias block start-up Vbc (`bias_op.startup_vbc_max_v`, project row) | at most 0.3 V | 0.165 V | 0.146 V | 0.234 V | 0.178 V |
+| Bias block enabled Vbc (`bias_op.enabled_vbc_max_v`, project row) | at most 0.3 V | 0.182 V | 0.170 V | 0.178 V | 0.193 V |
+| The same four at fast, 125 C, both supplies low (project rows) | 0.3, 1.6, 0.3 and 0.3 V | | | | 0.067, 1.241, 0.142 and 0.169 V |
 
 The lane carries PRBS7 with no errors at every corner on the peaked
-predriver. The stress figures now cover the whole run, and the bias block
-sets all three misses: its follower xbias.xqfb reaches 1.78 to 2.32 V of Vce
-about 50 ns after en rises, and its replica cascode xbias.xqrc and follower
-saturate in standby (0.86 to 1.02 V of Vbc), which through vcas also
-forward-biases the FFE switching pairs by about 0.56 to 0.72 V near 100 ns.
-From the clock start on, every HBT stays under 0.3 V of Vbc at typ, slow_hot
-and slow_cold, while at fast_cold the final stage's retiming latch xodd1
-reaches 0.306 V on its hold pair. The rows stand in `signoff/pending`.
+predriver, and its stress figures cover the whole run, power-up and standby
+included. With the bias block's standby clamps, unit-ready release and folded
+replica loop, `hbt_stress` is met at every corner and `hbt_vbc` at typ,
+slow_hot and slow_cold. At fast_cold the final stage's retiming latches reach
+0.300 to 0.304 V of Vbc (xodd4 at 0.304 V), because their swing follows the
+bias line and rises from 0.23 V at slow_hot to 0.29 V at fast_cold. That
+row stands in `signoff/pending`.
 The output-path bench shows the final mux's tail recharge at each select
 edge as an 8 to 17% excursion at its outputs, which the predriver passes on.
 Its Vbc and Vce rows are met, and the overshoot rows are listed in
@@ -171,6 +173,7 @@ single-threaded.
 | dcd | 4 corners and 8 samples | 50 to 74 | 26 ns in each chopper phase |
 | standby | 4 corners | 60 to 370 (last stage) | 0.3 to 1.2 us |
 | cmos2cml_hot | 2 | 12 to 16 (last stage) | a few ns |
+| bias_op | 4 corners, each with the hot crossing | 39 to 41 | 4 us from the supply ramp with en at 120 ns, then 2 us held low at vcc 2.625 V |
 | predriver_ac | 8, with the rows at 125 C, and 4 more in the predriver configuration | about 31 | AC, 10 MHz to 200 GHz, and two 1.3 ns steps |
 | final_mux_ac | 8, with the rows at 125 C | about 4 | AC, 10 MHz to 100 GHz |
 | logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
