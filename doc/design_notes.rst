@@ -75,7 +75,7 @@ Attempts at the device stress rows
    6. retiming latches at 208 mV (withdrawn)     1.308 V, met                                 0.291 V, but 19.4 mV of eye at slow_hot
    7. bias block mended, xodd1 at l=0.86u        1.308 V, met                                 0.304 V, retiming latch xodd4 (fast_cold)
    8. every retiming latch at l=0.86u again      not run                                      19.8 mV of eye at slow_hot, not run further
-   9. blended latch bias (withdrawn)             not reached                                  fast_cold lane stopped at the clock start
+   9. blended latch bias (not kept)              1.308 V, met                                 0.294 V with a second landing at fast_cold
    ============================================  ===========================================  ===========================================
 
    From attempt 5 on, the ``hbt_vbc`` column gives the largest Vbc from the
@@ -554,8 +554,17 @@ Retiming latches' swing follows the bias line
    fast_cold lane stopped 25 ps after the clock start with 'Timestep too
    small' in the duty detector's xq6, under KLU and under Sparse alike, and
    the output-path bench at slow_hot needed KLU with its second landing. The
-   blend was withdrawn. The output-path bench now tries each landing with
-   Sparse and then with KLU.
+   same fast_cold deck with its last landing corner at 0.5 ns before the
+   clock start, or with two more corners at 0.1 and 0.03 ns, ran to its last
+   bit: 0 errors over 127 bits, 191.0 to 191.7 mV, 0.294 V of Vbc over the
+   whole run (the 2.5 GHz clock buffer, with the latches at 0.282 V) and
+   1.470 V of Vce (hand runs of the lane deck under KLU, figures from the
+   lane's own code, schematic). With that 0.5 ns landing as the lane's own,
+   the slow_hot lane on the blend stopped instead, at 899.85 ns in the same
+   xq6, under KLU. The blend therefore meets ``hbt_vbc`` at every corner
+   that was run, but which landing carries the clock start through the duty
+   detector turns on the corner, so the blend was not kept in this stage. The output-path bench now tries
+   each landing with Sparse and then with KLU.
 
 Output-path bench stopped at the clock start
    With the HBTs' self-heating on, the bench met NaN in the cascode at

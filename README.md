@@ -38,9 +38,10 @@ been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The figures come from `signoff sim` runs of each bench at each corner on the
-tree of this stage, before its clean-clone run of `.ci/run`. A dash means not
-measured.
+The lane, output-path and bias figures come from the clean-clone run of
+`.ci/run` on c16095f, and the others from `signoff sim` runs of each bench at
+each corner on the tree of this stage. All are schematic simulations unless
+a row says model. A dash means not measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -52,7 +53,7 @@ measured.
 | Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.308 V |
 | Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.276 V | 0.268 V | 0.264 V | 0.304 V (miss) |
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.08 mA | 15.72 mA | 15.46 mA | 16.58 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 2.1% | 13.8% | 3.1% | 1.7% |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 2.1% | 13.8% | 3.1% | 1.8% |
 | Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.72 pJ/bit | 16.75 pJ/bit | 23.49 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
@@ -166,8 +167,8 @@ single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 2439 (typ), 1363 (slow_hot), 2096 (slow_cold), 2581 (fast_cold), from the clean-clone run of `.ci/run` on 8ffde80 | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
-| output_path | 4 corners | 289 to 429 | 908.9 ns: 900 ns of power-up, then 64 bits |
+| lane | 4 corners | 1968 (typ), 1173 (slow_hot), 1745 (slow_cold), 2074 (fast_cold), from the clean-clone run of `.ci/run` on c16095f | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| output_path | 4 corners | 267 to 427, from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
 | model | 4 corners | 153 to 274 | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 37 to 89 | 7.2 ns |
 | dcd | 4 corners and 8 samples | 50 to 74 | 26 ns in each chopper phase |
@@ -179,14 +180,15 @@ single-threaded.
 | logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | about 400 in all | |
 
-The clean-clone run of `.ci/run` on 8ffde80 (SIGNOFF OPEN for both
-configurations, exit 0) took 13,362 CPU s of user time and 52 minutes on eight
-cores, of which the four lanes took 8,479 s. A 2-core machine would need about
-111 minutes, against CI's 120-minute limit, so the case stays in
-`signoff/pending`. The architecture's 1,200 CPU s a lane corner is missed by a
-factor of 1.1 to 2.2. KLU ran the lane's power-up and first word 1.56 to 1.59
-times faster than Sparse. The output-path bench's aim of 100 CPU s a corner is
-missed by a factor of 3 to 4.
+The clean-clone run of `.ci/run` on c16095f (SIGNOFF OPEN for both
+configurations) took 11,487 CPU s of user time and 61 s of system time, and
+43 minutes on eight cores, of which the four lanes took 6,959 s. A 2-core
+machine would need about 96 minutes, against CI's 120-minute limit, with
+little to spare, so the case stays in `signoff/pending`. The architecture's
+1,200 CPU s a lane corner is missed by a factor of up to 1.7. KLU ran the
+lane's power-up and first word 1.56 to 1.59 times faster than Sparse. The
+output-path bench's aim of 100 CPU s a corner is missed by a factor of 3
+to 4.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own, the HBTs' self-heating on throughout and KLU as
