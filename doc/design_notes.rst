@@ -560,8 +560,9 @@ Retiming latches' swing follows the bias line
    whole run (the 2.5 GHz clock buffer, with the latches at 0.282 V) and
    1.470 V of Vce (hand runs of the lane deck under KLU, figures from the
    lane's own code, schematic). With that 0.5 ns landing as the lane's own,
-   the slow_hot lane on the blend stopped instead, at 899.85 ns in the same
-   xq6, under KLU. The blend therefore meets ``hbt_vbc`` at every corner
+   the typical and slow_cold lanes on the blend ran (0 errors, 178.4 and
+   172.2 mV, 0.277 and 0.268 V of Vbc), but the slow_hot lane stopped at
+   899.85 ns in the same xq6, under KLU and under Sparse. The blend therefore meets ``hbt_vbc`` at every corner
    that was run, but which landing carries the clock start through the duty
    detector turns on the corner, so the blend was not kept in this stage. The output-path bench now tries
    each landing with Sparse and then with KLU.
