@@ -119,7 +119,7 @@ let q1_vbc = v(xdut.na) - v(xdut.na)
 let q1_vce = v(xdut.na)
 let q2_vbc = v(xdut.nc) - v(xdut.nc)
 let q2_vce = v(xdut.nc)
-let qsk_vbc = v(xdut.na) - v(xdut.nsk)
+let qsk_vbc = v(xdut.nc) - v(xdut.nsk)
 let qsk_vce = v(xdut.nsk)
 let qra_vbc = max(v(repp), v(repn)) - v(xdut.nrc)
 let qra_vce = v(xdut.nrc) - v(xdut.rta)
@@ -263,7 +263,7 @@ meas tran bias_vcc_current_off_ma_avg avg vcc_ma from=1.8u to=1.9u
 let bias_vcc_current_off_ua = bias_vcc_current_off_ma_avg*1e3
 
 * junctions in standby
-let qsk_vbc = v(xdut.na) - v(xdut.nsk)
+let qsk_vbc = v(xdut.nc) - v(xdut.nsk)
 let qra_vbc = max(v(repp), v(repn)) - v(xdut.nrc)
 let qrc_vbc = v(vcas) - v(xdut.nfold)
 let qfb_vbc = v(xdut.nfb) - v(xdut.nfc)

@@ -898,8 +898,11 @@ Start-up sensor over 0.3 V at slow_cold
    0.374 V in the slow_cold lane once the standby clamps were mended. Qsk now
    copies Q2 on nc, one R0 drop under na, which overshoots less, and Mk1 and
    Mk2 are twice as wide. Mk4 is twice Mk3, so kick is pulled down with the
-   same current as before. Its start-up Vbc is now at most 0.234 V
-   (slow_cold). Started from the old second operating point (na, nb and nc at
+   same current as before. Its start-up Vbc is now at most 0.185 V
+   (slow_cold, ``signoff sim`` of ``bias_op``). The bench first kept reading
+   Qsk's base at na after the base had moved to nc, and gave 0.234 V there,
+   so the block's start-up row read high until the bench was corrected.
+   Started from the old second operating point (na, nb and nc at
    0.39 V, kick low), the core still reaches its normal point at typ,
    slow_cold, E at -40 C, fast_cold, slow_hot and D, the last two with the
    HBTs' self-heating off (``bias_op``, schematic).
@@ -916,8 +919,9 @@ Replica pairs on a stand-in divider
    the unit is ready, now holds nrc about 0.55 V under vcc. Switched straight
    to vcc, nrc left the replica pairs at 1.72 V of Vce as the loop released.
    Over the four corners and ten crossings the block's largest Vbc is now
-   0.104 V in standby, 0.234 V at start-up and 0.201 V enabled, and its
-   largest Vce 1.389 V (``bias_op``, schematic). The core's current, vref and
+   0.104 V in standby, 0.224 V at start-up (the replica pairs at E, -40 C)
+   and 0.201 V enabled, and its largest Vce 1.389 V (``bias_op``,
+   schematic). The core's current, vref and
    the absolute unit moved by 0.02 to 0.30%.
 
 Output cascode Vbc from the channel model

@@ -30,8 +30,8 @@ STOP = DATA_START + BITS * UI + 1.5e-9
 LANDINGS = (lane.LANDING, lane.LANDING + (0.1e-9, 0.03e-9))
 
 # solvers tried in turn after every landing has failed
-# At slow_hot with the blended latch bias, Sparse met 'Timestep too small' in a bias
-# replica pair at 502 ns with both landings, and KLU ran the whole bench.
+# Sparse and KLU meet 'Timestep too small' at different points of the power-up, so a
+# deck that stops under one can run through under the other.
 SOLVERS = ("sparse", "klu")
 
 PARENTS = ["lane/final_stage.sp", "lane/clocks.sp", "lane/tx_output.sp"]

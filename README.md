@@ -85,7 +85,7 @@ a row says model. A dash means not measured.
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
 | Bias block standby Vbc (`bias_op.standby_vbc_max_v`, project row) | at most 0.3 V | 0.088 V | 0.093 V | 0.104 V | 0.081 V |
 | Bias block start-up Vce (`bias_op.startup_vce_max_v`, project row) | at most 1.6 V | 1.243 V | 1.149 V | 1.259 V | 1.389 V |
-| Bias block start-up Vbc (`bias_op.startup_vbc_max_v`, project row) | at most 0.3 V | 0.165 V | 0.146 V | 0.234 V | 0.178 V |
+| Bias block start-up Vbc (`bias_op.startup_vbc_max_v`, project row) | at most 0.3 V | 0.165 V | 0.146 V | 0.217 V (after the clean-clone run, with the start-up sensor read at its own base) | 0.178 V |
 | Bias block enabled Vbc (`bias_op.enabled_vbc_max_v`, project row) | at most 0.3 V | 0.182 V | 0.170 V | 0.178 V | 0.193 V |
 | The same four at fast, 125 C, both supplies low (project rows) | 0.3, 1.6, 0.3 and 0.3 V | | | | 0.067, 1.241, 0.142 and 0.169 V |
 
