@@ -813,8 +813,11 @@ stage's findings, by reading and arithmetic only.
        the crossing fast, 125 C, both supplies low.
      - medium
      - The bias and output-path benches run there too.
-     - Not built yet. It goes with the bias block's repair in the next
-       stage.
+     - The bias bench's half is built: project rows ``bias_standby_vbc_hot_low``,
+       ``bias_startup_vce_hot_low``, ``bias_startup_vbc_hot_low`` and
+       ``bias_enabled_vbc_hot_low`` run ``bias_op`` there (replica cascode
+       0.063 V of Vbc). The output-path bench does not run at that crossing
+       yet.
    * - P4
      - A comparator stress bench that picks its own strobe driver can read
        low (1.352 V at 60 ps against 1.382 V from a kit buffer).
