@@ -188,7 +188,11 @@ little to spare, so the case stays in `signoff/pending`. The architecture's
 1,200 CPU s a lane corner is missed by a factor of up to 1.7. KLU ran the
 lane's power-up and first word 1.56 to 1.59 times faster than Sparse. The
 output-path bench's aim of 100 CPU s a corner is missed by a factor of 3
-to 4.
+to 4. A second clean-clone run on 3f5573c, whose bias bench reads the
+start-up sensor at its own base, gave the same lane figures and SIGNOFF OPEN
+for both configurations, exit 0, in 40 minutes and 11,860 CPU s of user
+time. It ran without `../shared` beside the clone, so its lock check was not
+applicable.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own, the HBTs' self-heating on throughout and KLU as
