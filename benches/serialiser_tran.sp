@@ -289,7 +289,7 @@ Cw_s7n s7n 0 15f
 Xser8to4 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n
 + clk1p clk1n f0p f0n f1p f1n f2p f2n f3p f3n bias vcc 0 ser8to4
 Xser4to2 f0p f0n f1p f1n f2p f2n f3p f3n clk2p clk2n evenp evenn oddp oddn bias vcc 0 ser4to2
-Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc 0 final_stage
+Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias ffe_bias vcc 0 final_stage
 
 * predriver loads, outputs with a wire load estimate of 130 um each
 Xpd_pre prep pren pdpre_p pdpre_n bias vcc 0 predriver

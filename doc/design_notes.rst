@@ -62,7 +62,7 @@ Attempts at the device stress rows
    of the notes under Front end are the fixes, with the block figures given
    there. No lane run with them has finished yet.
 
-   Recorded attempts on the two rows still missed (lane runs, schematic):
+   Recorded attempts on the two device stress rows (lane runs, schematic):
 
    ============================================  ===========================================  ===========================================
    Attempt                                       ``lv_mos_stress`` at fast_cold               ``hbt_vbc``, largest over the corners
@@ -75,7 +75,8 @@ Attempts at the device stress rows
    6. retiming latches at 208 mV (withdrawn)     1.308 V, met                                 0.291 V, but 19.4 mV of eye at slow_hot
    7. bias block mended, xodd1 at l=0.86u        1.308 V, met                                 0.304 V, retiming latch xodd4 (fast_cold)
    8. every retiming latch at l=0.86u again      not run                                      19.8 mV of eye at slow_hot, not run further
-   9. blended latch bias (not kept)              1.308 V, met                                 0.294 V with a second landing at fast_cold
+   9. blended latch bias, old landing            1.308 V, met                                 0.294 V with a second landing at fast_cold
+   10. the blend, landing to 0.03 ns (kept)      1.308 V, met                                 0.294 V, 2.5 GHz clock buffer (fast_cold), met
    ============================================  ===========================================  ===========================================
 
    From attempt 5 on, the ``hbt_vbc`` column gives the largest Vbc from the
@@ -83,7 +84,8 @@ Attempts at the device stress rows
    (0.86 to 1.02 V) until attempt 7, which mended it. From attempt 7 on the
    column is the whole run, and ``hbt_stress`` is met at every corner
    (1.263 to 1.475 V). The notes "Retiming latches' swing follows the bias
-   line" and the bias block's notes give attempts 7 to 9.
+   line" and the bias block's notes give attempts 7 to 10. Attempt 10 meets
+   both rows at every corner.
 
    The sel4 figure of attempts 2 and 3 was not rail bounce. It came once, at
    the first ph90 rise after the clocks start, in all eight sel4 at once.
@@ -562,10 +564,19 @@ Retiming latches' swing follows the bias line
    lane's own code, schematic). With that 0.5 ns landing as the lane's own,
    the typical and slow_cold lanes on the blend ran (0 errors, 178.4 and
    172.2 mV, 0.277 and 0.268 V of Vbc), but the slow_hot lane stopped at
-   899.85 ns in the same xq6, under KLU and under Sparse. The blend therefore meets ``hbt_vbc`` at every corner
-   that was run, but which landing carries the clock start through the duty
-   detector turns on the corner, so the blend was not kept in this stage. The output-path bench now tries
-   each landing with Sparse and then with KLU.
+   899.85 ns in the same xq6, under KLU and under Sparse. The output-path
+   bench now tries each landing with Sparse and then with KLU.
+
+   The lane's landing now keeps its corners at 1 and 0.3 ns and adds the two
+   at 0.1 and 0.03 ns before the clock start (attempt 10). With the blend,
+   all four lanes ran to their last bit under KLU with no repeat: 0 errors
+   over 127 bits at every corner, eyes of 178.3 (typ), 138.7 (slow_hot),
+   172.4 (slow_cold) and 191.0 mV (fast_cold), and 0.277, 0.268, 0.268 and
+   0.294 V of Vbc over the whole run (``signoff sim`` lane at each corner,
+   2006, 1087, 1781 and 2113 CPU s, schematic). At fast_cold the largest Vbc
+   is the 2.5 GHz clock buffer's, and the final stage's latches read
+   0.282 V. The output-path bench gives 0.263, 0.241, 0.257 and 0.281 V. The
+   blend is kept.
 
 Output-path bench stopped at the clock start
    With the HBTs' self-heating on, the bench met NaN in the cascode at

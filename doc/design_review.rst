@@ -899,10 +899,12 @@ Review of the bias standby changes
 ----------------------------------
 
 One fresh reviewer read the specification and the changed plan, by reading
-and arithmetic only. The plan then also held a blended bias for the final
-stage's latches, half bias line and half absolute unit, which was withdrawn
-after the lane runs (design notes, "Attempts at the device stress rows"), so
-R3-2, R3-3 and R3-5 concern a change that did not land.
+and arithmetic only. The plan also held a blended bias for the final
+stage's latches, half bias line and half absolute unit. It was first
+withdrawn after the lane runs, because the lane's clock start stopped at
+fast_cold, and landed once the lane's landing carried the clock start at
+every corner (design notes, "Attempts at the device stress rows",
+attempt 10).
 
 .. list-table::
    :header-rows: 1
@@ -930,19 +932,19 @@ R3-2, R3-3 and R3-5 concern a change that did not land.
        voltage.
      - medium
      - Judge Vbc at 125 C against the device's own soft-saturation onset.
-     - None. The blend was withdrawn, and the specification's limit is
-       0.3 V at every temperature. The slow_hot lane's largest final-stage
-       Vbc was 0.237 V with the blend (lane, schematic).
+     - None. The specification's limit is 0.3 V at every temperature, and
+       the slow_hot lane's largest final-stage Vbc is 0.237 V with the
+       blend (``signoff sim`` lane at slow_hot, schematic).
    * - R3-3
      - The blend corrects only the rppd part of the swing spread, and only
        where MOS and resistor corners move together. Fast MOS with slow
        resistors at -40 C could leave the latches near 0.30 to 0.32 V.
      - medium
      - A tail mirror whose drain voltage matches its diode's.
-     - None, the blend was withdrawn. With it, ``serialiser_tran`` gave at
-       most 0.288 V of latch Vbc at F, -40 C and 0.278 V at A (hand runs with
-       self-heating off, schematic). The latches' own fast_cold miss stays in
-       ``signoff/pending``.
+     - None. With the blend, ``serialiser_tran`` gave at most 0.288 V of
+       latch Vbc at F, -40 C and 0.278 V at A (hand runs with self-heating
+       off, schematic). No row holds the crossings, so they stay with the
+       crossed cases in ``signoff/pending``.
    * - R3-4
      - ready follows neither vcc nor en directly, so a vcc ramp with en high
        could release the loop without headroom, and after en falls ready
@@ -959,4 +961,6 @@ R3-2, R3-3 and R3-5 concern a change that did not land.
        difference between the two moves the blended unit.
      - low
      - Send a current instead.
-     - None, the blend was withdrawn.
+     - None. The bias line reaches the final stage as a gate voltage in the
+       same way, and both lines see the same vss. The lanes with the blend
+       gave 0 errors at every corner (lane, schematic).

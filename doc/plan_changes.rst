@@ -284,7 +284,7 @@ Bias standby and start-up
 -------------------------
 
 Measuring the stress rows over the whole lane run changed the plan in the
-place below.
+places below.
 
 Bias block in standby and at start-up
    With en low, no junction of the replica cascode or the FFE gate follower
@@ -302,3 +302,19 @@ Bias block in standby and at start-up
    and about 25 uA in standby. ``bias_op`` becomes a signoff bench with rows
    for standby Vbc, start-up Vce and Vbc, and enabled Vbc at every corner and
    at fast, 125 C with both supplies low.
+
+Final-stage latch bias
+   The final stage's eight retiming latches take their tails from a local
+   line that blends the bias line and the absolute unit evenly. The bias line
+   follows 1/rppd, but the latch loads' contact resistance does not and the
+   sinks gain current at the fast corner, so on the bias line alone the
+   latches' swing rose 23% from slow_hot (0.232 V) to fast_cold (0.290 V), and
+   their hold and track pairs reached 0.304 V of Vbc at fast_cold. The
+   absolute unit holds while the loads move with rppd, so the blend lowers
+   the swing at fast_cold and raises it at slow_hot. The line is made by one
+   bias-line unit and one ``ffe_bias`` unit into an sg13_hv pMOS mirror and a
+   two-unit nMOS diode, decoupled by 2.4 pF, and costs 0.4 mA from vcc. The
+   final stage gains an ``ffe_bias`` port. The final muxes stay on the bias
+   line. A uniform 7% cut of the latches' swing was tried instead and moved
+   the odd chain's edges at slow_hot by up to 150 ps, which closed the lane's
+   eye to 19.8 mV, so the latches keep their loads.

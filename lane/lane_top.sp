@@ -26,7 +26,7 @@ Xser84 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n clk1p clk
 + f1p f1n f2p f2n f3p f3n bias vcc vss ser8to4
 Xser42 f0p f0n f1p f1n f2p f2n f3p f3n clk2p clk2n evenp evenn oddp oddn bias vcc vss
 + ser4to2
-Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc vss final_stage
+Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias ffe_bias vcc vss final_stage
 
 * predrivers, one for each tap
 Xpd_pre prep pren drv_prep drv_pren bias vcc vss predriver

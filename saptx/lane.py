@@ -45,7 +45,9 @@ SEED_OFF = 850e-9
 # transient settings, chosen by measurement at every corner
 MAX_STEP = 2e-9
 RAMP_STEP = 0.5e-9
-LANDING = (200e-9, 50e-9, 12e-9, 3e-9, 1e-9, 0.3e-9)
+# The last two corners carry the clock start through the duty detector's chopper quad
+# at fast_cold, where a landing that ended 0.3 ns before T0 stopped 25 ps after it.
+LANDING = (200e-9, 50e-9, 12e-9, 3e-9, 1e-9, 0.3e-9, 0.1e-9, 0.03e-9)
 GRID = 4e-12
 OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=1"
 # KLU ran the power-up and the first word 1.56 to 1.59 times faster than Sparse at typ and slow_hot,

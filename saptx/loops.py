@@ -597,7 +597,7 @@ def dcd_clock_deck(header, netlist, segments=DCD_SEGMENTS, shunt_ohm=1e12):
 
     lines += ["Xclocks ck5gp ck5gn ck2g5p ck2g5n ck1g25p ck1g25n code5 code4 code3 code2 code1 code0",
               "+ clk5p clk5n clk2p clk2n clk1p clk1n bias vcc vdd 0 clocks",
-              "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc 0 final_stage",
+              "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias bias vcc 0 final_stage",
               "Xdet clk5p clk5n chop strobe out valid bias vcc vdd 0 dcd_detector",
               "Cout out 0 10f", "Cvalid valid 0 10f",
               # a shunt on every node lets the operating point converge at fast_cold

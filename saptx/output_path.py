@@ -25,13 +25,14 @@ LATENCY_BITS = 12
 STOP = DATA_START + BITS * UI + 1.5e-9
 
 # landings tried in turn, each a list of leads before the clock start
-# At typ the lane's landing alone stopped 132 ps before the first clock edge, with
-# the time step collapsed in a predriver follower, so a second try lands closer.
-LANDINGS = (lane.LANDING, lane.LANDING + (0.1e-9, 0.03e-9))
+# The second stops 0.3 ns before the clocks, as the lane's own did before it gained
+# its two closest corners.
+LANDINGS = (lane.LANDING, tuple(lead for lead in lane.LANDING if lead >= 0.3e-9))
 
 # solvers tried in turn after every landing has failed
 # Sparse and KLU meet 'Timestep too small' at different points of the power-up, so a
-# deck that stops under one can run through under the other.
+# deck that stops under one can run through under the other. At slow_hot Sparse
+# stops at 502 ns in a bias replica pair with either landing, and KLU runs through.
 SOLVERS = ("sparse", "klu")
 
 PARENTS = ["lane/final_stage.sp", "lane/clocks.sp", "lane/tx_output.sp"]
@@ -155,7 +156,7 @@ def instances(trim_code):
         "Xclocks ck5gp ck5gn ck2g5p ck2g5n ck1g25p ck1g25n 0 0 0 0 0 0 clk5p clk5n clk2p clk2n clk1p clk1n",
         "+ bias vcc vdd 0 clocks",
         "Xdcd clk5p clk5n dcd_chop dcd_strobe dcd_out dcd_valid bias vcc vdd 0 dcd_detector",
-        "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias vcc 0 final_stage",
+        "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias ffe_bias vcc 0 final_stage",
     ]
     lines += [f"Xpd_{tap} {tap}p {tap}n drv_{tap}p drv_{tap}n bias vcc 0 predriver" for tap in TAPS]
     return "\n".join(lines + [output_instance(trim_code)])

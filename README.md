@@ -38,23 +38,24 @@ been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The lane, output-path and bias figures come from the clean-clone run of
-`.ci/run` on c16095f, and the others from `signoff sim` runs of each bench at
-each corner on the tree of this stage. All are schematic simulations unless
+The lane and output-path figures come from `signoff sim` runs at each corner
+on the tree with the final stage's blended latch bias, the bias figures from
+the clean-clone run of `.ci/run` on c16095f, and the others from `signoff sim`
+runs of each bench at each corner on the tree of this stage. All are schematic simulations unless
 a row says model. A dash means not measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 178.4 mV | 139.8 mV | 172.3 mV | 191.6 mV |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 178.3 mV | 138.7 mV | 172.4 mV | 191.0 mV |
 | Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.82 UI | 0.84 UI | 0.84 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.8 mV | 45.1 mV | 44.9 mV | 50.2 mV |
-| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.377 V | 1.263 V | 1.425 V | 1.475 V |
+| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.373 V | 1.263 V | 1.426 V | 1.470 V |
 | Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.308 V |
-| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.276 V | 0.268 V | 0.264 V | 0.304 V (miss) |
+| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.277 V | 0.268 V | 0.268 V | 0.294 V |
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.08 mA | 15.72 mA | 15.46 mA | 16.58 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 2.1% | 13.8% | 3.1% | 1.8% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.72 pJ/bit | 16.75 pJ/bit | 23.49 pJ/bit |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 2.2% | 14.7% | 3.0% | 2.1% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.74 pJ/bit | 16.87 pJ/bit | 23.35 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.0 ohm |
@@ -75,11 +76,11 @@ a row says model. A dash means not measured.
 | Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
-| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.272 V | 0.243 V | 0.258 V | 0.2997 V |
+| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.263 V | 0.241 V | 0.257 V | 0.281 V |
 | Output path, largest npn13G2 Vce (`output_path.hbt_vce_max_v`, project row) | at most 1.6 V | 1.28 V | 1.17 V | 1.32 V | 1.36 V |
-| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 12.3% (miss) | 8.0% (miss) | 10.6% (miss) | 16.8% (miss) |
-| Output path, predriver collector overshoot (project row) | at most 5% | 4.7% | 3.3% | 4.2% | 8.9% (miss) |
-| Output path, predriver output overshoot (project row) | at most 5% | 11.1% (miss) | 7.1% (miss) | 10.1% (miss) | 12.5% (miss) |
+| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 11.9% (miss) | 7.9% (miss) | 10.2% (miss) | 16.4% (miss) |
+| Output path, predriver collector overshoot (project row) | at most 5% | 4.6% | 3.2% | 4.1% | 8.6% (miss) |
+| Output path, predriver output overshoot (project row) | at most 5% | 10.8% (miss) | 6.9% (miss) | 10.0% (miss) | 12.5% (miss) |
 | cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V (last stage; the blocks did not change) | | | 1.292 V |
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
@@ -92,11 +93,11 @@ a row says model. A dash means not measured.
 The lane carries PRBS7 with no errors at every corner on the peaked
 predriver, and its stress figures cover the whole run, power-up and standby
 included. With the bias block's standby clamps, unit-ready release and folded
-replica loop, `hbt_stress` is met at every corner and `hbt_vbc` at typ,
-slow_hot and slow_cold. At fast_cold the final stage's retiming latches reach
-0.300 to 0.304 V of Vbc (xodd4 at 0.304 V), because their swing follows the
-bias line and rises from 0.23 V at slow_hot to 0.29 V at fast_cold. That
-row stands in `signoff/pending`.
+replica loop, `hbt_stress` is met at every corner. The final stage's
+retiming latches take their tails from a blend of the bias line and the
+absolute unit, so their swing no longer rises with the bias line at
+fast_cold, and `hbt_vbc` is met at every corner, 0.294 V at fast_cold in the
+2.5 GHz clock buffer with the latches at 0.282 V.
 The output-path bench shows the final mux's tail recharge at each select
 edge as an 8 to 17% excursion at its outputs, which the predriver passes on.
 Its Vbc and Vce rows are met, and the overshoot rows are listed in
