@@ -28,7 +28,7 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off on each configuration
-signoff: build
+signoff: build layout-extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -62,6 +62,21 @@ plots: build
 	$(PYTHON) -m saptx.channel --plot doc/channel_loss.png
 	$(PYTHON) -m saptx.plots doc/
 	$(PYTHON) -m saptx.plots doc/ --bathtub
+
+# predriver layout, its own extraction and its picture
+# The scripts need the klayout module, which $(PYTHON_EXE) has.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-extract layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/predriver.py
+
+layout-extract: layout
+	$(LAYOUT_PYTHON) layout/extract.py
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/predriver.py --png doc/predriver_layout.png
 
 clean:
 	rm -rf build spec
