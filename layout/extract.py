@@ -7,6 +7,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT, ROOT / "layout"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import predriver  # noqa: E402
+from saptx import spiral  # noqa: E402
+
 LAYOUT = ROOT / "build" / "gds" / "predriver.gds"
 SCHEMATIC = ROOT / "blocks" / "predriver.sp"
 FOLDER = ROOT / "build" / "layout"
@@ -14,9 +21,6 @@ OUTPUT = FOLDER / "predriver.spice"
 SPIRAL_OUTPUT = FOLDER / "spiral_pd.spice"
 TOP = "predriver"
 SPIRAL = "spiral_pd"
-
-# schematic instances of the spiral and the nets on its two ends
-SPIRALS = {"XLp": ("vcc", "midp"), "XLn": ("vcc", "midn")}
 
 MAGIC_SCRIPT = """crashbackups stop
 drc off
@@ -53,6 +57,25 @@ def schematic_ports(path=SCHEMATIC, name=TOP):
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]
     raise ValueError(f"{path} has no .subckt {name}")
+
+
+def schematic_spirals(path=SCHEMATIC, name=TOP):
+    """Spiral instances of the schematic and the nets on their p and n ends."""
+    spirals, inside = {}, False
+    for line in joined_lines(path.read_text()):
+        words = line.split(";")[0].split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".subckt", ".ends"):
+            inside = keyword == ".subckt" and len(words) > 1 and words[1] == name
+            continue
+        nodes = [word for word in words if "=" not in word]
+        if inside and keyword.startswith("x") and nodes[-1] == SPIRAL:
+            if len(nodes) != 4:
+                raise ValueError(f"{path}: {words[0]} has {len(nodes) - 2} nets, not the spiral's 2")
+            spirals[words[0]] = (nodes[1], nodes[2])
+    if not spirals:
+        raise ValueError(f"{path} has no {SPIRAL} instance in .subckt {name}")
+    return spirals
 
 
 def joined_lines(text):
@@ -108,13 +131,13 @@ def capacitances(text, known):
             kept.append((first, second, farads))
         else:
             left_out += farads
-    return kept, left_out
+    return sorted(kept), left_out
 
 
-def write_netlist(ports, cards, wiring, path=OUTPUT):
+def write_netlist(ports, spirals, cards, wiring, path=OUTPUT):
     lines = [f"* {TOP}, extracted by layout/extract.py with the spirals as black boxes",
              f".subckt {TOP} {' '.join(ports)}"]
-    lines += [f"{name} {first} {second} {SPIRAL}" for name, (first, second) in SPIRALS.items()]
+    lines += [f"{name} {first} {second} {SPIRAL}" for name, (first, second) in spirals.items()]
     lines += [f"X{index} {card}" for index, card in enumerate(cards)]
     lines += [f"Cw{index} {first} {second} {farads:.6g}" for index, (first, second, farads) in enumerate(wiring)]
     lines += [f".ends {TOP}", "",
@@ -126,10 +149,6 @@ def write_netlist(ports, cards, wiring, path=OUTPUT):
 
 def write_spiral_netlist(path=SPIRAL_OUTPUT):
     """The spiral cell on its own: the pi model's shunt capacitance, half at each end."""
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    from saptx import spiral
-
     design = spiral.read_design(ROOT / "blocks" / f"{SPIRAL}.toml")
     half = design.spiral.substrate_capacitance() / 2
     path.write_text("\n".join([
@@ -139,20 +158,135 @@ def write_spiral_netlist(path=SPIRAL_OUTPUT):
     return half
 
 
-def boxed_layout(path):
-    """The layout flattened with the spiral cells taken out, their terminals left labelled."""
+def spiral_ends(design):
+    """The conductor's two end pieces, where the top cell's metal lands, as (layer, box) in um."""
+    wire = spiral.check_conductor(spiral.conductor(design.spiral))
+    return {"p": (wire.segments[0].layer, wire.segments[0].rectangle()),
+            "n": (wire.segments[-1].layer, wire.segments[-1].rectangle())}
+
+
+def layer_index(layout, name, datatype=0):
+    import klayout.db as db
+
+    number = predriver.LAYERS[name][0]
+    return layout.layer(db.LayerInfo(number, datatype))
+
+
+def take_out_spirals(layout, top, ends):
+    """Delete the spiral instances from the top cell and return their placements.
+
+    The spiral cell must still hold both conductor ends, or the layout was drawn
+    from another spiral than blocks/spiral_pd.toml describes.
+    """
+    import klayout.db as db
+
+    coil = layout.cell(SPIRAL)
+    if top is None or coil is None:
+        raise RuntimeError(f"the layout has no cell {TOP if top is None else SPIRAL}")
+
+    # check the drawn ends against the conductor
+    for end, (layer, rectangle) in ends.items():
+        drawn = db.Region(coil.begin_shapes_rec(layer_index(layout, layer)))
+        if not (db.Region(db.DBox(*rectangle).to_itype(layout.dbu)) - drawn).is_empty():
+            raise RuntimeError(f"the {SPIRAL} cell does not hold the conductor's {end} end on {layer}; "
+                               "rebuild the layout")
+
+    placements = []
+    for instance in list(top.each_inst()):
+        if instance.cell_index == coil.cell_index():
+            placements.append(instance.dcplx_trans)
+            instance.delete()
+    if not placements:
+        raise RuntimeError(f"{TOP} places no {SPIRAL}")
+    return sorted(placements, key=lambda trans: (trans.disp.x, trans.disp.y))
+
+
+def metal_nets(layout, cell):
+    """Nets of the cell through the metal stack and its vias, named by their labels.
+
+    Poly and diffusion are left out, so that no resistor body joins its two ends.
+    """
+    import klayout.db as db
+
+    nets = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals = {name: nets.make_layer(layer_index(layout, name), name)
+              for name in predriver.METALS + tuple(predriver.CUTS)}
+    for name in metals:
+        nets.connect(metals[name])
+    for lower, cut, upper in zip(predriver.METALS, predriver.CUTS, predriver.METALS[1:]):
+        nets.connect(metals[lower], metals[cut])
+        nets.connect(metals[cut], metals[upper])
+    for name in predriver.METALS:
+        for datatype in (predriver.TEXT_DATATYPE, predriver.PIN_DATATYPE):
+            text = nets.make_text_layer(layer_index(layout, name, datatype), f"{name}.{datatype}")
+            nets.connect(metals[name], text)
+    nets.extract_netlist()
+    return nets, nets.netlist().circuit_by_name(cell.name), metals
+
+
+def terminal_nets(layout, cell, placements, ends):
+    """The net on each end of each placed spiral, as (p, n); exactly one net must touch an end.
+
+    A net touches an end through its metal on the end's layer, or through a cut
+    that lands on the end from above or below.
+    """
+    import klayout.db as db
+
+    nets, circuit, metals = metal_nets(layout, cell)
+    every = list(circuit.each_net()) if circuit else []
+    cuts = list(predriver.CUTS)
+    found = []
+    for trans in placements:
+        pair = []
+        for end, (layer, rectangle) in ends.items():
+            shape = db.Region(db.DBox(*rectangle).transformed(trans).to_itype(layout.dbu))
+            level = predriver.METALS.index(layer)
+            landing = [metals[cut] for cut in cuts[max(level - 1, 0):level + 1]]
+
+            def touches(net):
+                if not nets.shapes_of_net(net, metals[layer], True).interacting(shape).is_empty():
+                    return True
+                return any(not nets.shapes_of_net(net, cut, True).overlapping(shape).is_empty()
+                           for cut in landing)
+
+            touching = [net.expanded_name() for net in every if touches(net)]
+            where = f"{SPIRAL} at ({trans.disp.x:g}, {trans.disp.y:g}) um, end {end} on {layer}"
+            if len(touching) != 1:
+                raise RuntimeError(f"{where} touches {len(touching)} nets, not one: "
+                                   f"{', '.join(touching) or 'none'}")
+            pair.append(touching[0])
+        found.append(tuple(pair))
+    return found
+
+
+def name_spirals(found, schematic):
+    """The schematic's names for the spirals found in the layout, matched by their nets."""
+    if sorted(found) != sorted(schematic.values()):
+        listed = "; ".join(f"{p} {n}" for p, n in found)
+        expected = "; ".join(f"{name} {p} {n}" for name, (p, n) in schematic.items())
+        raise RuntimeError(f"the spirals' nets (p n) in the layout are {listed}, "
+                           f"but the schematic has {expected}")
+    left = dict(schematic)
+    named = {}
+    for pair in found:
+        name = next(name for name, ends in left.items() if ends == pair)
+        named[name] = left.pop(name)
+    return {name: named[name] for name in schematic}
+
+
+def boxed_layout(path, schematic):
+    """The layout flattened with the spiral cells taken out, and the spirals' nets."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.read(str(LAYOUT))
     top = layout.cell(TOP)
-    spiral = layout.cell(SPIRAL)
-    for instance in list(top.each_inst()):
-        if instance.cell_index == spiral.cell_index():
-            instance.delete()
+    ends = spiral_ends(spiral.read_design(ROOT / "blocks" / f"{SPIRAL}.toml"))
+    placements = take_out_spirals(layout, top, ends)
     top.flatten(-1, True)
     layout.write(str(path), db.SaveLayoutOptions())
-    return path
+    spirals = name_spirals(terminal_nets(layout, top, placements, ends), schematic)
+    return path, spirals
 
 
 def run(command, log, cwd):
@@ -166,9 +300,11 @@ def main():
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech"
     FOLDER.mkdir(parents=True, exist_ok=True)
 
-    # flatten without the spirals
-    gds = boxed_layout(FOLDER / "predriver_boxed.gds")
+    # flatten without the spirals, and find their nets
+    gds, spirals = boxed_layout(FOLDER / "predriver_boxed.gds", schematic_spirals())
     print(f"wrote {gds.relative_to(ROOT)}")
+    for name, (first, second) in spirals.items():
+        print(f"{name}: p on {first}, n on {second}, as in the schematic")
 
     # devices from the kit's LVS deck
     devices = FOLDER / "devices.cir"
@@ -192,7 +328,7 @@ def main():
     # every net must carry its schematic name
     ports = schematic_ports()
     known = {word for card in cards for word in card.split()[:-1] if "=" not in word}
-    known |= {name for ends in SPIRALS.values() for name in ends}
+    known |= {name for ends in spirals.values() for name in ends}
     unnamed = sorted(name for name in known if name.startswith("$") or re.fullmatch(r"\d+", name))
     if unnamed:
         raise RuntimeError(f"nets without a label in {devices}: {', '.join(unnamed)}")
@@ -202,7 +338,7 @@ def main():
         raise RuntimeError(f"ports not found in the layout: {', '.join(missing)}")
     wiring, left_out = capacitances((FOLDER / "magic.spice").read_text(), known)
 
-    write_netlist(ports, cards, wiring)
+    write_netlist(ports, spirals, cards, wiring)
     total = sum(farads for *_, farads in wiring)
     print(f"{len(cards)} devices, {len(wiring)} capacitors, {total * 1e15:.1f} fF of wiring "
           f"({left_out * 1e15:.2f} fF on unnamed nodes left out)")
@@ -215,4 +351,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"layout/extract.py: {error}")

@@ -180,8 +180,8 @@ def test_capacitances_keep_named_nets():
 
 def test_netlist_holds_the_spirals_as_black_boxes(tmp_path):
     path = tmp_path / "predriver.spice"
-    extract.write_netlist(schematic_ports(), ["colp midp vss rppd w=2u l=1.7u b=0"],
-                          [("colp", "vss", 6e-15)], path)
+    extract.write_netlist(schematic_ports(), {"XLp": ("vcc", "midp"), "XLn": ("vcc", "midn")},
+                          ["colp midp vss rppd w=2u l=1.7u b=0"], [("colp", "vss", 6e-15)], path)
     lines = path.read_text().splitlines()
     assert f".subckt predriver {' '.join(schematic_ports())}" in lines
     assert "XLp vcc midp spiral_pd" in lines and "XLn vcc midn spiral_pd" in lines
@@ -193,3 +193,128 @@ def test_spiral_netlist_holds_the_model_capacitance(tmp_path):
     half = extract.write_spiral_netlist(tmp_path / "spiral_pd.spice")
     assert 2 * half == pytest.approx(DESIGN.spiral.substrate_capacitance())
     assert ".subckt spiral_pd p n" in (tmp_path / "spiral_pd.spice").read_text()
+
+
+# spiral nets from the layout
+def test_schematic_spirals_are_read_from_the_schematic():
+    assert extract.schematic_spirals() == {"XLp": ("vcc", "midp"), "XLn": ("vcc", "midn")}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt predriver a b\nXLp vcc spiral_pd\n.ends predriver\n", "1 nets"),
+    (".subckt predriver a b\nXRp midp colp vss rppd w=2u l=1.7u b=0\n.ends predriver\n", "no spiral_pd"),
+    (".subckt other a b\nXLp vcc midp spiral_pd\n.ends other\n", "no spiral_pd"),
+])
+def test_schematic_spirals_refuse_a_garbled_schematic(tmp_path, text, message):
+    path = tmp_path / "predriver.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        extract.schematic_spirals(path)
+
+
+def test_schematic_spirals_need_the_file(tmp_path):
+    with pytest.raises(OSError):
+        extract.schematic_spirals(tmp_path / "missing.sp")
+
+
+PLACEMENTS = ((-8.0, False), (8.0, True))
+
+
+def spiral_layout(nets, drawn_ends=None):
+    """Two spirals placed as the predriver places them, with a labelled pad on each end.
+
+    nets holds, for each placement, the labels of the pads on its p and n ends;
+    an empty tuple leaves that end without a pad, and two labels draw two pads.
+    """
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("predriver")
+    coil = layout.create_cell("spiral_pd")
+    ends = extract.spiral_ends(DESIGN)
+    for layer, rectangle in (drawn_ends or ends).values():
+        coil.shapes(extract.layer_index(layout, layer)).insert(db.DBox(*rectangle))
+    wire = spiral.conductor(DESIGN.spiral)
+    pieces = {"p": (wire.segments[0].start, wire.segments[0].end),
+              "n": (wire.segments[-1].end, wire.segments[-1].start)}
+    for (x, mirror), labels in zip(PLACEMENTS, nets):
+        trans = db.DCplxTrans(1, 90, mirror, x, 0)
+        top.insert(db.DCellInstArray(coil.cell_index(), trans))
+        for end, names in zip(("p", "n"), labels):
+            layer = ends[end][0]
+            outer, inner = (trans * db.DPoint(*point) for point in pieces[end])
+            along = (inner - outer) * (1.0 / (inner - outer).length())
+
+            # pads 1 um square, the first one on the terminal, the others further in
+            for index, name in enumerate(names):
+                centre = outer + along * (0.5 + 3.0 * index)
+                pad = db.DBox(centre.x - 0.5, centre.y - 0.5, centre.x + 0.5, centre.y + 0.5)
+                top.shapes(extract.layer_index(layout, layer)).insert(pad)
+                top.shapes(extract.layer_index(layout, layer, predriver.TEXT_DATATYPE)).insert(
+                    db.DText(name, db.DTrans(pad.center().x, pad.center().y)))
+    return layout, top, ends
+
+
+def found_nets(nets):
+    layout, top, ends = spiral_layout(nets)
+    placements = extract.take_out_spirals(layout, top, ends)
+    top.flatten(-1, True)
+    return extract.terminal_nets(layout, top, placements, ends)
+
+
+def test_spiral_nets_known_answer():
+    found = found_nets([(["vcc"], ["midp"]), (["vcc"], ["midn"])])
+    assert found == [("vcc", "midp"), ("vcc", "midn")]
+    named = extract.name_spirals(found, extract.schematic_spirals())
+    assert named == {"XLp": ("vcc", "midp"), "XLn": ("vcc", "midn")}
+    print(f"spiral nets: {named}")
+
+
+def test_spiral_nets_refuse_a_swapped_terminal():
+    found = found_nets([(["midp"], ["vcc"]), (["vcc"], ["midn"])])
+    assert found == [("midp", "vcc"), ("vcc", "midn")]
+    with pytest.raises(RuntimeError, match="schematic has XLp vcc midp"):
+        extract.name_spirals(found, extract.schematic_spirals())
+
+
+def test_spiral_nets_through_a_cut_from_below():
+    import klayout.db as db
+
+    layout, top, ends = spiral_layout([(["vcc"], []), (["vcc"], ["midn"])])
+    point = db.DCplxTrans(1, 90, False, -8.0, 0) * db.DPoint(*spiral.conductor(DESIGN.spiral).terminals["n"])
+    centre = point + db.DVector(0, 1.0)
+    top.shapes(extract.layer_index(layout, "TopVia1")).insert(
+        db.DBox(centre.x - 0.21, centre.y - 0.21, centre.x + 0.21, centre.y + 0.21))
+    top.shapes(extract.layer_index(layout, "Metal5")).insert(
+        db.DBox(centre.x - 1.0, centre.y - 1.0, centre.x + 1.0, centre.y + 1.0))
+    top.shapes(extract.layer_index(layout, "Metal5", predriver.TEXT_DATATYPE)).insert(
+        db.DText("midp", db.DTrans(centre.x, centre.y)))
+    placements = extract.take_out_spirals(layout, top, ends)
+    top.flatten(-1, True)
+    assert extract.terminal_nets(layout, top, placements, ends) == [("vcc", "midp"), ("vcc", "midn")]
+
+
+def test_spiral_nets_refuse_a_terminal_on_no_net():
+    with pytest.raises(RuntimeError, match="end n on TopMetal1 touches 0 nets"):
+        found_nets([(["vcc"], []), (["vcc"], ["midn"])])
+
+
+def test_spiral_nets_refuse_a_terminal_on_two_nets():
+    with pytest.raises(RuntimeError, match="touches 2 nets, not one: (midn, vss|vss, midn)"):
+        found_nets([(["vcc"], ["midp"]), (["vcc"], ["midn", "vss"])])
+
+
+def test_spiral_nets_refuse_a_spiral_cell_that_is_not_the_conductor():
+    ends = extract.spiral_ends(DESIGN)
+    layer, (left, bottom, right, top_edge) = ends["n"]
+    short = dict(ends, n=(layer, (left, bottom, right, (bottom + top_edge) / 2)))
+    layout, top, _ = spiral_layout([(["vcc"], ["midp"]), (["vcc"], ["midn"])], drawn_ends=short)
+    with pytest.raises(RuntimeError, match="n end on TopMetal1"):
+        extract.take_out_spirals(layout, top, ends)
+
+
+def test_extraction_fails_without_a_layout(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "LAYOUT", tmp_path / "missing.gds")
+    with pytest.raises(RuntimeError):
+        extract.boxed_layout(tmp_path / "boxed.gds", extract.schematic_spirals())
