@@ -102,7 +102,8 @@ def device_cards(text):
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
         nodes = [net(word) for word in words[1:] if "=" not in word]
         if kind == "M":
-            drain, gate, source, bulk, model = nodes[:5]
+            # the kit's writer gives a MOS's terminals as source, gate, drain, bulk
+            source, gate, drain, bulk, model = nodes[:5]
             sizes = " ".join(f"{key}={values[key]}" for key in ("w", "l", "as", "ad", "ps", "pd"))
             cards.append(f"{drain} {gate} {source} {bulk} {model} {sizes}")
         elif kind == "Q":

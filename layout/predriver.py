@@ -380,11 +380,15 @@ class Builder:
         self.net_label("em" + other, "Metal2", x(pair_x), -16.0)
         self.net_label("col" + suffix, "Metal2", x(14.0), (bar_bottom + bar_top) / 2)
 
-        # load resistor under the spiral's n terminal
-        load_x = SPIRAL_X + 11.0
+        # load resistor beside the collector bar's end
+        load_x = 19.0
         load = self.pcell("rppd", {"w": "2u", "l": "1.7u", "b": 0}, x(load_x) - 1.0, -9.0)
         top_pin, bottom_pin = load.pins_by_y()
         self.rect("TopMetal1", x(load_x) - 1.0, -5.2, x(load_x) + 1.0, 0.5)
+
+        # strap to the spiral's n terminal
+        terminal_x = SPIRAL_X + spiral.conductor(self.design.spiral).terminals["n"][1]
+        self.rect("TopMetal1", x(load_x - 1.0), -1.5, x(terminal_x + 1.0), 0.5)
         self.stack(x(load_x), -4.2, "Metal1", "TopMetal1")
         self.rect("Metal1", x(load_x) - 0.3, top_pin[1], x(load_x) + 0.3, -4.2)
         self.rect("Metal1", x(load_x) - 0.3, bar_bottom, x(load_x) + 0.3, bottom_pin[3])

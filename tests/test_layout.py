@@ -152,7 +152,7 @@ print(json.dumps({{"ports": found, "spiral_boxes": len(drawn), "spiral_shapes": 
 # own extraction
 DECK = """* Extracted by KLayout
 .SUBCKT predriver vss
-M$1 sinkp bias vss vss sg13_hv_nmos L=1u W=8u AS=1.52p AD=1.52p PS=8.38u
+M$1 vss bias sinkp vss sg13_hv_nmos L=1u W=8u AS=2.72p AD=1.52p PS=16.68u
 + PD=8.38u rfmode=0
 Q$2 vcc bp outp vss npn13G2 we=70n le=900n Nx=3 m=1
 R$3 colp midp vss rppd w=2u l=1.7u ps=0u b=0 m=1
@@ -164,7 +164,7 @@ C$4 \\$colp basep cap_cmim w=25u l=25u A=625p P=100u m=1
 def test_device_cards_take_the_schematic_sizes():
     cards = extract.device_cards(DECK)
     assert cards == [
-        "sinkp bias vss vss sg13_hv_nmos w=8u l=1u as=1.52p ad=1.52p ps=8.38u pd=8.38u",
+        "sinkp bias vss vss sg13_hv_nmos w=8u l=1u as=2.72p ad=1.52p ps=16.68u pd=8.38u",
         "vcc bp outp vss npn13G2 Nx=3",
         "colp midp vss rppd w=2u l=1.7u b=0",
         "$colp basep cap_cmim w=25u l=25u",
