@@ -102,7 +102,17 @@ XMbn outb out vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 * Clocked comparator: StrongARM latch, hold and drivers
 * strobe high evaluates. out is high when inp was above inn at the rising edge.
 .subckt zcal_latch inp inn strobe out valid vdd vss
-XMt tail strobe vss vss sg13_lv_nmos w=4u l=0.13u as=0.68p ad=0.68p ps=8.68u pd=8.68u
+* strobe driver
+* The latch drives its own strobe gates through Rd, so that no placed logic cell
+* sharpens the edge. A sharp edge lifted o1 and o2 past the sg13_lv limit.
+XMd1p strobeb strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMd1n strobeb strobe vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd2p drive strobeb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd2n drive strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRd drive clock vss rppd w=0.5u l=9.6u b=0    ; 5 kohm
+
+* tail
+XMt tail clock vss vss sg13_lv_nmos w=4u l=0.13u as=0.68p ad=0.68p ps=8.68u pd=8.68u
 
 * input pair and cross-coupled pairs
 XM1 x1 inp tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=10.7u pd=10.7u
@@ -114,20 +124,22 @@ XM6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.34p ad=0.34p ps=4.34u pd=4.34u
 * reset
 * The x nodes reset through M3 and M4 only. With their own reset pMOS they
 * overshot to 1.71 V at the strobe's rising edge.
-XMr1 o1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr2 o2 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr1 o1 clock vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr2 o2 clock vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * buffers, so that o1 and o2 see the same load whatever the held state
-XMb1p o1b o1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* They and the set nMOS are weak so that the keeper flips slowly. A faster flip
+* pulled q or qb 80 mV below vss through the keeper's own gates.
+XMb1p o1b o1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb1n o1b o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb2p o2b o2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2p o2b o2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb2n o2b o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold: q rises when o1 falls
 * A set nMOS pulls one side of a keeper down. Gated stacks here let their middle
 * nodes float, and charge from the switching gates drove them 0.2 V past the rails.
-XMs1 qb o1b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u    ; overrides the keeper pMOS
-XMs2 q o2b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+XMs1 qb o1b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u    ; overrides the keeper pMOS
+XMs2 q o2b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 XMk1p q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMk1n q qb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMk2p qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -135,8 +147,8 @@ XMk2n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * waiting while o1b and o2b are both low
 * o1b and o2b are never high together, so mid always has a path to a rail.
-XMwa mid o1b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMwb waiting o2b mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMwa mid o1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMwb waiting o2b mid vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMwn1 waiting o1b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMwn2 waiting o2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -671,10 +671,13 @@ benches run for the cases below at one corner each.
      - The comparators' StrongARM reaches 1.331 V, and 1.382 V with a kit
        buffer on the strobe, at fast_cold.
      - medium
-     - A strobe driver inside each comparator block with slow edges, or
-       thick-oxide devices.
-     - Not built yet (next stage, a comparator stress bench driven from a
-       kit flip-flop).
+     - Each comparator drives its own strobe gates through two inverters and
+       5 kohm of rppd, and its o1 and o2 buffers, set nMOS and waiting pMOS
+       are weaker, so the keeper flips slowly.
+     - Project row ``comparator_lv_stress`` (``comparator_stress``, every
+       corner): both comparators strobed six times from kit flip-flops, each
+       decision flipping, read 1.306 V at fast_cold, 1.248 V at typ, 1.189 V
+       at slow_hot and 1.206 V at slow_cold (schematic).
    * - T6
      - The main final mux's switching pair reached 0.308 V of Vbc at
        fast_cold from the tail's recharge at each select edge.
@@ -824,7 +827,9 @@ stage's findings, by reading and arithmetic only.
      - medium
      - The strobe's last stage belongs to the comparator blocks, and the
        bench drives it from a kit flip-flop.
-     - Not built yet (next stage, with T5).
+     - ``comparator_stress`` drives each comparator's strobe from an
+       sg13g2_dfrbpq_1 through the comparator's own driver (row
+       ``comparator_lv_stress``).
 
 Review of the changes for the peaked predriver
 ----------------------------------------------

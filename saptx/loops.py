@@ -21,7 +21,8 @@ CK5G_PERIOD = 200e-12
 CK5G_EDGE = 25e-12
 STROBE_EDGE = 60e-12
 STROBE_AT = 0.5e-9
-TRIP_STOP = 1.2e-9
+# the logic holds the strobe until valid, so each step holds it 1 ns, past the slowest decision
+TRIP_STOP = 2.0e-9
 RUN_STOP = 10e-9
 DCC_CODES = range(-32, 32)
 
