@@ -584,6 +584,18 @@ Output-path bench stopped at the clock start
    899.868 ns at typ and slow_hot. The bench retries with landing corners
    0.1 and 0.03 ns before the clocks start.
 
+   At fast, 125 C with both supplies low, every landing under both solvers
+   stopped 361.6 ns into the power-up with 'Timestep too small' in the bias
+   block's replica pair xqrpa, while its replica loop was still settling. A
+   0.5 ns maximum step stopped at 363.5 ns in the bandgap's xq1, and
+   gmin=1e-13 at 363.1 ns. A 0.1 ns maximum step ran through, and so did
+   the self-heating model on, which then stopped at the clock start as
+   before. The bench's last try is therefore the first landing under KLU
+   with a 0.1 ns step, which at that crossing gives 0.245 V of Vbc and
+   1.163 V of Vce over the data with the extracted predriver, in 516 CPU s
+   after 265 CPU s of failed tries (``signoff sim`` output_path at
+   fast_cold, hand runs of the same deck for the steps).
+
 Design benches on the bias block's unit
    With the bias block's unit in place of the fixed 100 uA, serialiser_tran's
    operating point failed in the bandgap's xbias.xq1 at slow_hot and
@@ -593,6 +605,63 @@ Design benches on the bias block's unit
    the clocks start at typ whatever the landing, tolerance or step. front_tran
    could not reach an operating point at typ with the bias block and keeps
    its fixed unit.
+
+Predriver layout
+   ``signoff`` flattens a drawn block before Magic extracts it, and it has no
+   black box for an analog block's subcell, so Magic reads each spiral's
+   TopMetal2 and TopMetal1 as a wire from vcc to midp and midn. Its LVS then
+   reports 20 nets against the schematic's 22, with every device and the
+   other nets matched, and a lone spiral cell fails because its schematic
+   holds no device. Both stay open in ``signoff/pending`` as tool rows. The
+   project's own extraction stands in: the layout is flattened with the
+   spiral cells taken out, the kit's KLayout LVS deck gives the devices,
+   Magic gives the capacitance, and each spiral goes back as a two-pin black
+   box on the nets that touch its drawn terminals, which must be the
+   schematic's. ``signoff``'s pex check matches this netlist against the
+   schematic.
+
+   A kit marker over the spirals made Magic write a plain resistor, which
+   ``signoff`` refuses, and the kit's inductor device measured the square
+   spiral as d=0, so neither was kept.
+
+   On the first extraction the collectors carried 8.5 to 9.0 fF of wiring
+   and the follower bases 12.5 fF, most of it the 25 um MIM's Metal5 bottom
+   plate, which the kit's cap_cmim model leaves out. predriver_ac's
+   bandwidth fell from 17.8 to 10.2 GHz at typ and from 10.7 to 7.2 GHz at
+   slow_hot, and the spiral's share of it at typ from 28.7 to 16.7% against
+   the project row's 25%, because the spiral was sized on the schematic's
+   26.2 fF node (``signoff sim`` predriver_ac on the extraction).
+
+   The extraction first read the kit deck's MOS terminals in the order drain,
+   gate, source, while the deck writes source, gate, drain, so every junction
+   area sat on the other terminal. On the shift sinks the follower base then
+   carried the outer diffusions. With the areas on their own terminals the
+   collector node reads 46.2 fF at 257.8 ohm at typ (48.0 fF before the
+   correction), against the schematic's 26.2 fF.
+
+   spiral_pd was re-sized on the extracted node (step 5 in its design file):
+   four turns of 2 um, 0.884 nH, 0.72 of the maximally flat value, because
+   0.8 left 0.35 dB of collector peaking at fast_cold. On the extraction
+   predriver_ac gives 14.1 GHz at typ (9.1 GHz with the spiral shorted,
+   56% share), 8.4 GHz at slow_hot, 11.6 GHz at slow_cold and 23.6 GHz at
+   fast_cold, collector peaking at most 0.0054 dB and step overshoot at most
+   1.61% (``signoff sim`` predriver_ac at each corner, extracted). The
+   spiral's self-resonance with its vcc end grounded fell from 53 to 32 GHz.
+
+   The larger spiral moved its inner terminal 4 um outwards, off the load
+   resistor's TopMetal1 landing, which the layout script had placed at a
+   fixed distance. DRC stayed clean and the extraction, which then named the
+   spirals' nets by hand, did not see the open. The extraction now finds each
+   spiral's nets from the metal on its terminals and fails on an end that
+   touches no net, and the layout reaches the terminal by a strap wherever
+   the spiral's size puts it.
+
+   A planted slip in a copy of the layout script, the substrate tie's pSD
+   drawn flush with its Activ, is caught by DRC (pSD.c1). A follower drawn
+   with two emitters instead of three makes the pex check report an error,
+   which ``signoff``'s fault check does not count as a catch, and an open or
+   a wrong spiral net stops the extraction before any check runs, so neither
+   serves as the planted case.
 
 Output stage
 ------------
@@ -1130,6 +1199,22 @@ Pulse bench operating point failed under KLU
 
 Impedance and duty loops
 ------------------------
+
+Comparators' strobe edge
+   Strobed six times from a kit flip-flop at fast_cold, zcal's latch put
+   1.344 V across its keeper pMOS. The keeper's flip coupled the falling
+   node through the keeper's own gates 84 mV below vss, after o1 and o2 had
+   reached 1.308 V at the strobe edge. A slow sg13_lv inverter pair as the
+   strobe driver gave 1.383 V, because its own output was kicked past the
+   rails, and an sg13_hv pair 1.352 V. Two small inverters into 10 kohm of
+   rppd on the strobe gates, with weaker o1 and o2 buffers, set nMOS and
+   waiting pMOS, gave 1.312 V, but a dcd mismatch sample then left
+   decisions near the trip undecided within the bench's 0.6 ns. With
+   5 kohm the stress is 1.306 V at fast_cold and strobe to valid is 0.33 to
+   0.36 ns there and 0.66 to 0.74 ns at the slow corners. The logic holds
+   the strobe until valid, so the loop benches' bisection now holds each
+   strobe for 1 ns, and every step decides at every corner
+   (``comparator_stress``, ``dcd`` and ``termination``, schematic).
 
 Latch x nodes overshot to 1.71 V
    With their own reset pMOS, the StrongARM's x nodes rose to 1.71 V at the

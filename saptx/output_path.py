@@ -35,6 +35,11 @@ LANDINGS = (lane.LANDING, tuple(lead for lead in lane.LANDING if lead >= 0.3e-9)
 # stops at 502 ns in a bias replica pair with either landing, and KLU runs through.
 SOLVERS = ("sparse", "klu")
 
+# maximum step of the last try, after every landing and solver has failed
+# At fast, 125 C with both supplies low, every landing and solver stopped 361.6 ns
+# into the power-up in the bias block's replica pair, and a 0.1 ns step ran through.
+FINE_STEP = 0.1e-9
+
 PARENTS = ["lane/final_stage.sp", "lane/clocks.sp", "lane/tx_output.sp"]
 TAPS = ("pre", "main", "post")
 
@@ -169,7 +174,7 @@ def landing(leads):
     return f"Vlanding landing 0 PWL(0 0 {points})\nRlanding landing 0 1k"
 
 
-def deck(header, cells, trim_code, saved, leads=lane.LANDING, solver="sparse"):
+def deck(header, cells, trim_code, saved, leads=lane.LANDING, solver="sparse", max_step=lane.MAX_STEP):
     bits = prbs.prbs7(SEED, BITS)
     parts = ["* SAPTX output path", f".include {header}", f".include {cells}"]
     parts += [f".include {lane.ROOT / path}" for path in PARENTS]
@@ -189,7 +194,7 @@ def deck(header, cells, trim_code, saved, leads=lane.LANDING, solver="sparse"):
               "Cload_out dcd_out 0 35f", "Cload_valid dcd_valid 0 35f", "Rload txp txn 100"]
 
     parts += [instances(trim_code), landing(leads), f".options {lane.SOLVERS[solver]}{lane.OPTIONS}", f".save {' '.join(saved)}",
-              f".tran {lane.GRID:.3e} {STOP:.6e} {lane.T0:.6e} {lane.MAX_STEP:.3e} uic",
+              f".tran {lane.GRID:.3e} {STOP:.6e} {lane.T0:.6e} {max_step:.3e} uic",
               ".control", "set filetype=binary", "run", "rusage all", "write output_path.raw", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -236,22 +241,24 @@ def main(argv=None):
     print(f"output_path: {len(devices)} devices, {len(saved)} saved vectors, trim code {trim_code}, "
           f"{BITS} bits of PRBS7 from {DATA_START * 1e9:.0f} ns", flush=True)
 
-    # run from the supply ramp to the last bit, trying each landing with each solver in turn
+    # run from the supply ramp to the last bit, trying each landing with each solver in turn,
+    # then the first landing under KLU with the fine step
     from saptx import raw
-    attempts = [(solver, leads) for solver in SOLVERS for leads in LANDINGS]
-    for attempt, (solver, leads) in enumerate(attempts):
-        (folder / "output_path.sp").write_text(deck(header, cool_cells, trim_code, saved, leads, solver))
+    attempts = [(solver, leads, lane.MAX_STEP) for solver in SOLVERS for leads in LANDINGS]
+    attempts.append(("klu", LANDINGS[0], FINE_STEP))
+    for attempt, (solver, leads, max_step) in enumerate(attempts):
+        (folder / "output_path.sp").write_text(deck(header, cool_cells, trim_code, saved, leads, solver, max_step))
         (folder / "output_path.raw").unlink(missing_ok=True)
         result, seconds = lane.run_ngspice(folder, "output_path")
-        print(f"output_path: transient {attempt} ({solver}, landing {LANDINGS.index(leads)}) took "
-              f"{seconds:.1f} CPU s", flush=True)
+        print(f"output_path: transient {attempt} ({solver}, landing {LANDINGS.index(leads)}, maximum step "
+              f"{max_step * 1e9:.1f} ns) took {seconds:.1f} CPU s", flush=True)
         if result.returncode == 0 and (folder / "output_path.raw").is_file():
             break
         os.replace(folder / "output_path.log", folder / f"output_path_attempt{attempt}.log")
         print(f"output_path: transient {attempt} failed (exit {result.returncode}); see output_path_attempt{attempt}.log",
               flush=True)
     else:
-        sys.exit(f"output_path: ngspice failed with every landing and solver; see {folder}/output_path_attempt*.log")
+        sys.exit(f"output_path: ngspice failed with every landing, solver and step; see {folder}/output_path_attempt*.log")
     plot = raw.read_raw(folder / "output_path.raw")
     if plot.time[-1] < 0.999 * STOP:
         sys.exit(f"output_path: the run stopped at {plot.time[-1] * 1e9:.3f} ns; see {folder / 'output_path.log'}")

@@ -33,8 +33,9 @@ the way in [doc/design_notes.rst](doc/design_notes.rst).
 
 Every figure below comes from a schematic simulation in ngspice 45 with the
 kit's models, with junction areas on every device and estimated wire loads, or
-from the model fed by such simulations where the row says so. No layout has
-been drawn, so nothing is extracted. Only `signoff`'s verdict SIGNOFF PASS is
+from the model fed by such simulations where the row says so. The predriver
+is the one drawn block: `layout/predriver.py` draws it and `layout/extract.py`
+extracts it, and rows that say so were simulated on that extraction. Only `signoff`'s verdict SIGNOFF PASS is
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
@@ -125,7 +126,8 @@ The project needs these tools on the machine:
 | ngspice 45 | every simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`) | device models, standard cells for the logic's flip-flops |
 | Icarus Verilog (`iverilog`, `vvp`) | the logic's bench and reset test |
-| Python 3.11 with numpy, scipy, matplotlib, pytest, cocotb | spirals, channels, measurements, the model, the lane and loop benches, the logic's bench (`requirements.txt`, which every make target installs) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest, cocotb, klayout | spirals, channels, measurements, the model, the lane and loop benches, the logic's bench, the predriver layout (`requirements.txt`, which every make target installs) |
+| KLayout and Magic | the kit's LVS deck for the predriver's devices and Magic for its capacitance, in `make layout-extract` |
 
 Two commands cover the work:
 
@@ -143,6 +145,11 @@ the model's bathtub plot. `make spirals` regenerates the spiral models
 (`build/spice/spirals.sp`), and `make channels` checks that the committed
 channel netlists (`lane/channel_*.sp`) still match a fresh fit in their nodes,
 delay and loss; `python3 -m saptx.channel lane/` rewrites them.
+`make layout` draws the predriver into `build/gds/predriver.gds`, `make
+layout-extract` extracts it into `build/layout/predriver.spice` with the
+spirals as two-pin black boxes, and `make layout-png` redraws
+[doc/predriver_layout.png](doc/predriver_layout.png). `make test` runs the
+extraction before `signoff`.
 `python3 benches/crossed.py` runs the design benches at the crossed corners
 (outside CI; results in [doc/design_notes.rst](doc/design_notes.rst)).
 
@@ -150,6 +157,7 @@ delay and loss; `python3 -m saptx.channel lane/` rewrites them.
 
 | Folder | Contains |
 |---|---|
+| `layout/` | the predriver's layout script, its extraction and the spiral's black box for LVS |
 | `blocks/` | one leaf block per file, hand-written SPICE with the reason for each size beside the device; `spiral_*.toml` hold the spiral geometries |
 | `lane/` | the parents (serialiser stages, final stage, clocks, output stage, lane top) and the generated channels |
 | `rtl/` | the logic in synthesisable SystemVerilog, top `saptx_logic` (register map and sequencer in [doc/registers.rst](doc/registers.rst)) |
@@ -171,8 +179,9 @@ single-threaded.
 | lane | 4 corners | 1968 (typ), 1173 (slow_hot), 1745 (slow_cold), 2074 (fast_cold), from the clean-clone run of `.ci/run` on c16095f | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
 | output_path | 4 corners | 267 to 427, from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
 | model | 4 corners | 153 to 274 | 114.4 ns of pulses for each channel |
-| termination | 4 corners and 8 samples | 37 to 89 | 7.2 ns |
-| dcd | 4 corners and 8 samples | 50 to 74 | 26 ns in each chopper phase |
+| termination | 4 corners and 8 samples | 37 to 89 (before the 1 ns comparator step; 30 to 37 at typ after it) | 12 ns |
+| dcd | 4 corners and 8 samples | 50 to 74 (before the 1 ns comparator step; 37 to 63 after it) | 26 ns in each chopper phase, and 2 ns for each comparator step |
+| comparator_stress | 4 corners | 130 to 160 | about 240 ns from the supply ramp, six strobes of each comparator |
 | standby | 4 corners | 60 to 370 (last stage) | 0.3 to 1.2 us |
 | cmos2cml_hot | 2 | 12 to 16 (last stage) | a few ns |
 | bias_op | 4 corners, each with the hot crossing | 39 to 41 | 4 us from the supply ramp with en at 120 ns, then 2 us held low at vcc 2.625 V |
