@@ -23,6 +23,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 SPIRALS = ROOT / "build/spice/spirals.sp"
+PREDRIVER = ROOT / "blocks/predriver.sp"
+EXTRACTED = ROOT / "build/layout/predriver.spice"
 
 
 @dataclass(frozen=True)
@@ -156,8 +158,8 @@ def header(crossing):
     ]
 
 
-def circuit(deck, blocks_folder=ROOT / "blocks"):
-    """The deck's lines after its title, with every block included and every path made absolute."""
+def circuit(deck, cells=None):
+    """The deck's lines after its title, with every cell included and every path made absolute."""
     lines = deck.read_text().splitlines()[1:]
     lines = [line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(PDK_ROOT)) for line in lines]
     for index, line in enumerate(lines):
@@ -166,17 +168,71 @@ def circuit(deck, blocks_folder=ROOT / "blocks"):
             target = Path(words[1].strip().strip("'\""))
             if not target.is_absolute():
                 lines[index] = f".include {(deck.parent / target).resolve()}"
-    blocks = [f".include {path}" for path in [SPIRALS, *sorted(blocks_folder.glob("*.sp"))]]
-    return blocks + lines
+    cells = [SPIRALS, *sorted((ROOT / "blocks").glob("*.sp"))] if cells is None else cells
+    return [f".include {path}" for path in cells] + lines
+
+
+def no_self_heating(text):
+    return re.sub(r"(\bnpn13G2\b[^\n;]*?)(\s*(;|$))", r"\1 selft=0\2", text, flags=re.MULTILINE)
 
 
 def without_self_heating(folder):
     """Copies of the blocks with selft=0 on every npn13G2."""
     folder.mkdir()
     for path in (ROOT / "blocks").glob("*.sp"):
-        text = re.sub(r"(\bnpn13G2\b[^\n;]*?)(\s*(;|$))", r"\1 selft=0\2", path.read_text(), flags=re.MULTILINE)
-        (folder / path.name).write_text(text)
+        (folder / path.name).write_text(no_self_heating(path.read_text()))
     return folder
+
+
+def project_path(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def extracted_predriver():
+    """The extracted predriver's subcircuit lines, or None while the predriver has no extraction."""
+    if not EXTRACTED.is_file():
+        return None
+    ports = {}
+    for path in (PREDRIVER, EXTRACTED):
+        try:
+            subcircuits = netlist.parse(netlist.read_lines(path))[0]
+        except netlist.NetlistError as error:
+            raise RunError(f"{path}: {error}") from error
+        if "predriver" not in subcircuits:
+            raise RunError(f"{path} defines no predriver subcircuit")
+        ports[path] = subcircuits["predriver"].ports
+    if ports[EXTRACTED] != ports[PREDRIVER]:
+        raise RunError(f"the predriver in {project_path(EXTRACTED)} has ports {' '.join(ports[EXTRACTED])}, but the one in "
+                       f"{project_path(PREDRIVER)} has {' '.join(ports[PREDRIVER])}; redraw or re-extract the predriver")
+
+    # Keep the predriver alone. The spirals that the extraction leaves as black
+    # boxes take their models from the spiral file, and the netlist parser
+    # refuses a second definition of a subcircuit.
+    lines, inside = [], False
+    for line in EXTRACTED.read_text().splitlines():
+        words = line.lower().split()
+        inside = inside or words[:2] == [".subckt", "predriver"]
+        if inside:
+            lines.append(line)
+            if words[:1] == [".ends"]:
+                break
+    return lines
+
+
+def cell_paths(blocks, folder, self_heating):
+    """The spirals and every block, with the extracted predriver in place of its schematic where there is one."""
+    paths = [SPIRALS, *sorted(blocks.glob("*.sp"))]
+    lines = extracted_predriver()
+    if lines is None:
+        return paths
+    text = "\n".join(["* Predriver, extracted", *lines]) + "\n"
+    extracted = folder / "predriver_extracted.sp"
+    extracted.write_text(text if self_heating else no_self_heating(text))
+    return [extracted if path.name == PREDRIVER.name else path for path in paths]
+
+
+def predriver_kind(cells):
+    return "schematic" if any(path.name == PREDRIVER.name for path in cells) else "extracted"
 
 
 def stress_devices(path):
@@ -409,20 +465,20 @@ def serialiser_figures(folder, log):
     return figures
 
 
-def loop_figures(kind, crossing, folder, blocks):
+def loop_figures(kind, crossing, folder, cells):
     """A loop block characterised by saptx.loops at the crossing's header."""
     from saptx import loops
 
     header_path = folder / "header.sp"
     header_path.write_text("\n".join(header(crossing)) + "\n")
-    cells = folder / "cells.sp"
-    cells.write_text("\n".join(f".include {path}" for path in [SPIRALS, *sorted(blocks.glob("*.sp"))]) + "\n")
+    cells_path = folder / "cells.sp"
+    cells_path.write_text("\n".join(f".include {path}" for path in cells) + "\n")
     if kind == "zcal":
-        found = loops.characterise_zcal(header_path, cells, folder)
+        found = loops.characterise_zcal(header_path, cells_path, folder)
         return {"zcal_trip_code": found.trip_code(), "zcal_offset_mv": 1e3 * found.offset_v,
                 "zcal_series_ohm": found.series_ohm, "zcal_replica_min_ohm": min(found.replica_ohm),
                 "zcal_replica_max_ohm": max(found.replica_ohm), "zcal_cpu_s": found.cpu_s}
-    found = loops.characterise_dcd(header_path, cells, folder)
+    found = loops.characterise_dcd(header_path, cells_path, folder)
     return {"dcd_gain_mv_per_pct": 1e3 * found.gain_v_per_pct, "dcd_clock_offset_mv": 1e3 * found.clock_offset_v,
             "dcd_comparator_offset_mv": 1e3 * found.comparator_offset_v, "dcc_pct_per_code": found.pct_per_code,
             "dcc_duty_at_zero_pct": found.duty_at_zero_pct, "dcd_cpu_s": found.cpu_s}
@@ -451,14 +507,14 @@ def judge(result, figures, name, kind, limit, where="failures"):
         result[where].append(f"{name} = {value:.4g} against {kind} {limit:g}")
 
 
-def run_loop(bench_name, bench, crossing_name, crossing, folder, blocks):
-    result = {"bench": bench_name, "crossing": crossing_name, "self_heating": blocks == ROOT / "blocks",
-              "figures": {}, "failures": [], "over_budget": [], "worst_devices": {}}
+def run_loop(bench_name, bench, crossing_name, crossing, folder, cells, self_heating):
+    result = {"bench": bench_name, "crossing": crossing_name, "self_heating": self_heating,
+              "predriver": predriver_kind(cells), "figures": {}, "failures": [], "over_budget": [], "worst_devices": {}}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     previous = os.environ.get("SIGNOFF_CORNER")
     os.environ["SIGNOFF_CORNER"] = crossing_name
     try:
-        result["figures"] = loop_figures(bench.loop, crossing, folder, blocks)
+        result["figures"] = loop_figures(bench.loop, crossing, folder, cells)
     except Exception as error:  # a failed characterisation is this run's outcome
         result["failures"].append(f"{type(error).__name__}: {error}")
     finally:
@@ -485,11 +541,12 @@ def run(bench_name, crossing_name, out, keep_raw=False, self_heating=True):
     folder.mkdir(parents=True)
 
     blocks = ROOT / "blocks" if self_heating else without_self_heating(folder / "blocks")
+    cells = cell_paths(blocks, folder, self_heating)
     if bench.loop:
-        return run_loop(bench_name, bench, crossing_name, crossing, folder, blocks)
+        return run_loop(bench_name, bench, crossing_name, crossing, folder, cells, self_heating)
 
     # write the circuit, then the deck with the crossing's header
-    body = circuit(ROOT / bench.deck, blocks)
+    body = circuit(ROOT / bench.deck, cells)
     (folder / "circuit.sp").write_text("\n".join(body) + "\n")
     devices = stress_devices(folder / "circuit.sp") if bench.stress else []
     if devices:
@@ -513,7 +570,7 @@ def run(bench_name, crossing_name, out, keep_raw=False, self_heating=True):
 
     # collect the figures and judge them
     result = {"bench": bench_name, "crossing": crossing_name, "self_heating": self_heating,
-              "cpu_s": round(cpu, 1), "figures": {},
+              "predriver": predriver_kind(cells), "cpu_s": round(cpu, 1), "figures": {},
               "failures": [], "over_budget": [], "worst_devices": {}}
     problems = sorted({line.strip() for line in log.splitlines() if FAILURE.search(line)})
     if status != 0:
@@ -561,6 +618,17 @@ def main(argv=None):
     parser.add_argument("--no-self-heating", action="store_true",
                         help="run the blocks with selft=0 on every npn13G2 (for decks whose operating point fails with it)")
     args = parser.parse_args(argv)
+
+    # check the predriver's extraction against its schematic once, before any run
+    try:
+        drawn = extracted_predriver() is not None
+    except RunError as error:
+        print(f"crossed: {error}", flush=True)
+        return 2
+    if drawn:
+        print(f"crossed: predriver extracted, from {project_path(EXTRACTED)}", flush=True)
+    else:
+        print(f"crossed: predriver schematic, from {project_path(PREDRIVER)}, since no extraction is built", flush=True)
 
     # run every pair in turn
     failed_runs = 0

@@ -2022,3 +2022,61 @@ dcd characterisation did not start hot with both supplies high
    operating point at C and at D with the same NaN in the HBT self-heating
    model, while it ran at typ (27.5 CPU s). zcal was characterised at A to F
    and found trip codes 5 to 10.
+
+Crossed corners with the drawn predriver
+   After the bias block's mends, the blended latch bias and the predriver's
+   layout, ``benches/crossed.py`` takes the extracted predriver in place of
+   the schematic one wherever ``build/layout/predriver.spice`` exists, and
+   the benches of the open crossed cases ran once more (one run each,
+   4,657 CPU s in all, schematic except the predriver):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 22 48 14
+
+      * - Bench
+        - Crossings
+        - Figures
+        - Outcome
+      * - bias_op
+        - A to F
+        - replica cascode Vbc at most 0.073 V enabled and 0.104 V with en
+          low, bias block Vbc at most 0.197 V, sg13_lv at most 1.283 V,
+          predriver Vbc at most 0.247 V
+        - pass
+      * - dcc_tran
+        - C, D, F at 125 C, E at -40 C
+        - monotonic, LSB 0.212 to 0.339%, dcc Vbc at most 0.262 V, bias
+          block Vbc at most 0.262 V
+        - pass
+      * - output_op
+        - C, D, F at 125 C
+        - 108 and 92 ohm reached, Vbc at most 0.267 V, Vce at most 0.834 V,
+          bias block Vbc at most 0.169 V
+        - pass
+      * - serialiser_tran
+        - A
+        - 0 errors of 96 on each tap, latch Vbc 0.278 V
+        - pass
+      * - serialiser_tran
+        - B, E at 125 C
+        - 'Timestep too small' in the power-up, in the bandgap's xq1 at
+          334.9 ns and in the replica pair xqrpa at 396.7 ns
+        - no figures
+      * - front_tran
+        - B, D
+        - 'Timestep too small' in xfront.xc2c0.xqp at 0.435 and 3.635 ns,
+          with self-heating on or off
+        - no figures
+      * - predriver_ac
+        - E and F at -40 C and 125 C
+        - 0 dB of peaking, 10.9 to 17.2 GHz, predriver Vbc at most 0.249 V,
+          but the bench's output cascode at 0.366 to 0.678 V of Vbc
+        - fail, on the load
+
+   The replica cascode case is mended. predriver_ac's load is the FFE bank
+   and the output cascode with the on-die 50 ohm per side and no far end, so
+   in its heavy-load step one pad falls 0.94 V below vcc and the cascode
+   saturates, 0.527 V of Vbc even at typ. No locked or project row judges
+   that device there, but the crossed-corner script does, so the bench needs
+   the far end that the lane and the output-path bench carry.

@@ -66,14 +66,16 @@ a row says model. A dash means not measured.
 | The same over 8 mismatch samples at typ | at most 1.5% | 0.15 to 1.00% | | | |
 | Logic bench failures (`logic.failures`) | 0 | 0 of 62 checks (last stage; the logic did not change) | | | |
 | Unknown outputs after reset (`reset.unknown_outputs`) | 0 | 0 of 105 bits (last stage) | | | |
-| Predriver gain peaking up to 5 GHz (`predriver_ac.peaking_db`) | at most 0.5 dB | 0 dB | 0 dB | 0 dB | 0 dB |
-| Predriver group-delay rise (`predriver_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`) | at least 8 GHz | 17.8 GHz | 10.7 GHz | 15.4 GHz | 32.7 GHz |
-| The same with the spiral shorted (`predriver_ac.bandwidth_shorted_ghz`) | | 13.8 GHz | 9.5 GHz | 12.7 GHz | 19.7 GHz |
-| Bandwidth the spiral adds (`predriver_ac.spiral_share_pct`, project row at typ) | at least 25% | 28.7% | 13.2% | 21.8% | 65.8% |
-| Predriver collector peaking over the whole band (`predriver_ac.collector_peaking_db`, project row) | at most 0.05 dB | 0.0047 dB | 0.0032 dB | 0.0043 dB | 0.0063 dB |
-| Predriver step overshoot, collector or output (`predriver_ac.step_overshoot_pct`, project row) | at most 5% | 1.18% | 0.87% | 0.58% | 1.70% |
-| Predriver delay, 16 segments on against all off (`predriver_ac.delay_skew_ps`) | | 1.75 ps | 2.81 ps | 1.61 ps | 1.08 ps |
+| Predriver gain peaking up to 5 GHz (`predriver_ac.peaking_db`, extracted) | at most 0.5 dB | 0 dB | 0 dB | 0 dB | 0 dB |
+| Predriver group-delay rise (`predriver_ac.delay_peaking_ps`, extracted) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`, extracted) | at least 8 GHz | 14.1 GHz | 8.4 GHz | 11.6 GHz | 23.6 GHz |
+| The same with the spiral shorted (`predriver_ac.bandwidth_shorted_ghz`, extracted) | | 9.1 GHz | 6.8 GHz | 8.4 GHz | 11.6 GHz |
+| Bandwidth the spiral adds (`predriver_ac.spiral_share_pct`, project row at typ, extracted) | at least 25% | 56.0% | 23.5% | 38.6% | 103% |
+| Predriver collector peaking over the whole band (`predriver_ac.collector_peaking_db`, project row, extracted) | at most 0.05 dB | 0.0038 dB | 0.0023 dB | 0.0035 dB | 0.0054 dB |
+| Predriver step overshoot, collector or output (`predriver_ac.step_overshoot_pct`, project row, extracted) | at most 5% | 0.23% | 0.19% | 0.17% | 1.61% |
+| Predriver delay, 16 segments on against all off (`predriver_ac.delay_skew_ps`, extracted) | | 1.75 ps | 2.79 ps | 1.65 ps | 1.08 ps |
+| Predriver layout, kit DRC (`signoff run signoff/predriver.toml`) | 0 errors | 0 errors in the predriver and its spiral cell, 15,399 um2 (spiral cell 3,639 um2) | | | |
+| Predriver layout, LVS | a match | open: `signoff` flattens the spirals into a wire (tool row in `signoff/pending`); the project's extraction, spirals as black boxes, matches the schematic in `signoff`'s pex check | | | |
 | Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
