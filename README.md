@@ -39,24 +39,26 @@ extracts it, and rows that say so were simulated on that extraction. Only `signo
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The lane and output-path figures come from `signoff sim` runs at each corner
-on the tree with the final stage's blended latch bias, the bias figures from
-the clean-clone run of `.ci/run` on c16095f, and the others from `signoff sim`
-runs of each bench at each corner on the tree of this stage. All are schematic simulations unless
-a row says model. A dash means not measured.
+The lane, output-path and comparator figures come from the clean-clone run of
+`.ci/run` on d148430, the predriver figures from `signoff sim` runs of
+predriver_ac at each corner on the same design, the bias figures from the
+clean-clone run on c16095f, and the others from `signoff sim` runs of each
+bench at each corner on the tree of this stage. All are simulations of the
+schematics with the predriver's extraction in its place, unless a row says
+schematic or model. A dash means not measured.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 178.3 mV | 138.7 mV | 172.4 mV | 191.0 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.82 UI | 0.84 UI | 0.84 UI |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 178.3 mV | 132.1 mV | 171.0 mV | 189.7 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0.82 UI | 0.85 UI | 0.83 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.8 mV | 45.1 mV | 44.9 mV | 50.2 mV |
 | Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.373 V | 1.263 V | 1.426 V | 1.470 V |
-| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.252 V | 1.188 V | 1.214 V | 1.308 V |
-| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.277 V | 0.268 V | 0.268 V | 0.294 V |
-| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.08 mA | 15.72 mA | 15.46 mA | 16.58 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 2.2% | 14.7% | 3.0% | 2.1% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.74 pJ/bit | 16.87 pJ/bit | 23.35 pJ/bit |
+| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.253 V | 1.187 V | 1.214 V | 1.307 V |
+| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.273 V | 0.268 V | 0.281 V | 0.296 V |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.07 mA | 15.71 mA | 15.42 mA | 16.59 mA |
+| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 1.2% | 16.4% | 2.9% | 1.8% |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.74 pJ/bit | 16.86 pJ/bit | 23.35 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.0 ohm |
@@ -79,11 +81,13 @@ a row says model. A dash means not measured.
 | Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
 | Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
 | Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
-| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.263 V | 0.241 V | 0.257 V | 0.281 V |
-| Output path, largest npn13G2 Vce (`output_path.hbt_vce_max_v`, project row) | at most 1.6 V | 1.28 V | 1.17 V | 1.32 V | 1.36 V |
-| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 11.9% (miss) | 7.9% (miss) | 10.2% (miss) | 16.4% (miss) |
-| Output path, predriver collector overshoot (project row) | at most 5% | 4.6% | 3.2% | 4.1% | 8.6% (miss) |
-| Output path, predriver output overshoot (project row) | at most 5% | 10.8% (miss) | 6.9% (miss) | 10.0% (miss) | 12.5% (miss) |
+| Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.263 V | 0.239 V | 0.262 V | 0.281 V |
+| Output path, largest npn13G2 Vce (`output_path.hbt_vce_max_v`, project row) | at most 1.6 V | 1.27 V | 1.17 V | 1.32 V | 1.35 V |
+| Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 11.5% (miss) | 7.8% (miss) | 9.9% (miss) | 16.0% (miss) |
+| Output path, predriver collector overshoot (project row) | at most 5% | 4.7% | 2.5% | 2.7% | 10.7% (miss) |
+| Output path, predriver output overshoot (project row) | at most 5% | 7.9% (miss) | 5.0% (miss) | 7.1% (miss) | 8.7% (miss) |
+| Output path at fast, 125 C, both supplies low, Vbc and Vce (project rows) | 0.3 and 1.6 V | | | | 0.245 and 1.163 V |
+| Comparators' sg13_lv voltage, both strobed six times from kit flip-flops (`comparator_stress.lv_mos_vmax_v`, project row, schematic) | at most 1.32 V | 1.248 V | 1.189 V | 1.206 V | 1.306 V |
 | cmos2cml sg13_lv voltage at 125 C, both supplies high (`cmos2cml_hot.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.296 V (last stage; the blocks did not change) | | | 1.292 V |
 | Standby npn13G2 Vce, bias off (`standby.hbt_vce_max_v`, project row) | at most 1.6 V | 1.33 V | 1.13 V | 1.36 V | 1.48 V |
 | Standby sg13_lv voltage, bias off (`standby.lv_mos_vmax_v`, project row) | at most 1.32 V | 1.20 V | 1.14 V | 1.14 V | 1.26 V |
@@ -93,16 +97,18 @@ a row says model. A dash means not measured.
 | Bias block enabled Vbc (`bias_op.enabled_vbc_max_v`, project row) | at most 0.3 V | 0.182 V | 0.170 V | 0.178 V | 0.193 V |
 | The same four at fast, 125 C, both supplies low (project rows) | 0.3, 1.6, 0.3 and 0.3 V | | | | 0.067, 1.241, 0.142 and 0.169 V |
 
-The lane carries PRBS7 with no errors at every corner on the peaked
-predriver, and its stress figures cover the whole run, power-up and standby
-included. With the bias block's standby clamps, unit-ready release and folded
+The lane carries PRBS7 with no errors at every corner on the extracted
+layout of the peaked predriver, and its stress figures cover the whole run,
+power-up and standby included. With the bias block's standby clamps, unit-ready release and folded
 replica loop, `hbt_stress` is met at every corner. The final stage's
 retiming latches take their tails from a blend of the bias line and the
 absolute unit, so their swing no longer rises with the bias line at
-fast_cold, and `hbt_vbc` is met at every corner, 0.294 V at fast_cold in the
-2.5 GHz clock buffer with the latches at 0.282 V.
+fast_cold, and `hbt_vbc` is met at every corner, 0.296 V at fast_cold in the
+2.5 GHz clock buffer. The predriver's drawn wiring cost bandwidth, and its
+spiral was re-sized on the extracted node, so the slow_hot eye is 132 mV
+against 139 mV on the schematic predriver.
 The output-path bench shows the final mux's tail recharge at each select
-edge as an 8 to 17% excursion at its outputs, which the predriver passes on.
+edge as an 8 to 16% excursion at its outputs, which the predriver passes on.
 Its Vbc and Vce rows are met, and the overshoot rows are listed in
 `signoff/pending`.
 
@@ -178,9 +184,9 @@ single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 1968 (typ), 1173 (slow_hot), 1745 (slow_cold), 2074 (fast_cold), from the clean-clone run of `.ci/run` on c16095f | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
-| output_path | 4 corners | 267 to 427, from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
-| model | 4 corners | 153 to 274 | 114.4 ns of pulses for each channel |
+| lane | 4 corners | 2602 (typ), 1451 (slow_hot), 2223 (slow_cold), 2698 (fast_cold), from the clean-clone run of `.ci/run` on d148430 | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| output_path | 4 corners and the hot, low-supply crossing | 453 to 788 at the corners, 866 at the crossing (four failed tries and the 0.1 ns step), from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
+| model | 4 corners | 212 to 359, from the same run | 114.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 37 to 89 (before the 1 ns comparator step; 30 to 37 at typ after it) | 12 ns |
 | dcd | 4 corners and 8 samples | 50 to 74 (before the 1 ns comparator step; 37 to 63 after it) | 26 ns in each chopper phase, and 2 ns for each comparator step |
 | comparator_stress | 4 corners | 130 to 160 | about 240 ns from the supply ramp, six strobes of each comparator |
@@ -188,19 +194,25 @@ single-threaded.
 | cmos2cml_hot | 2 | 12 to 16 (last stage) | a few ns |
 | bias_op | 4 corners, each with the hot crossing | 39 to 41 | 4 us from the supply ramp with en at 120 ns, then 2 us held low at vcc 2.625 V |
 | predriver_ac | 8, with the rows at 125 C, and 4 more in the predriver configuration | about 31 | AC, 10 MHz to 200 GHz, and two 1.3 ns steps |
+| predriver configuration | layout, extraction, DRC, LVS, pex, predriver_ac at 4 corners, the layout fault | about 60 for the spec and 26 for the fault, wall time in the same run | |
 | final_mux_ac | 8, with the rows at 125 C | about 4 | AC, 10 MHz to 100 GHz |
 | logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | about 400 in all | |
 
-The clean-clone run of `.ci/run` on c16095f (SIGNOFF OPEN for both
-configurations) took 11,487 CPU s of user time and 61 s of system time, and
-43 minutes on eight cores, of which the four lanes took 6,959 s. A 2-core
-machine would need about 96 minutes, against CI's 120-minute limit, with
-little to spare, so the case stays in `signoff/pending`. The architecture's
-1,200 CPU s a lane corner is missed by a factor of up to 1.7. KLU ran the
+The clean-clone run of `.ci/run` on d148430, with `../shared` beside the
+clone (SIGNOFF OPEN for both configurations, the lock compared, faults 3 of 3
+and 1 of 1, 329 unit tests), took 17,163 CPU s of user time and 85 s of
+system time, and 50 minutes on eight cores, of which the four lanes took
+8,974 s. A 2-core machine would need about 144 minutes, over CI's 120-minute
+limit, so the case stands in `signoff/pending` as a miss. Against the earlier
+run on c16095f (11,487 s), the extracted predriver made each lane about 14%
+dearer in `signoff sim` runs, the output-path bench gained its crossing
+(866 s) and the comparator stress bench came in (about 560 s), and the rest
+is the runs' own spread with eight at a time on eight cores. The architecture's
+1,200 CPU s a lane corner is missed by a factor of up to 2.2. KLU ran the
 lane's power-up and first word 1.56 to 1.59 times faster than Sparse. The
-output-path bench's aim of 100 CPU s a corner is missed by a factor of 3
-to 4. A second clean-clone run on 3f5573c, whose bias bench reads the
+output-path bench's aim of 100 CPU s a corner is missed by a factor of 4.5
+to 8. A second clean-clone run on 3f5573c, whose bias bench reads the
 start-up sensor at its own base, gave the same lane figures and SIGNOFF OPEN
 for both configurations, exit 0, in 40 minutes and 11,860 CPU s of user
 time. It ran without `../shared` beside the clone, so its lock check was not
