@@ -816,11 +816,13 @@ stage's findings, by reading and arithmetic only.
        the crossing fast, 125 C, both supplies low.
      - medium
      - The bias and output-path benches run there too.
-     - The bias bench's half is built: project rows ``bias_standby_vbc_hot_low``,
+     - Project rows ``bias_standby_vbc_hot_low``,
        ``bias_startup_vce_hot_low``, ``bias_startup_vbc_hot_low`` and
        ``bias_enabled_vbc_hot_low`` run ``bias_op`` there (replica cascode
-       0.063 V of Vbc). The output-path bench does not run at that crossing
-       yet.
+       0.063 V of Vbc), and ``output_path_hbt_vbc_hot_low`` and
+       ``output_path_hbt_vce_hot_low`` run the output-path bench there
+       (0.245 V and 1.163 V in the clean-clone run on d148430, extracted
+       predriver).
    * - P4
      - A comparator stress bench that picks its own strobe driver can read
        low (1.352 V at 60 ps against 1.382 V from a kit buffer).
