@@ -1,3 +1,5 @@
+"""Predriver layout and extraction tests"""
+
 import importlib.util
 import json
 import os
