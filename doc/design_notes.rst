@@ -596,6 +596,18 @@ Output-path bench stopped at the clock start
    after 265 CPU s of failed tries (``signoff sim`` output_path at
    fast_cold, hand runs of the same deck for the steps).
 
+   With the extracted predriver the slow_hot bench stops the same way, at
+   503.4 ns in the bandgap's xq1 or the replica pair xqrpa, under every
+   landing and solver with the 2 ns step, and runs only with the 0.1 ns step
+   (clean-clone run on d148430: 312 CPU s of failed tries, then 470 s).
+   Neither stop is helped by another landing, because it comes long before
+   the first landing corner at 700 ns. KLU as the first solver ran the
+   bench at typ in 354 CPU s, slow_cold in 384 s and fast_cold in 491 s,
+   against 453, 478 and 583 s for Sparse in the same clean-clone run
+   (``signoff sim`` output_path with the solvers' order swapped). Going
+   straight to the fine step after a stop before the landing, and KLU
+   first, would take about 700 CPU s off CI; neither is in the bench yet.
+
 Design benches on the bias block's unit
    With the bias block's unit in place of the fixed 100 uA, serialiser_tran's
    operating point failed in the bandgap's xbias.xq1 at slow_hot and
