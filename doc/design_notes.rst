@@ -668,6 +668,11 @@ Predriver layout
    touches no net, and the layout reaches the terminal by a strap wherever
    the spiral's size puts it.
 
+   The extraction keeps Magic's capacitance only between named nets and
+   leaves out 10.4 fF that Magic puts on nodes with no label. That part of
+   the wiring is missing from every simulation of the extraction, and which
+   nodes carry it was not traced.
+
    A planted slip in a copy of the layout script, the substrate tie's pSD
    drawn flush with its Activ, is caught by DRC (pSD.c1). A follower drawn
    with two emitters instead of three makes the pex check report an error,

@@ -10,10 +10,10 @@
 * pairs under 0.3 V of Vbc at fast_cold and the swing up at slow_hot.
 XMbl blend bias vss vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 XMal blend ffe_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-XMpl blend blend vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
+XMpl blend blend vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u    ; long, so the 1:1 copy holds its ratio
 XMpm latch_bias blend vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=4.25p ad=4.25p ps=24.68u pd=24.68u
-XMdl latch_bias latch_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 m=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-XClb latch_bias vss cap_cmim w=40u l=40u
+XMdl latch_bias latch_bias vss vss sg13_hv_nmos w=16u l=1u ng=2 m=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u    ; two units carry the two blended ones
+XClb latch_bias vss cap_cmim w=40u l=40u    ; 2.4 pF, holds the line against the eight tails' kick at each clock edge
 
 * even retiming chain
 * The first latch samples on the ck5g fall and each next one holds for

@@ -137,24 +137,17 @@ def test_unsaved_net_fails(folder):
         comparator_stress.main([])
 
 
-def test_wrong_strobe_count_fails(folder):
-    print("five strobes in place of six: the post exits with an error")
-    write_raw(folder / "comparator_stress.raw", columns(count=5))
-    with pytest.raises(SystemExit, match="5 times, not 6"):
-        comparator_stress.main([])
-
-
-def test_unchanged_decision_fails(folder):
-    print("dcd decides 1 at strobes 3 and 4: the keeper did not flip and the post exits with an error")
-    write_raw(folder / "comparator_stress.raw", columns(dcd_decided=[0, 1, 1, 1, 0, 1]))
-    with pytest.raises(SystemExit, match="dcd: strobe 3 left the decision at 1"):
-        comparator_stress.main([])
-
-
-def test_undecided_strobe_fails(folder):
-    print("zcal's valid rises only after the strobe falls: the post exits with an error")
-    write_raw(folder / "comparator_stress.raw", columns(zcal_delay=1.2))
-    with pytest.raises(SystemExit, match="zcal: valid did not rise while strobe 1 was high"):
+@pytest.mark.parametrize("case, data, message", [
+    ("five strobes in place of six", {"count": 5}, "5 times, not 6"),
+    ("dcd decides 1 at strobes 3 and 4, so the keeper did not flip", {"dcd_decided": [0, 1, 1, 1, 0, 1]},
+     "dcd: strobe 3 left the decision at 1"),
+    ("zcal's valid rises only after the strobe falls", {"zcal_delay": 1.2},
+     "zcal: valid did not rise while strobe 1 was high"),
+])
+def test_bad_strobes_fail(folder, case, data, message):
+    print(f"{case}: the post exits with an error")
+    write_raw(folder / "comparator_stress.raw", columns(**data))
+    with pytest.raises(SystemExit, match=message):
         comparator_stress.main([])
 
 
