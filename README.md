@@ -208,7 +208,12 @@ limit, so the case stands in `signoff/pending` as a miss. Against the earlier
 run on c16095f (11,487 s), the extracted predriver made each lane about 14%
 dearer in `signoff sim` runs, the output-path bench gained its crossing
 (866 s) and the comparator stress bench came in (about 560 s), and the rest
-is the runs' own spread with eight at a time on eight cores. The architecture's
+is the runs' own spread with eight at a time on eight cores. A second clean-clone
+run on 807e4a8, whose changes after d148430 are comments, a test table and
+the crossed-corner script, gave exit 0 and SIGNOFF OPEN for both
+configurations without `../shared` beside the clone (lock not applicable),
+in 43 minutes and 15,009 CPU s of user time, about 126 minutes on 2 cores.
+Its lanes gave the same errors, Vbc and eyes within 0.3 mV. The architecture's
 1,200 CPU s a lane corner is missed by a factor of up to 2.2. KLU ran the
 lane's power-up and first word 1.56 to 1.59 times faster than Sparse. The
 output-path bench's aim of 100 CPU s a corner is missed by a factor of 4.5
