@@ -971,3 +971,23 @@ attempt 10).
      - None. The bias line reaches the final stage as a gate voltage in the
        same way, and both lines see the same vss. The lanes with the blend
        gave 0 errors at every corner (lane, schematic).
+
+Claims of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Device limits read as held in every state, peaking rows gave no
+       reference frequency, and the dcc step was one figure.
+     - low
+     - The statements now name their states, 100 MHz and the step at each
+       corner.
+     - The dcd bench at four corners.

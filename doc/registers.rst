@@ -34,13 +34,19 @@ Port                  Direction  Use
 ``dcd_strobe``        out        strobes the detector's comparator
 ``dcd_out``           in         comparator output, 1 for duty above 50% in phase 0 and below in phase 1
 ``dcd_valid``         in         as ``zcal_valid``
-``dcc_code[5:0]``     out        signed duty-cycle correction, 0.25% of the period per LSB
+``dcc_code[5:0]``     out        signed duty-cycle correction, 0.21 to 0.32% of the period per LSB
 ``en_pre[2:0]``       out        pre-cursor segment enables, thermometer
 ``en_post[5:0]``      out        post-cursor segment enables, thermometer
 ``en_main[15:0]``     out        main segment enables, thermometer
 ``bias_en``           out        bias enable
 ``status[15:0]``      out        the status register
 ====================  =========  ============================================================================
+
+The corrector's step depends on the corner. The dcd bench's fit over the
+code range gives 0.28% of the period per LSB at typ, 0.32% at slow_hot, 0.31%
+at slow_cold and 0.21% at fast_cold (``signoff sim`` of ``dcd``, schematic).
+A dcc override set from one figure can therefore miss by a third at a slow
+corner.
 
 The comparator inputs are asynchronous. Each passes through a two-flop
 synchroniser, and the logic takes a decision one ph0 cycle after it sees the

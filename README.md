@@ -45,7 +45,9 @@ predriver_ac at each corner on the same design, the bias figures from the
 clean-clone run on c16095f, and the others from `signoff sim` runs of each
 bench at each corner on the tree of this stage. All are simulations of the
 schematics with the predriver's extraction in its place, unless a row says
-schematic or model. A dash means not measured.
+schematic or model. A dash means not measured. The peaking, group-delay and
+bandwidth rows of the predriver and the final mux are read against the gain
+and delay at 100 MHz, and the lower gain below 100 MHz is not counted.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -68,19 +70,19 @@ schematic or model. A dash means not measured.
 | The same over 8 mismatch samples at typ | at most 1.5% | 0.15 to 1.00% | | | |
 | Logic bench failures (`logic.failures`) | 0 | 0 of 62 checks (last stage; the logic did not change) | | | |
 | Unknown outputs after reset (`reset.unknown_outputs`) | 0 | 0 of 105 bits (last stage) | | | |
-| Predriver gain peaking up to 5 GHz (`predriver_ac.peaking_db`, extracted) | at most 0.5 dB | 0 dB | 0 dB | 0 dB | 0 dB |
-| Predriver group-delay rise (`predriver_ac.delay_peaking_ps`, extracted) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| Predriver bandwidth, stretch (`predriver_ac.bandwidth_ghz`, extracted) | at least 8 GHz | 14.1 GHz | 8.4 GHz | 11.6 GHz | 23.6 GHz |
+| Predriver gain peaking up to 5 GHz, against the gain at 100 MHz (`predriver_ac.peaking_db`, extracted) | at most 0.5 dB | 0 dB | 0 dB | 0 dB | 0 dB |
+| Predriver group-delay rise, against the delay at 100 MHz (`predriver_ac.delay_peaking_ps`, extracted) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| Predriver bandwidth, stretch, against the gain at 100 MHz (`predriver_ac.bandwidth_ghz`, extracted) | at least 8 GHz | 14.1 GHz | 8.4 GHz | 11.6 GHz | 23.6 GHz |
 | The same with the spiral shorted (`predriver_ac.bandwidth_shorted_ghz`, extracted) | | 9.1 GHz | 6.8 GHz | 8.4 GHz | 11.6 GHz |
 | Bandwidth the spiral adds (`predriver_ac.spiral_share_pct`, project row at typ, extracted) | at least 25% | 56.0% | 23.5% | 38.6% | 103% |
-| Predriver collector peaking over the whole band (`predriver_ac.collector_peaking_db`, project row, extracted) | at most 0.05 dB | 0.0038 dB | 0.0023 dB | 0.0035 dB | 0.0054 dB |
+| Predriver collector peaking from 100 MHz up, against the gain at 100 MHz (`predriver_ac.collector_peaking_db`, project row, extracted) | at most 0.05 dB | 0.0038 dB | 0.0023 dB | 0.0035 dB | 0.0054 dB |
 | Predriver step overshoot, collector or output (`predriver_ac.step_overshoot_pct`, project row, extracted) | at most 5% | 0.23% | 0.19% | 0.17% | 1.61% |
 | Predriver delay, 16 segments on against all off (`predriver_ac.delay_skew_ps`, extracted) | | 1.75 ps | 2.79 ps | 1.65 ps | 1.08 ps |
 | Predriver layout, kit DRC (`signoff run signoff/predriver.toml`) | 0 errors | 0 errors in the predriver and its spiral cell, 15,399 um2 (spiral cell 3,639 um2) | | | |
 | Predriver layout, LVS | a match | open: `signoff` flattens the spirals into a wire (tool row in `signoff/pending`); the project's extraction, spirals as black boxes, matches the schematic in `signoff`'s pex check | | | |
-| Final mux gain peaking (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
-| Final mux group-delay rise (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| Peaking at 125 C, both supplies high, predriver and final mux (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
+| Final mux gain peaking, against the gain at 100 MHz (`final_mux_ac.peaking_db`) | at most 0.5 dB | 0.016 dB | 0.010 dB | 0.016 dB | 0.023 dB |
+| Final mux group-delay rise, against the delay at 100 MHz (`final_mux_ac.delay_peaking_ps`) | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| Peaking at 125 C, both supplies high, predriver and final mux, against the gain at 100 MHz (project rows) | at most 0.5 dB | 0 dB and 0.011 to 0.014 dB over the process corners run | | | |
 | Output path, largest npn13G2 Vbc (`output_path.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.263 V | 0.239 V | 0.262 V | 0.281 V |
 | Output path, largest npn13G2 Vce (`output_path.hbt_vce_max_v`, project row) | at most 1.6 V | 1.27 V | 1.17 V | 1.32 V | 1.35 V |
 | Output path, final mux overshoot (`output_path.final_mux_overshoot_pct`, project row) | at most 5% | 11.5% (miss) | 7.8% (miss) | 9.9% (miss) | 16.0% (miss) |
@@ -99,7 +101,11 @@ schematic or model. A dash means not measured.
 
 The lane carries PRBS7 with no errors at every corner on the extracted
 layout of the peaked predriver, and its stress figures cover the whole run,
-power-up and standby included. With the bias block's standby clamps, unit-ready release and folded
+power-up and standby included. The device limits are not held while en falls
+with both supplies up, or while a supply ramps with en high. The bias block's
+replica devices then pass 0.3 V of base-collector forward bias, and briefly
+1.6 V of Vce, and no row covers those edges
+([doc/interfaces.rst](doc/interfaces.rst)). With the bias block's standby clamps, unit-ready release and folded
 replica loop, `hbt_stress` is met at every corner. The final stage's
 retiming latches take their tails from a blend of the bias line and the
 absolute unit, so their swing no longer rises with the bias line at
