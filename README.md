@@ -59,7 +59,7 @@ and delay at 100 MHz, and the lower gain below 100 MHz is not counted.
 | Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.253 V | 1.187 V | 1.214 V | 1.307 V |
 | Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.273 V | 0.268 V | 0.281 V | 0.296 V |
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.07 mA | 15.71 mA | 15.42 mA | 16.59 mA |
-| Model against lane, eye height (`lane.model_error_pct`) | at most 20% | 1.2% | 16.4% | 2.9% | 1.8% |
+| Model against lane, eye height over one PRBS7 period (`lane.model_error_pct`) | at most 20% | 1.2% | 16.4% | 2.9% | 1.8% |
 | Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.74 pJ/bit | 16.86 pJ/bit | 23.35 pJ/bit |
 | Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
 | Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
