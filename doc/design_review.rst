@@ -990,4 +990,6 @@ Claims of the documents
      - low
      - The statements now name their states, 100 MHz and the step at each
        corner.
-     - The dcd bench at four corners.
+     - The step by the dcd bench at four corners (schematic). The 100 MHz
+       reference read in the AC post. The en-fall and supply-ramp edges are
+       run by no bench.

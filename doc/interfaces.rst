@@ -24,8 +24,9 @@ Every supply source in a bench is written from the corner parameters
 * npn13G2: Vce at most 1.6 V, base-collector forward bias at most 0.3 V.
   These hold in standby, at start-up with both supplies up before en rises,
   and while enabled. They are not held while en falls with both supplies up,
-  or while a supply ramps with en high. The bias block's replica devices then
-  pass 0.3 V of base-collector forward bias, and briefly 1.6 V of Vce.
+  or while a supply ramps with en high. The bias block's replica devices can
+  then pass 0.3 V of base-collector forward bias, and briefly 1.6 V of Vce.
+  No bench of the project runs these edges.
 * sg13_lv: at most 1.32 V between any two terminals. Anything that touches a
   vcc node is an HBT or an sg13_hv device.
 * At most two stacked HBT levels in a CML gate.

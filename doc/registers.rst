@@ -42,11 +42,11 @@ Port                  Direction  Use
 ``status[15:0]``      out        the status register
 ====================  =========  ============================================================================
 
-The corrector's step depends on the corner. The dcd bench's fit over the
-code range gives 0.28% of the period per LSB at typ, 0.32% at slow_hot, 0.31%
-at slow_cold and 0.21% at fast_cold (``signoff sim`` of ``dcd``, schematic).
-A dcc override set from one figure can therefore miss by a third at a slow
-corner.
+The corrector's step depends on the corner. The dcd bench's linear fit
+between codes -16 and +16 gives 0.28% of the period per LSB at typ, 0.32% at
+slow_hot, 0.31% at slow_cold and 0.21% at fast_cold (``signoff sim`` of
+``dcd``, schematic). Outside that span the step was not measured. A dcc
+override set from one figure can miss by a quarter or more at a slow corner.
 
 The comparator inputs are asynchronous. Each passes through a two-flop
 synchroniser, and the logic takes a decision one ph0 cycle after it sees the
