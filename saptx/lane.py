@@ -18,6 +18,9 @@ KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 UI = 100e-12
 WORD_PERIOD = 3.2e-9
 PRBS7_PERIOD = 127
+# PRBS7's period is odd, so each pattern falls in the other half-rate phase in the next
+# period. Two periods show every pattern in both, and wrap onto themselves as the model needs.
+COMPARED_BITS = 2 * PRBS7_PERIOD
 REXT_OHM = 10.0e3
 
 # power-up, then clocks and data in the same transient
@@ -635,7 +638,7 @@ def simulate(setup, folder, header, netlist):
 def latency_search(settle, sent_count):
     """Whole-bit latencies for which the bits compared after settle were all sent."""
     latest = int(settle / UI)
-    earliest = max(0, latest - (sent_count - PRBS7_PERIOD) + 2)
+    earliest = max(0, latest - (sent_count - COMPARED_BITS) + 2)
     if earliest > latest:
         raise ValueError(f"{sent_count} bits sent cannot fill a comparison after {settle * 1e9:.2f} ns")
     return {"min_shift": earliest, "max_shift": latest}
@@ -723,11 +726,11 @@ def figures(setup, plot, devices, emitters):
     time = span["time"] - T0
     sent = prbs.prbs7(setup.seed, 32 * setup.words)
     far = span["v(rxp)"] - span["v(rxn)"]
-    settle = setup.stop - T0 - (PRBS7_PERIOD + 4) * UI
-    check = measure.compare_bits(time, far, UI, sent, settle=settle, count=PRBS7_PERIOD,
+    settle = setup.stop - T0 - (COMPARED_BITS + 4) * UI
+    check = measure.compare_bits(time, far, UI, sent, settle=settle, count=COMPARED_BITS,
                                  **latency_search(settle, len(sent)))
     start = check.latency + check.first * UI - UI / 2
-    stop = start + PRBS7_PERIOD * UI
+    stop = start + COMPARED_BITS * UI
     print(f"lane: latency {check.latency * 1e9:.3f} ns, first compared bit {check.first}", flush=True)
 
     # meters read positive into the lane, a supply's own current reads negative
@@ -762,6 +765,17 @@ def loop_setup(setup, channel, corner, header, netlist, folder):
           flush=True)
 
 
+def offset_code(setup, offset):
+    """Move the dcc code from the loop's by offset steps, so that the clock runs with a duty residual."""
+    code = setup.dcc_code + offset
+    if not -32 <= code <= 31:
+        raise ValueError(f"dcc code {setup.dcc_code:+d} moved by {offset:+d} leaves -32 to 31")
+    setup.notes.append(f"dcc code moved by {offset:+d} from the loop's {setup.dcc_code:+d} to {code:+d}, "
+                       "for a duty residual")
+    print(f"lane: {setup.notes[-1]}", flush=True)
+    setup.dcc_code = code
+
+
 def model_error_pct(setup, channel, corner, check, eye_height_mv, header, netlist, folder):
     """The model's exact-bit eye against the lane's, from this corner's own tap pulses."""
     from saptx import model, prbs, pulses
@@ -774,10 +788,12 @@ def model_error_pct(setup, channel, corner, check, eye_height_mv, header, netlis
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the SAPTX lane over one channel at one corner.")
     parser.add_argument("channel", choices=sorted(SETUPS))
-    parser.add_argument("--words", type=int, default=7)
+    parser.add_argument("--words", type=int, default=11)
     parser.add_argument("--power-up", action="store_true",
                         help="stop one word after T0 and print the stress figures only")
     parser.add_argument("--solver", choices=sorted(SOLVERS), default="klu")
+    parser.add_argument("--dcc-offset", type=int, default=0,
+                        help="move the dcc code this many steps from the one the loop finds, for a duty residual")
     args = parser.parse_args(argv)
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -793,6 +809,8 @@ def main(argv=None):
     # run the loops, then the lane from the supply ramp to the last bit
     setup = SETUPS[args.channel]
     loop_setup(setup, args.channel, corner, header, netlist, folder)
+    if args.dcc_offset:
+        offset_code(setup, args.dcc_offset)
     setup.words = 1 if args.power_up else args.words
     setup.stop = T0 + setup.words * WORD_PERIOD
     setup.relaxed = () if args.power_up else RELAXED.get(corner, RELAXED_DEFAULT)

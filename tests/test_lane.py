@@ -183,3 +183,28 @@ def test_abort_time_reads_the_first_failure():
     assert lane.abort_time(log) == pytest.approx(900.025e-9)
     assert lane.abort_time("run simulation(s) aborted\n") is None
     assert lane.abort_time("Timestep too small; time = garbled") is None
+
+
+def test_comparison_spans_two_prbs7_periods():
+    print("lane: the comparison takes two PRBS7 periods, and the words sent must fill it")
+    assert lane.COMPARED_BITS == 254
+    stop = 11 * lane.WORD_PERIOD
+    settle = stop - (lane.COMPARED_BITS + 4) * lane.UI
+    search = lane.latency_search(settle, 32 * 11)
+    # the latest whole-bit latency leaves the 254 bits and four more before the stop
+    assert search["max_shift"] == int(settle / lane.UI) == 94
+    assert search["min_shift"] == 0
+    with pytest.raises(ValueError):
+        lane.latency_search(settle, 32 * 7)
+
+
+def test_dcc_offset_moves_the_loop_code():
+    setup = lane.LaneSetup(channel="channel_long", profile=lane.Profile(pre=0, post=5), dcc_code=-5)
+    lane.offset_code(setup, 4)
+    assert setup.dcc_code == -1 and "from the loop's -5 to -1" in setup.notes[-1]
+    lane.offset_code(setup, -3)
+    assert setup.dcc_code == -4
+    with pytest.raises(ValueError):
+        lane.offset_code(setup, -29)
+    with pytest.raises(ValueError):
+        lane.offset_code(setup, 36)
