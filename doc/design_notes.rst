@@ -1214,6 +1214,49 @@ Pulse bench operating point failed under KLU
    peak-distortion eye 0.1% from the Sparse one. The bench runs KLU with that
    shunt first and repeats a failed run with Sparse.
 
+Model read high at slow_hot against the final stage
+   The lane compared one PRBS7 period, 127 bits, and the model was taken
+   against that window. The period is odd, so a window shows each pattern in
+   one half-rate phase only, and at slow_hot single windows read 127.9 to
+   136.7 mV where two periods gave 127.9 mV. Over 254 bits the slow_hot lane
+   opened 129.7 mV with the loop's dcc code (-5) and the model 153.7 mV, 18.6%
+   apart. With the code four steps higher (-1, clk5 near 51.2%) the lane fell
+   to 114.3 mV, odd bits worst, and the model stayed at 153.7 mV, 34.5% apart
+   (lane runs over 11 words, schematic with the extracted predriver). The
+   model had driven each final mux output as a 205 mV source with 25 ps
+   edges, alike for even and odd bits. The real muxes at slow_hot give 5 to
+   10% less pulse area than that source, the odd bit least with clk5 above
+   50%, and the source carried no duty at all.
+   The fix takes the pulses through the real final stage and its clocks at
+   the lane's codes, for one even and one odd bit, and replays each tap
+   mux's output into the bank run. The model superposes each bit through its
+   own parity's pulse. The first final stage runs started from the parked
+   clocks and put the test bits 21 ns in, where the lane's compared bits see
+   the clock. They gave 0.6% at the loop's code and 1.9% four steps above it,
+   but took 100 to 800 CPU s a corner and stopped with 'Timestep too small'
+   in the clock path at three corners with reltol 1e-3. Starting from the
+   clock inputs' crossing gives the settled duty in 3 ns, at 52 to 127 CPU s
+   with a 1e12 ohm shunt on every node, without which its operating point
+   failed at slow_cold and fast_cold. The odd bit's all-zero window first
+   overlapped the even test bit, which showed as an odd pulse of nearly no
+   area, and now lies before the even bit. The bank run's operating point failed in the bias block with
+   the final stage run's own '0' levels, 2.5 to 5 mV from the nominal ones,
+   so the replay rides on the nominal levels. A PWL replay cut the step at
+   every corner and cost 100 to 600 CPU s a channel, and a B source's
+   ``pwl()`` with a breakpoint before each bit costs 37 to 45 s at slow_hot,
+   with the eye 0.8% under the PWL replay's. With an ideal source on each
+   predriver input, the bank run's operating point failed in the bandgap at
+   slow_hot, or put 34 mA through the pads at slow_cold and fast_cold. The
+   source now drives each input through the mux's own rppd load, as the old
+   205 mV source did, and the operating point holds at every corner. That
+   counts the predriver's load twice and moved the slow_hot eye by 0.2%.
+   Over 254 bits the model now lies 1.3% (typ), 2.4% (slow_hot), 1.3%
+   (slow_cold) and 2.2% (fast_cold) from the lane, and 7.7% at slow_hot
+   four dcc steps above the loop's code, where the lane opens 114.3 mV (lane
+   and lane_duty runs, schematic with the extracted predriver; at slow_hot
+   and slow_cold the model step was run again with the final pulse bench on
+   the lanes' own runs).
+
 Impedance and duty loops
 ------------------------
 

@@ -993,3 +993,88 @@ Claims of the documents
      - The step by the dcd bench at four corners (schematic). The 100 MHz
        reference read in the AC post. The en-fall and supply-ramp edges are
        run by no bench.
+
+Model against the final stage
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At slow_hot with clk5 1.3% high, the lane opened 114.3 mV and the
+       model 153.7 mV.
+     - low
+     - Even and odd pulses through the final stage at the lane's codes,
+       over 254 bits.
+     - ``model_agreement_duty_residual`` and ``model_agreement`` (lane_duty,
+       lane).
+
+Review of the model's pulse change
+----------------------------------
+
+The change to the model's pulses in the plan was read against the
+specification alone. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - An odd pulse timed from its own edge, or a cursor taken from the wrong
+       parity's pulse, would cancel the skew that the change is for.
+     - high
+     - None needed. The odd reference lies 11 UI after the even bit's, and a
+       cursor k UI away comes from the pulse of parity p + k.
+     - ``tests/test_pulses.py`` (a 4 ps and a 5 ps odd skew kept) and
+       ``tests/test_model.py`` (a larger odd post-cursor closes the even
+       bit, in both orders).
+   * - R5-2
+     - The test bits see a settled clock with no traffic or neighbours, while
+       the lane's compared bits ride on a warming clock, PRBS7 and three
+       neighbours on shared rails.
+     - medium
+     - None. The settled clock is the product's. With the lane's warming
+       clock the model lies 2.4% and 7.7% from the lane at slow_hot, and the
+       agreement rows hold that difference.
+     - ``model_agreement`` at every corner and
+       ``model_agreement_duty_residual`` (lane, lane_duty, schematic).
+   * - R5-3
+     - Lone pulses through limiting latches, muxes and predrivers may
+       misstate runs of two to four bits.
+     - medium
+     - None beyond the agreement rows. Superposition stays the model's
+       stated assumption, and the lane's own PRBS7 is its check.
+     - ``model_agreement`` at every corner (lane, schematic).
+   * - R5-4
+     - The replay drives each predriver input from an ideal source, so the
+       predriver's load no longer acts on the tap mux.
+     - low
+     - None. The final stage run drives the real predrivers, so their load
+       is in the recorded voltage, and the bank run holds the bias block.
+       The replay is a bench element, not part of the lane.
+     - Not tested apart from the agreement rows.
+   * - R5-5
+     - The pulses carry the residual duty at the loop's code and the budget
+       takes 1.5% again, so the residual counts twice.
+     - low
+     - None. The double count is pessimistic by the loop code's residual
+       (under 0.2% at every corner) and is stated in the model's budget.
+     - Not tested.
+   * - R5-6
+     - The final stage runs add CPU time against CI's limit on two cores.
+     - medium
+     - The runs start from the clock's crossing and replay through B
+       sources, 52 to 127 CPU s for a final stage run and 40 to 113 CPU s
+       for a bank run. CI's time on two cores stays a listed miss.
+     - The CPU table in the README and ``case-ci_time_two_cores``.

@@ -318,3 +318,24 @@ Final-stage latch bias
    line. A uniform 7% cut of the latches' swing was tried instead and moved
    the odd chain's edges at slow_hot by up to 150 ps, which closed the lane's
    eye to 19.8 mV, so the latches keep their loads.
+
+Model pulses through the final stage
+   The model's pulses start at the final stage, not at the final muxes'
+   outputs. A first run holds the lane's clocks block at the dcc code that the
+   logic finds, the duty detector, the final stage with its retiming latches
+   and tap muxes, and the bias block, predrivers and output stage. Its clock
+   inputs sit at their crossing for the operating point, so the clock path
+   starts at its running share of current and heat, and ck5g runs for about
+   3 ns before one even and one odd bit come from the 4:2 stage's streams. A
+   second run replays each tap mux's output into the predrivers, banks,
+   output stage and channel, with the bias block, one launch for each bank
+   and parity. The model so holds one pulse for each tap bank and each
+   parity, and a bit takes the pulse of its own stream. The peak-distortion
+   eye is the weaker parity's at one sampling phase. The lane compares 254
+   bits, two PRBS7 periods, so that every pattern falls in both half-rate
+   phases, and the model superposes over the same bits. Each final mux had
+   been a source of 205 mV with 25 ps edges, alike for both parities, which
+   read 18.6% high at slow_hot with the loop's code and 34.5% high four dcc
+   steps from it. The model bench and the lane's model step each gain the
+   final stage run, and a second lane bench runs at slow_hot four dcc steps
+   from the loop's code.

@@ -21,6 +21,7 @@ PRBS7_PERIOD = 127
 # PRBS7's period is odd, so each pattern falls in the other half-rate phase in the next
 # period. Two periods show every pattern in both, and wrap onto themselves as the model needs.
 COMPARED_BITS = 2 * PRBS7_PERIOD
+WORDS = 11
 REXT_OHM = 10.0e3
 
 # power-up, then clocks and data in the same transient
@@ -125,12 +126,13 @@ def ramped(value):
     return f"PWL(0 0 {RAMP:.3e} {value})"
 
 
-def smooth_wave(period, edge_2080, first_rise):
+def smooth_wave(period, edge_2080, first_rise, balanced=False):
     """A clock from -1 to 1 as tanh(k sin) with the given 20 to 80% edge, rising through 0 at first_rise.
 
     It is held at -1 until a quarter period before first_rise, where it joins
-    smoothly. ngspice places no breakpoint on it, so the time step follows
-    the circuit instead of restarting small at every corner of a PULSE.
+    smoothly, or with balanced set, at 0 until first_rise. ngspice places no
+    breakpoint on it, so the time step follows the circuit instead of
+    restarting small at every corner of a PULSE.
     """
     theta = np.pi * edge_2080 / period
     low, high = 1e-3, 100.0
@@ -140,8 +142,8 @@ def smooth_wave(period, edge_2080, first_rise):
             low = k
         else:
             high = k
-    start = first_rise - period / 4
-    return (f"(time < {start:.6e} ? -1 : tanh({k:.6f}*sin({2 * np.pi / period:.8e}*(time - {first_rise:.6e})))"
+    start, parked = (first_rise, 0) if balanced else (first_rise - period / 4, -1)
+    return (f"(time < {start:.6e} ? {parked} : tanh({k:.6f}*sin({2 * np.pi / period:.8e}*(time - {first_rise:.6e})))"
             f"/{np.tanh(k):.8f})")
 
 
@@ -777,18 +779,24 @@ def offset_code(setup, offset):
 
 
 def model_error_pct(setup, channel, corner, check, eye_height_mv, header, netlist, folder):
-    """The model's exact-bit eye against the lane's, from this corner's own tap pulses."""
+    """The model's exact-bit eye against the lane's, from this corner's own tap pulses at the lane's codes.
+
+    The serialiser sends each word's bit 0 on the even stream, so a sent bit's
+    index gives its parity.
+    """
     from saptx import model, prbs, pulses
 
     bits = prbs.prbs7(setup.seed, 32 * setup.words)[check.first:check.first + check.bits_compared]
-    measured = pulses.tap_pulses(header, netlist, folder, channel, trim_code=setup.trim_code, corner=corner)
-    return model.lane_agreement(measured, (setup.profile.pre, setup.profile.post), bits, eye_height_mv)
+    found, _ = pulses.mux_pulses(header, netlist, folder, setup.trim_code, setup.dcc_code)
+    measured = pulses.tap_pulses(header, netlist, folder, channel, found, trim_code=setup.trim_code, corner=corner)
+    return model.lane_agreement(measured, (setup.profile.pre, setup.profile.post), bits, eye_height_mv,
+                                first_parity=check.first % 2)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the SAPTX lane over one channel at one corner.")
     parser.add_argument("channel", choices=sorted(SETUPS))
-    parser.add_argument("--words", type=int, default=11)
+    parser.add_argument("--words", type=int, default=WORDS)
     parser.add_argument("--power-up", action="store_true",
                         help="stop one word after T0 and print the stress figures only")
     parser.add_argument("--solver", choices=sorted(SOLVERS), default="klu")

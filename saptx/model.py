@@ -141,21 +141,47 @@ def samples_per_ui(pulses):
     return int(round(ratio))
 
 
-def profile_pulse(pulses, profile, span_ui=None):
+PARITIES = ("even", "odd")
+
+
+def parity_banks(pulses, parity):
+    """The bank pulses of one parity: the even stream's bits or the odd stream's.
+
+    Pulses without odd banks carry one set for both.
+    """
+    if parity not in PARITIES:
+        raise ModelError(f"a parity is 'even' or 'odd', not {parity!r}")
+    odd = getattr(pulses, "odd", None)
+    return odd if parity == "odd" and odd is not None else pulses.banks
+
+
+def profile_pulse(pulses, profile, span_ui=None, parity="even"):
     """Far-end pulse of one bit with the profile's segments: h = sum over banks of count * h_bank.
 
-    span_ui cuts the pulse that many UI after its peak.
+    parity picks the even or the odd stream's bank pulses. span_ui cuts the
+    pulse that many UI after the even pulse's peak.
     """
     if not hasattr(pulses, "banks"):
         raise ModelError("the model needs the bank pulses (saptx.pulses.Pulses)")
     counts = segments(profile)
-    pulse = sum(counts[bank] * np.asarray(pulses.banks[bank], dtype=float) for bank in ("pre", "main", "post"))
+    pulse = sum(counts[bank] * np.asarray(parity_banks(pulses, parity)[bank], dtype=float)
+                for bank in ("pre", "main", "post"))
     if not np.all(np.isfinite(pulse)) or np.max(pulse) <= 0:
         raise ModelError("the profile's pulse has no positive main cursor")
     if span_ui is not None:
-        end = int(np.argmax(pulse)) + int(round(span_ui * pulses.unit_interval / pulses.step)) + 1
+        reference = profile_pulse(pulses, profile) if parity == "odd" else pulse
+        end = int(np.argmax(reference)) + int(round(span_ui * pulses.unit_interval / pulses.step)) + 1
         pulse = pulse[:end]
     return pulse
+
+
+def parity_pulses(pulses, profile, span_ui=None):
+    """The profile's pulses of an even and of an odd bit, each in its own bit's time frame."""
+    even = profile_pulse(pulses, profile, span_ui, "even")
+    odd = profile_pulse(pulses, profile, span_ui, "odd")
+    if even.shape != odd.shape:
+        raise ModelError(f"the even and odd pulses differ in length: {len(even)} and {len(odd)}")
+    return even, odd
 
 
 # peak distortion
@@ -169,15 +195,31 @@ def cursor_table(pulse, count):
 
 
 def opening_scan(pulse, count, instants):
-    """Peak-distortion opening 2*(h0 - sum|hk|) when the main cursor is sampled at each sample index."""
-    table = cursor_table(pulse, count)
-    total = np.abs(table).sum(axis=0)
+    """Peak-distortion opening 2*(h0 - sum|hk|) when the main cursor is sampled at each sample index.
+
+    pulse is one bit's pulse, or the pair (even, odd). With a pair, bits
+    alternate between the two, and a main cursor of parity p sees the bit k
+    UI away through the pulse of parity p + k: the opening is the smaller of
+    the two main parities', both sampled at the same instant of their own bit.
+    """
+    if isinstance(pulse, tuple):
+        even, odd = (np.asarray(each, dtype=float) for each in pulse)
+    else:
+        even = odd = np.asarray(pulse, dtype=float)
+    tables = (cursor_table(even, count), cursor_table(odd, count))
+    rows = np.arange(tables[0].shape[0])
     heights = np.full(len(instants), -np.inf)
     for index, instant in enumerate(instants):
-        if 0 <= instant < len(pulse):
+        if 0 <= instant < len(even):
             row, column = divmod(int(instant), count)
-            main = table[row, column]
-            heights[index] = 2.0 * (main - (total[column] - abs(main)))
+            same = (rows - row) % 2 == 0
+            openings = []
+            for parity in (0, 1):
+                main = tables[parity][row, column]
+                near = np.abs(tables[parity][same, column]).sum() - abs(main)
+                far = np.abs(tables[1 - parity][~same, column]).sum()
+                openings.append(2.0 * (main - near - far))
+            heights[index] = min(openings)
     return heights
 
 
@@ -192,15 +234,15 @@ def crossing_width(offsets, margin):
 def peak_distortion(pulses, profile, span_ui=None):
     """Worst-case eye over every bit pattern, with the sampling phase searched over the UI around the peak."""
     count = samples_per_ui(pulses)
-    pulse = profile_pulse(pulses, profile, span_ui)
-    peak = int(np.argmax(pulse))
+    pair = parity_pulses(pulses, profile, span_ui)
+    peak = int(np.argmax(pair[0]))
 
     # search the phase over one UI, then scan two UI around the best for the width
     search = peak + np.arange(-count // 2, count - count // 2)
-    heights = opening_scan(pulse, count, search)
+    heights = opening_scan(pair, count, search)
     best = int(search[int(np.argmax(heights))])
     scan = best + np.arange(-count, count + 1)
-    scan_heights = opening_scan(pulse, count, scan)
+    scan_heights = opening_scan(pair, count, scan)
     width = crossing_width(scan - best, np.where(np.isfinite(scan_heights), scan_heights, -1.0)) / count
     return Eye(height_mv=1e3 * float(heights.max()), width_ui=float(width),
                phase=best * pulses.step - pulses.lead,
@@ -251,8 +293,8 @@ def ber_scan(pulses, profile, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, crosstalk_
     if not (noise_mv > 0 and jitter_ps >= 0 and crosstalk_mv >= 0 and duty_error >= 0):
         raise ModelError("the error rate needs noise above zero and no negative term")
     count = samples_per_ui(pulses)
-    pulse = profile_pulse(pulses, profile, span_ui)
-    peak = int(np.argmax(pulse))
+    pair = parity_pulses(pulses, profile, span_ui)
+    peak = int(np.argmax(pair[0]))
     step = pulses.step
 
     # scan the half openings wide enough for the jitter and duty terms
@@ -261,7 +303,7 @@ def ber_scan(pulses, profile, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, crosstalk_
     reach = spread + skew + 1
     centres = peak + np.arange(-count // 2, count - count // 2)
     scan = np.arange(centres[0] - reach, centres[-1] + reach + 1)
-    half = opening_scan(pulse, count, scan) * 1e3 / 2 - crosstalk_mv
+    half = opening_scan(pair, count, scan) * 1e3 / 2 - crosstalk_mv
     log_tail = np.where(np.isfinite(half), log_ndtr(-half / noise_mv), 0.0)
 
     # spread each sampling instant by the jitter
@@ -303,53 +345,77 @@ def bit_levels(bits):
     return 2.0 * bits.astype(float) - 1.0
 
 
-def superposed_eye(pulses, profile, bits, phase):
+def first_parity_index(first_parity):
+    if first_parity not in (0, 1) or isinstance(first_parity, bool):
+        raise ModelError(f"the first bit's parity is 0 (even) or 1 (odd), not {first_parity!r}")
+    return int(first_parity)
+
+
+def superposed_eye(pulses, profile, bits, phase, first_parity=0):
     """Opening over exactly these bits, sampled at `phase` (s, pulse frame), in mV.
 
     The bits are one period of a repeating pattern, as PRBS7 repeats every 127
-    bits, so each bit's history is the pattern itself, wrapped as far back as the
-    pulse reaches. y[n] = sum_k a[n-k] h(phase + k*UI).
+    bits, so each bit's history is the pattern itself, repeated as far back as
+    the pulse reaches. Bit n takes the pulse of its parity, first_parity + n
+    (0 even, 1 odd): y[n] = sum_k a[n-k] h_{n-k}(phase + k*UI).
     """
     levels = bit_levels(bits)
+    start = first_parity_index(first_parity)
     count = samples_per_ui(pulses)
-    pulse = profile_pulse(pulses, profile)
+    pair = parity_pulses(pulses, profile)
     instant = int(round((phase + pulses.lead) / pulses.step))
     first = instant % count
-    if not 0 <= instant < len(pulse):
+    if not 0 <= instant < len(pair[0]):
         raise ModelError(f"sampling phase {phase!r} s lies outside the pulse")
-    taps = pulse[first::count]
     main = (instant - first) // count
+    taps = [each[first::count] for each in pair]
+    reach = len(taps[0])
+    history = -(-reach // len(levels)) + 1
+    train = np.tile(levels, history + 1)
+    parity = (start + np.arange(len(train)) - history * len(levels)) % 2
     received = np.zeros(len(levels))
-    for index, tap in enumerate(taps):
-        received += tap * np.roll(levels, index - main)
+    for index in range(len(levels)):
+        now = history * len(levels) + index
+        for offset in range(reach):
+            source = now - (offset - main)
+            if 0 <= source < len(train):
+                received[index] += train[source] * taps[parity[source]][offset]
     ones = levels > 0
     return 1e3 * float(received[ones].min() - received[~ones].max())
 
 
-def superposed_waveform(pulses, profile, bits, periods):
-    """Far-end waveform of the repeating bits: y(t) = sum_n a[n] h(t - n*UI)."""
+def superposed_waveform(pulses, profile, bits, periods, first_parity=0):
+    """Far-end waveform of the repeating bits: y(t) = sum_n a[n] h_n(t - n*UI), h_n of bit n's parity."""
     levels = np.tile(bit_levels(bits), periods)
+    start = first_parity_index(first_parity)
     count = samples_per_ui(pulses)
-    pulse = profile_pulse(pulses, profile)
-    train = np.zeros(len(levels) * count)
-    train[::count] = levels
-    volts = fftconvolve(train, pulse)
+    even, odd = parity_pulses(pulses, profile)
+    volts = 0.0
+    for parity, pulse in ((0, even), (1, odd)):
+        train = np.zeros(len(levels) * count)
+        chosen = (start + np.arange(len(levels))) % 2 == parity
+        train[::count] = np.where(chosen, levels, 0.0)
+        volts = volts + fftconvolve(train, pulse)
     time = np.arange(len(volts)) * pulses.step - pulses.lead
     return time, volts, (np.tile(np.asarray(bits), periods)).astype(np.uint8)
 
 
-def lane_eye(pulses, profile, bits, sampling_phase=None):
+def lane_eye(pulses, profile, bits, sampling_phase=None, first_parity=0):
     """The lane's own eye measurement run on the superposed waveform: (height mV, width UI, check).
 
     saptx.measure finds the latency at the middle of the longest error-free run of
     phases and takes the largest opening within half a UI of it. With
     sampling_phase (s, pulse frame) given, the scan is centred there instead.
+    The first bit is of parity first_parity (0 even, 1 odd); an odd count of
+    bits with distinct parity pulses fails, as its repeat would swap parities.
     """
     period = len(bit_levels(bits))
+    if period % 2 and getattr(pulses, "odd", None) is not None:
+        raise ModelError(f"{period} bits repeat with the parities swapped; the lane's comparison takes an even count")
     count = samples_per_ui(pulses)
     history = int(math.ceil(len(pulses.banks["main"]) / count)) + 2
     before = -(-history // period)
-    time, volts, sent = superposed_waveform(pulses, profile, bits, before + 2)
+    time, volts, sent = superposed_waveform(pulses, profile, bits, before + 2, first_parity)
     first = before * period
     if sampling_phase is None:
         peak = int(np.argmax(profile_pulse(pulses, profile))) * pulses.step - pulses.lead
@@ -371,17 +437,18 @@ def lane_eye(pulses, profile, bits, sampling_phase=None):
     return height, width, check
 
 
-def lane_agreement(pulses, profile, bits, lane_eye_mv, sampling_phase=None):
+def lane_agreement(pulses, profile, bits, lane_eye_mv, sampling_phase=None, first_parity=0):
     """|model - lane| / lane * 100, the model's eye being the superposition over the lane's own bits.
 
-    bits are the bits that the lane compared, one PRBS7 period, and lane_eye_mv
-    the eye height that saptx.measure gave for them. The model's eye comes from
-    the same saptx.measure functions run on the superposed waveform.
+    bits are the bits that the lane compared, two PRBS7 periods, the first of
+    parity first_parity, and lane_eye_mv the eye height that saptx.measure gave
+    for them. The model's eye comes from the same saptx.measure functions run
+    on the superposed waveform.
     """
     if isinstance(lane_eye_mv, bool) or not isinstance(lane_eye_mv, (int, float, np.floating)) \
             or not math.isfinite(lane_eye_mv) or lane_eye_mv <= 0:
         raise ModelError(f"the lane's eye height {lane_eye_mv!r} mV is not an open eye")
-    model_mv, _, _ = lane_eye(pulses, profile, bits, sampling_phase)
+    model_mv, _, _ = lane_eye(pulses, profile, bits, sampling_phase, first_parity)
     return abs(model_mv - lane_eye_mv) / lane_eye_mv * 100.0
 
 

@@ -17,14 +17,15 @@ def profiles():
     return {name: tuple(logic.PROFILES[name]) for name in CHANNELS}
 
 
-def corner_trim_code(header, netlist, folder):
-    """The trim code that the calibration logic finds on the zcal model at this corner."""
-    from saptx.loops import corner_codes
+def corner_codes(header, netlist, folder):
+    """The trim and dcc codes that the logic finds on the zcal and dcd_detector models at this corner."""
+    from saptx import loops
 
     loops_folder = Path(folder) / "loops"
     loops_folder.mkdir(parents=True, exist_ok=True)
-    codes = corner_codes(header, netlist, loops_folder)
-    return int(codes["trim_code"]), "the calibration logic run on the zcal model (saptx.loops.corner_codes)"
+    codes = loops.corner_codes(header, netlist, loops_folder)
+    return (int(codes["trim_code"]), int(codes["dcc_code"]),
+            "the logic run on the zcal and dcd_detector models (saptx.loops.corner_codes)")
 
 
 def channel_figures(name, tap_pulses, profile):
@@ -52,17 +53,19 @@ def main():
         sys.exit("model: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
 
     try:
-        code, source = corner_trim_code(header, netlist, folder)
-        print(f"model: corner {corner}, trim code {code} from {source}", flush=True)
-        figures = {"trim_code": code}
-        print("model: each final mux is a source through its own load resistor; the bank pulses are read with "
-              "pre 3, main 7 and post 6 segments on and scaled by segment count (linear superposition assumed)",
-              flush=True)
+        code, dcc_code, source = corner_codes(header, netlist, folder)
+        print(f"model: corner {corner}, trim code {code} and dcc code {dcc_code:+d} from {source}", flush=True)
+        figures = {"trim_code": code, "dcc_code": dcc_code}
+        print("model: each final mux output is the final stage's own, run with its clocks at the dcc code, for an "
+              "even and an odd bit; the bank pulses are read with pre 3, main 7 and post 6 segments on and scaled "
+              "by segment count (linear superposition assumed)", flush=True)
+        muxes, mux_cpu = pulses.mux_pulses(header, netlist, folder, code, dcc_code)
+        figures["clk5_duty_pct"] = muxes.duty_pct
         chosen = profiles()
         found = {}
         for name in CHANNELS:
             print(f"model: pulses over the {name} channel on transistors", flush=True)
-            found[name] = pulses.tap_pulses(header, netlist, folder, name, trim_code=code, corner=corner)
+            found[name] = pulses.tap_pulses(header, netlist, folder, name, muxes, trim_code=code, corner=corner)
             print(f"model: {name}: {found[name].span_ui:.0f} UI of pulse from {found[name].simulated_s * 1e9:.1f} ns "
                   f"simulated in {found[name].cpu_seconds:.1f} CPU s", flush=True)
             figures.update(channel_figures(name, found[name], chosen[name]))
@@ -71,7 +74,7 @@ def main():
         sys.exit(f"model: {error}")
 
     figures["simulated_ns"] = sum(each.simulated_s for each in found.values()) * 1e9
-    figures["pulse_cpu_s"] = sum(each.cpu_seconds for each in found.values())
+    figures["pulse_cpu_s"] = mux_cpu + sum(each.cpu_seconds for each in found.values())
     figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in
                            (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     for name, value in figures.items():

@@ -21,7 +21,7 @@ def fold(time, volts, latency, first, count, unit_interval, points=64):
     return offsets, np.array(traces)
 
 
-def eye_plot(raw_path, png_path, words=7):
+def eye_plot(raw_path, png_path, words=lane.WORDS):
     """Write the far-end eye of the typical long-channel lane run as a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -37,8 +37,8 @@ def eye_plot(raw_path, png_path, words=7):
     time = span["time"] - lane.T0
     sent = prbs.prbs7(lane.SETUPS["long"].seed, 32 * words)
     far = span["v(rxp)"] - span["v(rxn)"]
-    settle = stop - lane.T0 - (lane.PRBS7_PERIOD + 4) * lane.UI
-    check = measure.compare_bits(time, far, lane.UI, sent, settle=settle, count=lane.PRBS7_PERIOD,
+    settle = stop - lane.T0 - (lane.COMPARED_BITS + 4) * lane.UI
+    check = measure.compare_bits(time, far, lane.UI, sent, settle=settle, count=lane.COMPARED_BITS,
                                  **lane.latency_search(settle, len(sent)))
     height = measure.eye_height_mv(time, far, lane.UI, sent, check)
     width = measure.eye_width_ui(time, far, lane.UI, sent, check)

@@ -208,3 +208,11 @@ def test_dcc_offset_moves_the_loop_code():
         lane.offset_code(setup, -29)
     with pytest.raises(ValueError):
         lane.offset_code(setup, 36)
+
+
+def test_balanced_clock_waits_at_its_crossing():
+    parked = lane.smooth_wave(200e-12, 25e-12, 1e-9)
+    balanced = lane.smooth_wave(200e-12, 25e-12, 1e-9, balanced=True)
+    assert "(time < 9.500000e-10 ? -1 :" in parked
+    assert "(time < 1.000000e-09 ? 0 :" in balanced
+    assert parked.split(":", 1)[1] == balanced.split(":", 1)[1]

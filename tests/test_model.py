@@ -211,3 +211,62 @@ def test_bench_figures():
     assert figures["short_eye_height_mv"] == pytest.approx(height, rel=1e-3)
     assert figures["short_eye_height_budget_mv"] == pytest.approx(height - 8 - 2 * 7.034, rel=1e-3)
     assert 0.4 < figures["short_eye_width_ui"] < 1.0
+
+
+# even and odd bits through their own pulses
+
+def parity_pulses(even, odd, lead=0.0):
+    """Pulses whose main banks carry even/16 and odd/16, so the profile (0, 0) gives them themselves."""
+    from saptx.pulses import Pulses
+
+    even, odd = (np.asarray(each, dtype=float) for each in (even, odd))
+    zeros = np.zeros(len(even))
+    return Pulses(channel="synthetic", step=STEP, unit_interval=UI, lead=lead,
+                  banks={"pre": zeros, "main": even / 16, "post": zeros},
+                  odd={"pre": zeros, "main": odd / 16, "post": zeros})
+
+
+def test_the_weaker_parity_sets_the_peak_distortion_eye():
+    print("parity: the odd bit's smaller main cursor sets the eye, in either order")
+    strong = cursor_pulse({2: 1.0, 3: 0.2}, 20)
+    weak = cursor_pulse({2: 0.6, 3: 0.2}, 20)
+    # an even main cursor of 1.0 sees the odd bit's 0.2 one UI back, and the odd one of 0.6 the even bit's 0.2
+    assert model.peak_distortion(parity_pulses(strong, weak), (0, 0)).height_mv == pytest.approx(2 * 400)
+    assert model.peak_distortion(parity_pulses(weak, strong), (0, 0)).height_mv == pytest.approx(2 * 400)
+    assert model.peak_distortion(parity_pulses(strong, strong), (0, 0)).height_mv == pytest.approx(2 * 800)
+    # the post-cursor comes through the other parity's pulse: a larger odd post-cursor closes the even bit
+    tail = cursor_pulse({2: 1.0, 3: 0.5}, 20)
+    assert model.peak_distortion(parity_pulses(strong, tail), (0, 0)).height_mv == pytest.approx(2 * 500)
+
+
+def test_superposition_takes_each_bit_through_its_own_parity():
+    print("parity: superposed eye and waveform follow each bit's parity")
+    even = cursor_pulse({2: 1.0}, 10)
+    odd = cursor_pulse({2: 0.5}, 10)
+    pulses = parity_pulses(even, odd)
+    bits = [1, 0, 1, 1, 0, 0]
+    # ones and zeros alike reach +-1 V on even bits and +-0.5 V on odd ones
+    assert model.superposed_eye(pulses, (0, 0), bits, 250e-12) == pytest.approx(1e3)
+    assert model.superposed_eye(pulses, (0, 0), bits, 250e-12, first_parity=1) == pytest.approx(1e3)
+    time, volts, sent = model.superposed_waveform(pulses, (0, 0), bits, 1)
+    levels = volts[250::100][:len(bits)]
+    assert levels.tolist() == pytest.approx([1.0, -0.5, 1.0, 0.5, -1.0, -0.5])
+    time, volts, sent = model.superposed_waveform(pulses, (0, 0), bits, 1, first_parity=1)
+    assert volts[250::100][:len(bits)].tolist() == pytest.approx([0.5, -1.0, 0.5, 1.0, -0.5, -1.0])
+
+
+def test_lane_eye_follows_the_weaker_parity_and_refuses_an_odd_count():
+    from saptx import prbs
+
+    bits = prbs.prbs7(0x7F, 254)
+    time = np.arange(2000) * STEP
+    shape = np.exp(-((time - 400e-12) / 20e-12) ** 2)
+    same = model.lane_eye(parity_pulses(0.1 * shape, 0.1 * shape), (0, 0), bits)[0]
+    weaker = model.lane_eye(parity_pulses(0.1 * shape, 0.05 * shape), (0, 0), bits)[0]
+    assert weaker == pytest.approx(same / 2, rel=1e-3)
+    assert model.lane_eye(parity_pulses(0.05 * shape, 0.1 * shape), (0, 0), bits, first_parity=1)[0] \
+        == pytest.approx(weaker, rel=1e-3)
+    with pytest.raises(model.ModelError, match="parities"):
+        model.lane_eye(parity_pulses(0.1 * shape, 0.05 * shape), (0, 0), bits[:127])
+    with pytest.raises(model.ModelError):
+        model.lane_eye(parity_pulses(0.1 * shape, 0.05 * shape), (0, 0), bits, first_parity=2)

@@ -39,8 +39,12 @@ extracts it, and rows that say so were simulated on that extraction. Only `signo
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The lane, output-path and comparator figures come from the clean-clone run of
-`.ci/run` on d148430, the predriver figures from `signoff sim` runs of
+The lane and model figures come from `signoff sim` runs of the lane,
+lane_duty and model benches on the tree of this stage. At slow_hot and
+slow_cold the lane's `model_error_pct`, and lane_duty's, come from the lane's
+model step run again with the final pulse bench on those lanes' own runs, as
+the pulse bench changed while they ran. The output-path and comparator
+figures come from the clean-clone run of `.ci/run` on d148430, the predriver figures from `signoff sim` runs of
 predriver_ac at each corner on the same design, the bias figures from the
 clean-clone run on c16095f, and the others from `signoff sim` runs of each
 bench at each corner on the tree of this stage. All are simulations of the
@@ -51,18 +55,21 @@ and delay at 100 MHz, and the lower gain below 100 MHz is not counted.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 178.3 mV | 132.1 mV | 171.0 mV | 189.7 mV |
-| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.84 UI | 0.82 UI | 0.85 UI | 0.83 UI |
+| PRBS7 bit errors, long channel (`lane.bit_errors`) | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| Bits compared, two PRBS7 periods (`lane.bits_compared`, project row) | at least 254 | 254 | 254 | 254 | 254 |
+| Far-end eye height (`lane.eye_height_mv`) | at least 50 mV | 176.4 mV | 129.7 mV | 169.4 mV | 189.7 mV |
+| Far-end eye width (`lane.eye_width_ui`) | at least 0.40 UI | 0.83 UI | 0.81 UI | 0.84 UI | 0.83 UI |
 | On-chip vdd-to-vss bounce (`lane.vdd_bounce_mv`) | at most 60 mV | 47.8 mV | 45.1 mV | 44.9 mV | 50.2 mV |
-| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.373 V | 1.263 V | 1.426 V | 1.470 V |
-| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.253 V | 1.187 V | 1.214 V | 1.307 V |
-| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.273 V | 0.268 V | 0.281 V | 0.296 V |
-| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.07 mA | 15.71 mA | 15.42 mA | 16.59 mA |
-| Model against lane, eye height over one PRBS7 period (`lane.model_error_pct`) | at most 20% | 1.2% | 16.4% | 2.9% | 1.8% |
-| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.69 pJ/bit | 16.74 pJ/bit | 16.86 pJ/bit | 23.35 pJ/bit |
-| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 432 mV | 387 mV | 425 mV | 452 mV |
-| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -808 | -580 | -744 | -899 |
+| Largest npn13G2 Vce over the whole run (`lane.hbt_vce_max_v`) | at most 1.6 V | 1.373 V | 1.263 V | 1.427 V | 1.470 V |
+| Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.253 V | 1.187 V | 1.214 V | 1.308 V |
+| Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.273 V | 0.268 V | 0.281 V | 0.2995 V |
+| FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.08 mA | 15.73 mA | 15.46 mA | 16.59 mA |
+| Model against lane, eye height over the same 254 bits (`lane.model_error_pct`) | at most 20% | 1.3% | 2.4% | 1.3% | 2.2% |
+| Model against lane with clk5's dcc code four steps above the loop's (`lane_duty.model_error_pct`, project row) | at most 20% | | 7.7% (lane 114.3 mV) | | |
+| PRBS7 bit errors in that run (`lane_duty.bit_errors`, project row) | 0 | | 0 of 254 | | |
+| Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.70 pJ/bit | 16.75 pJ/bit | 16.88 pJ/bit | 23.37 pJ/bit |
+| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 430 mV | 345 mV | 419 mV | 460 mV |
+| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -817 | -350 | -786 | -1022 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.0 ohm |
 | The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.8 ohm | | | |
 | Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.31 dB | 12.09 dB |
@@ -110,17 +117,20 @@ replica loop, `hbt_stress` is met at every corner. The final stage's
 retiming latches take their tails from a blend of the bias line and the
 absolute unit, so their swing no longer rises with the bias line at
 fast_cold, and `hbt_vbc` is met at every corner, 0.296 V at fast_cold in the
-2.5 GHz clock buffer. The predriver's drawn wiring cost bandwidth, and its
-spiral was re-sized on the extracted node, so the slow_hot eye is 132 mV
-against 139 mV on the schematic predriver.
+2.5 GHz clock buffer. Over the longer comparison that figure is 0.2995 V at
+fast_cold. The predriver's drawn wiring cost bandwidth, and its spiral was
+re-sized on the extracted node. Over one PRBS7 period the slow_hot eye read
+132 mV against 139 mV on the schematic predriver, and over two periods it
+is 129.7 mV.
 The output-path bench shows the final mux's tail recharge at each select
 edge as an 8 to 16% excursion at its outputs, which the predriver passes on.
 Its Vbc and Vce rows are met, and the overshoot rows are listed in
 `signoff/pending`.
 
-The PRBS rows compare exactly one PRBS7 period (127 bits) after the pipeline
-has filled. A run of 127 bits proves no low error rate, and ngspice's devices
-are silent in a transient. The model's error rate is an estimate that assumes
+The PRBS rows compare two PRBS7 periods (254 bits) after the pipeline has
+filled. The period is odd, so only two periods show every bit pattern in both
+half-rate phases. A run of 254 bits proves no low error rate, and ngspice's
+devices are silent in a transient. The model's error rate is an estimate that assumes
 1 mV rms of random noise, 0.5 ps rms of random jitter, 4 mV of crosstalk and a
 residual duty error of 1.5% of the period (see [doc/model.rst](doc/model.rst)).
 
@@ -190,9 +200,10 @@ single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 2602 (typ), 1451 (slow_hot), 2223 (slow_cold), 2698 (fast_cold), from the clean-clone run of `.ci/run` on d148430 | 922.4 ns: 900 ns of power-up with the clocks parked, then 22.4 ns of data |
+| lane | 4 corners | 1853 (typ) and 1971 (fast_cold) in all, and transients of 906 (slow_hot) and 1428 (slow_cold), in `signoff sim` runs nine at a time on eight cores | 935.2 ns: 900 ns of power-up with the clocks parked, then 35.2 ns of data |
+| lane_duty | slow_hot | 1025, in the same runs | as the lane |
 | output_path | 4 corners and the hot, low-supply crossing | 453 to 788 at the corners, 866 at the crossing (four failed tries and the 0.1 ns step), from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
-| model | 4 corners | 212 to 359, from the same run | 114.4 ns of pulses for each channel |
+| model | 4 corners | 165 (typ) to 292 (slow_cold), in the same runs; the final stage run 52 to 121 and each bank run 40 to 102 | 5.35 ns of the final stage, then 112.4 ns of pulses for each channel |
 | termination | 4 corners and 8 samples | 37 to 89 (before the 1 ns comparator step; 30 to 37 at typ after it) | 12 ns |
 | dcd | 4 corners and 8 samples | 50 to 74 (before the 1 ns comparator step; 37 to 63 after it) | 26 ns in each chopper phase, and 2 ns for each comparator step |
 | comparator_stress | 4 corners | 130 to 160 | about 240 ns from the supply ramp, six strobes of each comparator |
@@ -239,8 +250,8 @@ stay parked until 900 ns. The twelve latches that hold while the clocks are
 parked (c0 to c3 of the 8:4 stage, ae, be, ao and bo of the 4:2 stage, and e1,
 e3, o1 and o3 of the final stage) each take a 20 uA bench current into one
 output until 850 ns, so they start in a defined state and none regenerates
-from a balanced one. The bench then launches 7 words (22.4 ns) of PRBS7 and
-compares the last 127 bits. It saves its stress vectors from t = 0 and keeps
+from a balanced one. The bench then launches 11 words (35.2 ns) of PRBS7 and
+compares 254 bits, two PRBS7 periods, at one sampling phase. It saves its stress vectors from t = 0 and keeps
 every accepted point, so the three stress figures are the worst over the whole
 run, power-up included, with the device, its terminals and the time in the
 log for each block group. Only the data span is interpolated, for the bits,
@@ -250,8 +261,10 @@ start, trtol=1 through the first word of data and 3 after it, 1 throughout at
 typ) and the attempts behind them are in
 [doc/design_notes.rst](doc/design_notes.rst). Before the transient the bench
 runs the loops for its codes and characterises one kit flip-flop at the
-corner. After it, it measures the tap pulses at the same corner for
-`model_error_pct`. The launching flip-flops are each the kit flop's own two
+corner. After it, it runs the model's final stage and bank runs at the same
+corner and codes for `model_error_pct` ([doc/model.rst](doc/model.rst)). The
+lane_duty bench runs the same lane at slow_hot with the dcc code four steps
+above the loop's, 1.27% of the period at 0.319% a step. The launching flip-flops are each the kit flop's own two
 output inverters, driven at the clock-to-Q of one kit flop characterised at
 the run's corner.
 
