@@ -39,12 +39,9 @@ extracts it, and rows that say so were simulated on that extraction. Only `signo
 a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
-The lane and model figures come from `signoff sim` runs of the lane,
-lane_duty and model benches on the tree of this stage. At slow_hot and
-slow_cold the lane's `model_error_pct`, and lane_duty's, come from the lane's
-model step run again with the final pulse bench on those lanes' own runs, as
-the pulse bench changed while they ran. The output-path and comparator
-figures come from the clean-clone run of `.ci/run` on d148430, the predriver figures from `signoff sim` runs of
+The lane, lane_duty and model figures come from the clean-clone run of
+`.ci/run` on 390b421. The output-path and comparator figures come from the
+clean-clone run on d148430, the predriver figures from `signoff sim` runs of
 predriver_ac at each corner on the same design, the bias figures from the
 clean-clone run on c16095f, and the others from `signoff sim` runs of each
 bench at each corner on the tree of this stage. All are simulations of the
@@ -116,9 +113,9 @@ replica devices then pass 0.3 V of base-collector forward bias, and briefly
 replica loop, `hbt_stress` is met at every corner. The final stage's
 retiming latches take their tails from a blend of the bias line and the
 absolute unit, so their swing no longer rises with the bias line at
-fast_cold, and `hbt_vbc` is met at every corner, 0.296 V at fast_cold in the
-2.5 GHz clock buffer. Over the longer comparison that figure is 0.2995 V at
-fast_cold. The predriver's drawn wiring cost bandwidth, and its spiral was
+fast_cold, and `hbt_vbc` is met at every corner. Its largest figure is
+0.2995 V at fast_cold in the 2.5 GHz clock buffer, half a millivolt under the
+limit, 33 ns after the clocks start. The predriver's drawn wiring cost bandwidth, and its spiral was
 re-sized on the extracted node. Over one PRBS7 period the slow_hot eye read
 132 mV against 139 mV on the schematic predriver, and over two periods it
 is 129.7 mV.
@@ -193,19 +190,20 @@ extraction before `signoff`.
 
 ## Benches and CPU time
 
-CPU seconds of each bench run of this stage, from the `signoff sim` runs
-behind the results above (the benches' own `cpu_s` where printed). They ran
-up to twelve at a time on eight cores, so they read high. Every ngspice run is
+CPU seconds of each bench run, from the clean-clone run on 390b421 where the
+row says so, and otherwise from the `signoff sim` runs behind the results
+above, which ran up to twelve at a time on eight cores and read high. The
+figures are the benches' own `cpu_s` where printed. Every ngspice run is
 single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 1853 (typ) and 1971 (fast_cold) in all, and transients of 906 (slow_hot) and 1428 (slow_cold), in `signoff sim` runs nine at a time on eight cores | 935.2 ns: 900 ns of power-up with the clocks parked, then 35.2 ns of data |
-| lane_duty | slow_hot | 1025, in the same runs | as the lane |
-| output_path | 4 corners and the hot, low-supply crossing | 453 to 788 at the corners, 866 at the crossing (four failed tries and the 0.1 ns step), from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
-| model | 4 corners | 165 (typ) to 292 (slow_cold), in the same runs; the final stage run 52 to 121 and each bank run 40 to 102 | 5.35 ns of the final stage, then 112.4 ns of pulses for each channel |
-| termination | 4 corners and 8 samples | 37 to 89 (before the 1 ns comparator step; 30 to 37 at typ after it) | 12 ns |
-| dcd | 4 corners and 8 samples | 50 to 74 (before the 1 ns comparator step; 37 to 63 after it) | 26 ns in each chopper phase, and 2 ns for each comparator step |
+| lane | 4 corners | 1947 (typ), 1161 (slow_hot), 1733 (slow_cold), 2099 (fast_cold), from the clean-clone run of `.ci/run` on 390b421 | 935.2 ns: 900 ns of power-up with the clocks parked, then 35.2 ns of data |
+| lane_duty | slow_hot | 1101, from the same run | as the lane |
+| output_path | 4 corners and the hot, low-supply crossing | 261 to 411 at the corners and 368 at the crossing, from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
+| model | 4 corners | 175 (typ) to 331 (slow_cold), from the same run; the final stage run 46 to 132 (slow_hot, with a failed first try) and each bank run 47 to 131 | 5.35 ns of the final stage, then 112.4 ns of pulses for each channel |
+| termination | 4 corners and 8 samples | 11 to 28, from the same run | 12 ns |
+| dcd | 4 corners and 8 samples | 21 to 30, from the same run | 26 ns in each chopper phase, and 2 ns for each comparator step |
 | comparator_stress | 4 corners | 130 to 160 | about 240 ns from the supply ramp, six strobes of each comparator |
 | standby | 4 corners | 60 to 370 (last stage) | 0.3 to 1.2 us |
 | cmos2cml_hot | 2 | 12 to 16 (last stage) | a few ns |
@@ -216,29 +214,16 @@ single-threaded.
 | logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | about 400 in all | |
 
-The clean-clone run of `.ci/run` on d148430, with `../shared` beside the
-clone (SIGNOFF OPEN for both configurations, the lock compared, faults 3 of 3
-and 1 of 1, 329 unit tests), took 17,163 CPU s of user time and 85 s of
-system time, and 50 minutes on eight cores, of which the four lanes took
-8,974 s. A 2-core machine would need about 144 minutes, over CI's 120-minute
-limit, so the case stands in `signoff/pending` as a miss. Against the earlier
-run on c16095f (11,487 s), the extracted predriver made each lane about 14%
-dearer in `signoff sim` runs, the output-path bench gained its crossing
-(866 s) and the comparator stress bench came in (about 560 s), and the rest
-is the runs' own spread with eight at a time on eight cores. A second clean-clone
-run on 807e4a8, whose changes after d148430 are comments, a test table and
-the crossed-corner script, gave exit 0 and SIGNOFF OPEN for both
-configurations without `../shared` beside the clone (lock not applicable),
-in 43 minutes and 15,009 CPU s of user time, about 126 minutes on 2 cores.
-Its lanes gave the same errors, Vbc and eyes within 0.3 mV. The architecture's
-1,200 CPU s a lane corner is missed by a factor of up to 2.2. KLU ran the
-lane's power-up and first word 1.56 to 1.59 times faster than Sparse. The
-output-path bench's aim of 100 CPU s a corner is missed by a factor of 4.5
-to 8. A second clean-clone run on 3f5573c, whose bias bench reads the
-start-up sensor at its own base, gave the same lane figures and SIGNOFF OPEN
-for both configurations, exit 0, in 40 minutes and 11,860 CPU s of user
-time. It ran without `../shared` beside the clone, so its lock check was not
-applicable.
+The clean-clone run of `.ci/run` on 390b421, with `../shared` beside the
+clone and an empty home folder, gave SIGNOFF OPEN for both configurations with
+the lock compared, faults 3 of 3 and 1 of 1, and 340 unit tests passed. It
+took 12,342 CPU s of user time and 56 s of system time, and 37 minutes on
+eight cores. The five lane runs took 8,040 s of it. With ideal packing a
+2-core machine would need about 103 minutes, inside CI's 120-minute limit,
+but no run has been made on two cores, so the case stays in
+`signoff/pending`. The lane corners miss the architecture's 1,200 CPU s a
+corner by a factor of up to 1.75. The same run on d148430, with a 127-bit
+comparison and the earlier pulse bench, took 17,163 CPU s.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
 no operating point of its own, the HBTs' self-heating on throughout and KLU as
