@@ -1057,13 +1057,15 @@ specification alone. These are its findings.
        stated assumption, and the lane's own PRBS7 is its check.
      - ``model_agreement`` at every corner (lane, schematic).
    * - R5-4
-     - The replay drives each predriver input from an ideal source, so the
+     - The replay drives each predriver input from a source, so the
        predriver's load no longer acts on the tap mux.
      - low
      - None. The final stage run drives the real predrivers, so their load
        is in the recorded voltage, and the bank run holds the bias block.
-       The replay is a bench element, not part of the lane.
-     - Not tested apart from the agreement rows.
+       The replay drives each input through the mux's own rppd load, which
+       counts that load twice.
+     - A hand run at slow_hot against an ideal source on each input: the
+       eye moved by 0.2%.
    * - R5-5
      - The pulses carry the residual duty at the loop's code and the budget
        takes 1.5% again, so the residual counts twice.

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from saptx import output_path
+
 ROOT = Path(__file__).resolve().parent.parent
 
 UI = 100e-12
@@ -31,7 +33,7 @@ TAIL_MIN_UI = 150
 
 # the final mux's nominal '0' levels, on which the bank run replays the final stage run's pulses
 NOMINAL_LEVELS = {"p": "{vcc-0.205}", "n": "{vcc}"}
-# largest distance of the replayed polyline from the final stage run's samples
+# largest distance of the replayed polyline from the final stage run's samples, 0.25% of a bit's step
 REPLAY_TOLERANCE = 1e-3
 
 # the final mux's own load, through which the replay drives each predriver input
@@ -188,7 +190,7 @@ def mux_replay(bank, found, stop):
 
 
 def window_starts(stop):
-    """A source with a corner two UI before each replayed bit, so that the step restarts small there.
+    """A source with a corner one UI before each replay window, so that the step restarts small there.
 
     The B sources set no breakpoints, and a step that had grown to 200 ps in
     a tail could pass over the start of the next bit.
@@ -204,14 +206,17 @@ def window_starts(stop):
 # over 20 ns at slow_hot as the HBTs warmed, and the runs to reach the settled duty cost 100 to 800 CPU s.
 MUX_CLOCK_START = 0.5e-9
 CK5G_EDGE = 25e-12
-STREAM_SWING = 0.225
-STREAM_EDGE = 40e-12
-STREAM_OFFSET = 50e-12
+
+# test bits 2.7 ns after the clock starts; at slow_hot clk5's duty stays within 0.1% from 1 ns on
 EVEN_PAIR = 13
 ODD_PAIR = EVEN_PAIR + 5
+
 # an even number of UI before the even test bit, so the all-zero windows lie at the same clock
 # phase as the test bits' and before either
 ZERO_SHIFT = 14 * UI
+
+# kept around each test bit: the pre tap's copy one UI early, the post tap's one UI late, and the
+# latches' and muxes' settling after them
 WINDOW = (-5 * UI, 7 * UI)
 MUX_STEP = 2e-12
 # settings of the final stage run, tried in turn: maximum step and options
@@ -221,20 +226,24 @@ MUX_STEP = 2e-12
 MUX_TRIES = ((10e-12, "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e12"),
              (10e-12, "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=1 rshunt=1e12"),
              (2e-12, "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e12"))
-MUX_STOP = MUX_CLOCK_START + STREAM_OFFSET + (2 * ODD_PAIR + 12) * UI
+MUX_STOP = MUX_CLOCK_START + output_path.DATA_OFFSET + (2 * ODD_PAIR + 12) * UI
 
 
 def stream_pair_edge(pair):
-    """Start of one 5 Gb/s stream bit, 50 ps after a rising crossing of ck5g."""
-    return MUX_CLOCK_START + STREAM_OFFSET + 2 * pair * UI
+    """Start of one 5 Gb/s stream bit, as far after a rising crossing of ck5g as in the output-path bench."""
+    return MUX_CLOCK_START + output_path.DATA_OFFSET + 2 * pair * UI
 
 
 def stream(name, pair):
-    """One stream as the 4:2 mux drives it, through its own rppd load: zeros with a single '1' at the pair."""
+    """One stream as the 4:2 mux drives it, through its own rppd load: zeros with a single '1' at the pair.
+
+    Swing and edge are the output-path bench's.
+    """
     start = stream_pair_edge(pair)
+    swing, edge = output_path.STREAM_SWING, output_path.DATA_EDGE
     lines = []
-    for side, levels in (("p", (f"{{vcc-{STREAM_SWING}}}", "{vcc}")), ("n", ("{vcc}", f"{{vcc-{STREAM_SWING}}}"))):
-        points = [(0, 0), (start, 0), (start + STREAM_EDGE, 1), (start + 2 * UI, 1), (start + 2 * UI + STREAM_EDGE, 0)]
+    for side, levels in (("p", (f"{{vcc-{swing}}}", "{vcc}")), ("n", ("{vcc}", f"{{vcc-{swing}}}"))):
+        points = [(0, 0), (start, 0), (start + edge, 1), (start + 2 * UI, 1), (start + 2 * UI + edge, 0)]
         text = " ".join(f"{time:.6e} {levels[high]}" for time, high in points)
         lines += [f"V{name}{side} {name}_src{side} 0 PWL({text})",
                   f"XR{name}{side} {name}_src{side} {name}{side} 0 rppd w=2u l=1.95u b=0",
@@ -248,6 +257,19 @@ def dcc_ports(dcc_code):
         raise PulseError(f"dcc code {dcc_code!r} is outside -32 to 31")
     code = int(dcc_code) & 0x3F
     return ["vdd" if code >> bit & 1 else "0" for bit in range(5, -1, -1)]
+
+
+def clock_section(dcc_code):
+    """The lane top's clocks, duty detector and final stage, with the detector's output wires, at the dcc code."""
+    levels = {"vss": "0", **dict(zip([f"dcc{bit}" for bit in range(5, -1, -1)], dcc_ports(dcc_code)))}
+    blocks = re.compile(r"(?i)^(xclocks|xdcd|xfinal)\s")
+    lines = lane_top_lines()
+    chosen = [line for line in lines if blocks.match(line)]
+    if len(chosen) != 3:
+        raise PulseError(f"lane/lane_top.sp gave {len(chosen)} of the 3 clocks, detector and final stage instances")
+    chosen += [line for line in lines if line[0] in "cC" and len(line.split()) > 1
+               and line.split()[1] in ("dcd_out", "dcd_valid")]
+    return [" ".join(levels.get(word, word) for word in line.split()) for line in chosen]
 
 
 def mux_deck(header, netlist, trim_code, dcc_code, settings=MUX_TRIES[0]):
@@ -281,13 +303,8 @@ def mux_deck(header, netlist, trim_code, dcc_code, settings=MUX_TRIES[0]):
     lines += stream("even", EVEN_PAIR) + stream("odd", ODD_PAIR)
 
     # the lane top's clocks, detector and final stage, the detector's inputs parked
-    ports = " ".join(dcc_ports(dcc_code))
-    lines += ["", f"Xclocks ck5gp ck5gn ck2g5p ck2g5n ck1g25p ck1g25n {ports} clk5p clk5n clk2p clk2n clk1p clk1n",
-              "+ bias vcc vdd 0 clocks",
-              "Xdcd clk5p clk5n dcd_chop dcd_strobe dcd_out dcd_valid bias vcc vdd 0 dcd_detector",
-              "Rpark_chop dcd_chop 0 100", "Rpark_strobe dcd_strobe 0 100",
-              "Cload_out dcd_out 0 35f", "Cload_valid dcd_valid 0 35f",
-              "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias ffe_bias vcc 0 final_stage"]
+    lines += ["", "* from the lane top"] + clock_section(dcc_code)
+    lines += ["Rpark_chop dcd_chop 0 100", "Rpark_strobe dcd_strobe 0 100"]
 
     # the bias, predrivers and output stage as in the bank run, into the far end's 100 ohm
     lines += ["* from the lane top"] + output_section(trim_code) + ["Rload txp txn 100", ""]

@@ -155,6 +155,8 @@ def test_mux_deck_holds_the_final_stage_and_its_clocks():
     assert "final_stage" in text and " clocks" in text and "dcd_detector" in text
     assert "Xclocks ck5gp ck5gn ck2g5p ck2g5n ck1g25p ck1g25n vdd vdd vdd 0 vdd vdd clk5p" in text
     assert "Xfinal evenp evenn oddp oddn clk5p clk5n prep pren mainp mainn postp postn bias ffe_bias" in text
+    # the detector's output wires come from the lane top too, on the bench's ground
+    assert "Cw_dcd_out dcd_out 0 30f" in text and " vss" not in text
     assert text.count("predriver") >= 3 and "tx_output" in text and "Rload txp txn 100" in text
     with pytest.raises(pulses.PulseError):
         pulses.mux_deck("header.spice", "cells.spice", 16, -5)
