@@ -1234,7 +1234,9 @@ Model read high at slow_hot against the final stage
    clocks and put the test bits 21 ns in, where the lane's compared bits see
    the clock. They gave 0.6% at the loop's code and 1.9% four steps above it,
    but took 100 to 800 CPU s a corner and stopped with 'Timestep too small'
-   in the clock path at three corners with reltol 1e-3. Starting from the
+   in the clock path at three corners with reltol 1e-3. The same runs with
+   the HBTs' self-heating off cost about 90 CPU s but put the model 6.1% and
+   7.8% from the lane, so self-heating stays on. Starting from the
    clock inputs' crossing gives the settled duty in 3 ns, at 52 to 127 CPU s
    with a 1e12 ohm shunt on every node, without which its operating point
    failed at slow_cold and fast_cold. The odd bit's all-zero window first
@@ -1250,12 +1252,11 @@ Model read high at slow_hot against the final stage
    source now drives each input through the mux's own rppd load, as the old
    205 mV source did, and the operating point holds at every corner. That
    counts the predriver's load twice and moved the slow_hot eye by 0.2%.
-   Over 254 bits the model now lies 1.3% (typ), 2.4% (slow_hot), 1.3%
-   (slow_cold) and 2.2% (fast_cold) from the lane, and 7.7% at slow_hot
+   Over 254 bits the model now lies 1.4% (typ), 2.4% (slow_hot), 1.4%
+   (slow_cold) and 2.6% (fast_cold) from the lane, and 7.4% at slow_hot
    four dcc steps above the loop's code, where the lane opens 114.3 mV (lane
-   and lane_duty runs, schematic with the extracted predriver; at slow_hot
-   and slow_cold the model step was run again with the final pulse bench on
-   the lanes' own runs).
+   and lane_duty in the clean-clone run on d64fe33, schematic with the
+   extracted predriver).
 
 Impedance and duty loops
 ------------------------

@@ -1045,7 +1045,7 @@ specification alone. These are its findings.
        neighbours on shared rails.
      - medium
      - None. The settled clock is the product's. With the lane's warming
-       clock the model lies 2.4% and 7.7% from the lane at slow_hot, and the
+       clock the model lies 2.4% and 7.4% from the lane at slow_hot, and the
        agreement rows hold that difference.
      - ``model_agreement`` at every corner and
        ``model_agreement_duty_residual`` (lane, lane_duty, schematic).
@@ -1077,6 +1077,6 @@ specification alone. These are its findings.
      - The final stage runs add CPU time against CI's limit on two cores.
      - medium
      - The runs start from the clock's crossing and replay through B
-       sources, 52 to 127 CPU s for a final stage run and 40 to 113 CPU s
+       sources, 50 to 147 CPU s for a final stage run and 38 to 109 CPU s
        for a bank run. CI's time on two cores stays a listed miss.
      - The CPU table in the README and ``case-ci_time_two_cores``.

@@ -43,7 +43,7 @@ then drifts by about 1.6% over the first 20 ns as the HBTs warm, so the lane's
 compared bits see a duty a few tenths of a percent from the settled one that
 the model takes. A final stage run from the parked side, with its test bits
 21 ns after the clock start, matched the lane more closely (0.6% at the loop's
-code and 1.9% four steps above it, against 2.4% and 7.7% from the crossing,
+code and 1.9% four steps above it, against 2.4% and 7.4% from the crossing,
 slow_hot, schematic), but cost 100 to 800 CPU s a corner and often stopped in
 the clock path with 'Timestep too small'.
 
@@ -147,7 +147,7 @@ Results
 -------
 
 The model bench (``signoff sim signoff/saptx.toml model``) prints the figures
-below. The pulses come from schematic simulation with the extracted predriver,
+below, here from the clean-clone run of ``.ci/run`` on d64fe33. The pulses come from schematic simulation with the extracted predriver,
 and every figure is the model's.
 
 =========  =========  ==========  ========  ==========  ========  ==========  =====  ============  ========  =======
@@ -155,17 +155,17 @@ Corner     Short eye  Short       Long eye  Long        Long eye  Long        Tr
            (mV)       width (UI)  (mV)      width (UI)  at 1e-12  log10 BER   code   (clk5 duty)   (pulses)  (bench)
                                                         (mV)      (estimate)
 =========  =========  ==========  ========  ==========  ========  ==========  =====  ============  ========  =======
-typ        430.3      0.919       138.2     0.723       116.1     -817        8      -5 (49.82%)   138       165
-slow_hot   345.3      0.842       89.9      0.664       67.8      -350        2      -5 (49.91%)   216       245
-slow_cold  419.3      0.933       135.5     0.738       113.4     -786        5      -5 (49.84%)   257       292
-fast_cold  459.5      0.917       155.0     0.734       132.9     -1022       12     -5 (49.81%)   259       292
+typ        429.0      0.916       138.9     0.726       116.8     -823        8      -5 (49.82%)   141       176
+slow_hot   345.3      0.842       89.9      0.664       67.8      -350        2      -5 (49.91%)   232       271
+slow_cold  419.2      0.932       138.9     0.753       116.8     -828        5      -5 (49.84%)   270       319
+fast_cold  459.3      0.915       147.6     0.708       125.5     -912        12     -5 (49.81%)   278       318
 =========  =========  ==========  ========  ==========  ========  ==========  =====  ============  ========  =======
 
 The short channel uses pre 0, post 2 and the long channel pre 0, post 5, the
 register block's reset profiles. The profile search over the same pulses finds
 pre 0, post 5 for the long channel at every corner, and for the short channel
-pre 0, post 2 at typ and slow_hot and pre 0, post 1 at slow_cold (425.9 mV) and
-fast_cold (467.0 mV). The specification's short-channel row (at
+pre 0, post 2 at typ and slow_hot and pre 0, post 1 at slow_cold (425.5 mV) and
+fast_cold (467.1 mV). The specification's short-channel row (at
 least 200 mV) holds the peak-distortion eye before the budget, and the bench
 also prints the height and width left at 1e-12 for both channels. Each run
 simulates 5.35 ns of the final stage and 112.4 ns on transistors for each
@@ -175,8 +175,8 @@ is clk5's over the 20 clock periods around the test bits. The slow_hot CPU
 time holds a final stage run that stopped and was repeated with trtol=1.
 
 Superposed over two PRBS7 periods with the long profile and measured as the
-lane measures its eye, the same pulses give 178.7 mV at typ, 126.6 mV at
-slow_hot, 171.6 mV at slow_cold and 193.8 mV at fast_cold. These are 25% to
+lane measures its eye, the same pulses give 178.9 mV at typ, 126.6 mV at
+slow_hot, 171.7 mV at slow_cold and 194.6 mV at fast_cold. These are 24% to
 41% above the peak-distortion eyes, as the far cursors do not stack the worst
 way in PRBS7.
 

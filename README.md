@@ -40,7 +40,7 @@ a sign-off. The rows not met are listed, with their best figures, in
 [signoff/pending](signoff/pending).
 
 The lane, lane_duty and model figures come from the clean-clone run of
-`.ci/run` on 390b421. The output-path and comparator figures come from the
+`.ci/run` on d64fe33. The output-path and comparator figures come from the
 clean-clone run on d148430, the predriver figures from `signoff sim` runs of
 predriver_ac at each corner on the same design, the bias figures from the
 clean-clone run on c16095f, and the others from `signoff sim` runs of each
@@ -61,12 +61,12 @@ and delay at 100 MHz, and the lower gain below 100 MHz is not counted.
 | Largest sg13_lv voltage over the whole run (`lane.lv_mos_vmax_v`) | at most 1.32 V | 1.253 V | 1.187 V | 1.214 V | 1.308 V |
 | Largest npn13G2 Vbc over the whole run (`lane.hbt_vbc_max_v`, project row) | at most 0.3 V | 0.273 V | 0.268 V | 0.281 V | 0.2995 V |
 | FFE bank current (`lane.ffe_current_ma`, project row) | 16 mA ±5% | 16.08 mA | 15.73 mA | 15.46 mA | 16.59 mA |
-| Model against lane, eye height over the same 254 bits (`lane.model_error_pct`) | at most 20% | 1.3% | 2.4% | 1.3% | 2.2% |
-| Model against lane with clk5's dcc code four steps above the loop's (`lane_duty.model_error_pct`, project row) | at most 20% | | 7.7% (lane 114.3 mV) | | |
+| Model against lane, eye height over the same 254 bits (`lane.model_error_pct`) | at most 20% | 1.4% | 2.4% | 1.4% | 2.6% |
+| Model against lane with clk5's dcc code four steps above the loop's (`lane_duty.model_error_pct`, project row) | at most 20% | | 7.4% (lane 114.3 mV) | | |
 | PRBS7 bit errors in that run (`lane_duty.bit_errors`, project row) | 0 | | 0 of 254 | | |
 | Energy per bit, stretch (`lane.energy_pj_per_bit`) | at most 20 pJ/bit at typ | 19.70 pJ/bit | 16.75 pJ/bit | 16.88 pJ/bit | 23.37 pJ/bit |
-| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 430 mV | 345 mV | 419 mV | 460 mV |
-| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -817 | -350 | -786 | -1022 |
+| Short-channel eye, short profile (`model.short_eye_height_mv`, model) | at least 200 mV | 429 mV | 345 mV | 419 mV | 459 mV |
+| Long-channel log10 error rate, stretch (`model.long_log10_ber`, model estimate) | at most -12 | -823 | -350 | -828 | -912 |
 | Output impedance after calibration (`termination.zout_diff_ohm`) | 92 to 108 ohm | 100.5 ohm | 98.8 ohm | 101.1 ohm | 101.0 ohm |
 | The same over 8 mismatch samples at typ | 92 to 108 ohm | 98.1 to 103.8 ohm | | | |
 | Return loss up to 5 GHz (`termination.return_loss_db`) | at least 10 dB | 12.09 dB | 12.13 dB | 12.31 dB | 12.09 dB |
@@ -190,7 +190,7 @@ extraction before `signoff`.
 
 ## Benches and CPU time
 
-CPU seconds of each bench run, from the clean-clone run on 390b421 where the
+CPU seconds of each bench run, from the clean-clone run on d64fe33 where the
 row says so, and otherwise from the `signoff sim` runs behind the results
 above, which ran up to twelve at a time on eight cores and read high. The
 figures are the benches' own `cpu_s` where printed. Every ngspice run is
@@ -198,12 +198,12 @@ single-threaded.
 
 | Bench | Runs in CI | CPU s each | Simulated span |
 |---|---|---|---|
-| lane | 4 corners | 1947 (typ), 1161 (slow_hot), 1733 (slow_cold), 2099 (fast_cold), from the clean-clone run of `.ci/run` on 390b421 | 935.2 ns: 900 ns of power-up with the clocks parked, then 35.2 ns of data |
-| lane_duty | slow_hot | 1101, from the same run | as the lane |
-| output_path | 4 corners and the hot, low-supply crossing | 261 to 411 at the corners and 368 at the crossing, from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
-| model | 4 corners | 175 (typ) to 331 (slow_cold), from the same run; the final stage run 46 to 132 (slow_hot, with a failed first try) and each bank run 47 to 131 | 5.35 ns of the final stage, then 112.4 ns of pulses for each channel |
-| termination | 4 corners and 8 samples | 11 to 28, from the same run | 12 ns |
-| dcd | 4 corners and 8 samples | 21 to 30, from the same run | 26 ns in each chopper phase, and 2 ns for each comparator step |
+| lane | 4 corners | 1832 (typ), 1123 (slow_hot), 1648 (slow_cold), 1994 (fast_cold), from the clean-clone run of `.ci/run` on d64fe33 | 935.2 ns: 900 ns of power-up with the clocks parked, then 35.2 ns of data |
+| lane_duty | slow_hot | 1095, from the same run | as the lane |
+| output_path | 4 corners and the hot, low-supply crossing | 215 to 395 at the corners and 366 at the crossing, from the same run | 908.9 ns: 900 ns of power-up, then 64 bits |
+| model | 4 corners | 176 (typ) to 319 (slow_cold), from the same run; the final stage run 50 to 147 (slow_hot, with a failed first try) and each bank run 38 to 109 | 5.35 ns of the final stage, then 112.4 ns of pulses for each channel |
+| termination | 4 corners and 8 samples | 11 to 23, from the same run | 12 ns |
+| dcd | 4 corners and 8 samples | 20 to 27, from the same run | 26 ns in each chopper phase, and 2 ns for each comparator step |
 | comparator_stress | 4 corners | 130 to 160 | about 240 ns from the supply ramp, six strobes of each comparator |
 | standby | 4 corners | 60 to 370 (last stage) | 0.3 to 1.2 us |
 | cmos2cml_hot | 2 | 12 to 16 (last stage) | a few ns |
@@ -214,15 +214,15 @@ single-threaded.
 | logic, reset | 1 each | 45, and about 3 (last stage) | RTL in Icarus |
 | faults | predriver_ac, dcd and logic at their corners | about 400 in all | |
 
-The clean-clone run of `.ci/run` on 390b421, with `../shared` beside the
-clone and an empty home folder, gave SIGNOFF OPEN for both configurations with
-the lock compared, faults 3 of 3 and 1 of 1, and 340 unit tests passed. It
-took 12,342 CPU s of user time and 56 s of system time, and 37 minutes on
-eight cores. The five lane runs took 8,040 s of it. With ideal packing a
-2-core machine would need about 103 minutes, inside CI's 120-minute limit,
+The clean-clone run of `.ci/run` on d64fe33, with `../shared` beside the
+clone and an empty home folder, exited 0 with SIGNOFF OPEN for both
+configurations, the lock compared, faults 3 of 3 and 1 of 1, and 340 unit
+tests passed. It took 11,784 CPU s of user time and 57 s of system time, and
+35 minutes on eight cores. The five lane runs took 7,692 s of it. With ideal
+packing a 2-core machine would need about 99 minutes, inside CI's 120-minute limit,
 but no run has been made on two cores, so the case stays in
 `signoff/pending`. The lane corners miss the architecture's 1,200 CPU s a
-corner by a factor of up to 1.75. The same run on d148430, with a 127-bit
+corner by a factor of up to 1.66. The same run on d148430, with a 127-bit
 comparison and the earlier pulse bench, took 17,163 CPU s.
 
 The lane bench runs one transient from the supply ramp to the last bit, with
